@@ -1,10 +1,12 @@
 CONFIG := signoff/weyhybrid.toml
 PYTHON ?= python3
+# the kit's layout scripts need the klayout module
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIM := signoff sim $(CONFIG)
 CORNERS_OP := ss_cold ff_hot
 CYCLES ?= 128
 
-.PHONY: all setup rtl test unit signoff typical op noise tone clean
+.PHONY: all setup rtl gds test unit signoff typical op noise tone clean
 
 all: rtl
 
@@ -19,6 +21,13 @@ build/rtl/codes_tb.vvp: rtl/capture.sv rtl/recombine.sv benches/codes_tb.sv
 	iverilog -g2012 -Wall -o $@ $^
 	yosys -q -p "read_slang rtl/capture.sv rtl/recombine.sv; hierarchy -check -top recombine; synth -top recombine" > build/rtl/synth_recombine.log
 	yosys -q -p "read_slang rtl/capture.sv rtl/recombine.sv; hierarchy -check -top capture; synth -top capture" > build/rtl/synth_capture.log
+
+# drawn blocks
+gds: build/gds/residue_amp.gds
+
+build/gds/residue_amp.gds: layout/residue_amp.py
+	mkdir -p build/gds
+	$(KLAYOUT_PYTHON) layout/residue_amp.py $@
 
 unit: setup rtl
 	$(PYTHON) -m pytest -q tests
