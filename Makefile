@@ -40,11 +40,11 @@ signoff:
 
 test: unit signoff
 
-# the converter and its blocks at the typical corner
+# the converter and its blocks at the typical corner; rows that wait for unbuilt parts are listed after
 typical: setup rtl
-	$(SIM) ota_int1_ac ota_int2_ac residue_ac residue_step --corner tt
-	$(SIM) comparator_offset --corner tt --samples 0
-	$(SIM) adc_dc --corner tt
+	signoff run signoff/typical/typical.toml
+	@echo "Still open (signoff/pending, key and reason):"
+	@grep -v '^#' signoff/pending | sed '/^ *$$/d'
 
 # operating points of every OTA in both phases
 op:

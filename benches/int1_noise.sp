@@ -85,23 +85,46 @@ noise v(xint.sp,xint.sn) vup dec 20 1k 10g 1
 * When phi2 opens, the charge left in the integrator is Cs times the top-plate voltage, so the
 * top-plate (summing-node) noise refers to the input one to one. Referring the x1 noise through
 * Ci/Cs instead counts the (Ci+Cin)/Ci share that returns in phi1, about five times the power.
-* The closed-loop noise extends far past fs and the sample folds it into 0 to fs/2, so the
-* in-band share is 2*band/fs (1/OSR). Transient devices are silent, so this is an estimate.
-* Only the OTA devices are summed. The switch noise of both phases is the 4kT/(Cs*OSR) term.
+* The white floor extends far past fs and the sample folds it into 0 to fs/2, so its in-band
+* share is 2*band/fs. Flicker noise lies in the band and does not fold, so it is integrated
+* directly from the lowest bin of a 2^14-sample record to the band edge.
+* Transient devices are silent, so this is an estimate. Only the OTA devices are summed; the
+* switch noise of both phases is the 4kT/(Cs*OSR) term.
 setplot noise2
 let band = 625e3
 let fs = 20e6
 let cs1 = 1.5e-12
+let lowest_bin = fs/16384
 
-set ota_devices = ( _r.xint.xota.xrb.rbody _r.xint.xota.xrb.rhead .m.xint.xota.xmb0.msky130_fd_pr__pfet_01v8 .m.xint.xota.xmb1.msky130_fd_pr__pfet_01v8 .m.xint.xota.xmb2.msky130_fd_pr__pfet_01v8 .m.xint.xota.xmb3.msky130_fd_pr__pfet_01v8 .m.xint.xota.xmt.msky130_fd_pr__pfet_01v8 .m.xint.xota.xm1.msky130_fd_pr__pfet_01v8 .m.xint.xota.xm2.msky130_fd_pr__pfet_01v8 .m.xint.xota.xm3.msky130_fd_pr__pfet_01v8 .m.xint.xota.xm4.msky130_fd_pr__pfet_01v8 .m.xint.xota.xmb4.msky130_fd_pr__nfet_01v8 .m.xint.xota.xmb5.msky130_fd_pr__nfet_01v8 .m.xint.xota.xmb6.msky130_fd_pr__nfet_01v8 .m.xint.xota.xm5.msky130_fd_pr__nfet_01v8 .m.xint.xota.xm6.msky130_fd_pr__nfet_01v8 .m.xint.xota.xm7.msky130_fd_pr__nfet_01v8 .m.xint.xota.xm8.msky130_fd_pr__nfet_01v8 .m.xint.xota.xs1.msky130_fd_pr__nfet_01v8 .m.xint.xota.xs2.msky130_fd_pr__nfet_01v8 .m.xint.xota.xs3.msky130_fd_pr__nfet_01v8 .m.xint.xota.xs4.msky130_fd_pr__nfet_01v8 .m.xint.xota.xs5.msky130_fd_pr__nfet_01v8 .m.xint.xota.xs6.msky130_fd_pr__nfet_01v8 .m.xint.xota.xs7.msky130_fd_pr__nfet_01v8 .m.xint.xota.xs8.msky130_fd_pr__nfet_01v8 )
-let ota_v2 = 0
-foreach device $ota_devices
-  let ota_v2 = ota_v2 + (onoise_total$device)^2
+set ota_resistors = ( _r.xint.xota.xrb.rbody _r.xint.xota.xrb.rhead )
+set ota_transistors = ( .m.xint.xota.xmb0.msky130_fd_pr__pfet_01v8 .m.xint.xota.xmb1.msky130_fd_pr__pfet_01v8 .m.xint.xota.xmb2.msky130_fd_pr__pfet_01v8 .m.xint.xota.xmb3.msky130_fd_pr__pfet_01v8 .m.xint.xota.xmt.msky130_fd_pr__pfet_01v8 .m.xint.xota.xm1.msky130_fd_pr__pfet_01v8 .m.xint.xota.xm2.msky130_fd_pr__pfet_01v8 .m.xint.xota.xm3.msky130_fd_pr__pfet_01v8 .m.xint.xota.xm4.msky130_fd_pr__pfet_01v8 .m.xint.xota.xmb4.msky130_fd_pr__nfet_01v8 .m.xint.xota.xmb5.msky130_fd_pr__nfet_01v8 .m.xint.xota.xmb6.msky130_fd_pr__nfet_01v8 .m.xint.xota.xm5.msky130_fd_pr__nfet_01v8 .m.xint.xota.xm6.msky130_fd_pr__nfet_01v8 .m.xint.xota.xm7.msky130_fd_pr__nfet_01v8 .m.xint.xota.xm8.msky130_fd_pr__nfet_01v8 .m.xint.xota.xs1.msky130_fd_pr__nfet_01v8 .m.xint.xota.xs2.msky130_fd_pr__nfet_01v8 .m.xint.xota.xs3.msky130_fd_pr__nfet_01v8 .m.xint.xota.xs4.msky130_fd_pr__nfet_01v8 .m.xint.xota.xs5.msky130_fd_pr__nfet_01v8 .m.xint.xota.xs6.msky130_fd_pr__nfet_01v8 .m.xint.xota.xs7.msky130_fd_pr__nfet_01v8 .m.xint.xota.xs8.msky130_fd_pr__nfet_01v8 )
+set ota_flicker = ( .m.xint.xota.xmb0.msky130_fd_pr__pfet_01v8.1overf .m.xint.xota.xmb1.msky130_fd_pr__pfet_01v8.1overf .m.xint.xota.xmb2.msky130_fd_pr__pfet_01v8.1overf .m.xint.xota.xmb3.msky130_fd_pr__pfet_01v8.1overf .m.xint.xota.xmt.msky130_fd_pr__pfet_01v8.1overf .m.xint.xota.xm1.msky130_fd_pr__pfet_01v8.1overf .m.xint.xota.xm2.msky130_fd_pr__pfet_01v8.1overf .m.xint.xota.xm3.msky130_fd_pr__pfet_01v8.1overf .m.xint.xota.xm4.msky130_fd_pr__pfet_01v8.1overf .m.xint.xota.xmb4.msky130_fd_pr__nfet_01v8.1overf .m.xint.xota.xmb5.msky130_fd_pr__nfet_01v8.1overf .m.xint.xota.xmb6.msky130_fd_pr__nfet_01v8.1overf .m.xint.xota.xm5.msky130_fd_pr__nfet_01v8.1overf .m.xint.xota.xm6.msky130_fd_pr__nfet_01v8.1overf .m.xint.xota.xm7.msky130_fd_pr__nfet_01v8.1overf .m.xint.xota.xm8.msky130_fd_pr__nfet_01v8.1overf .m.xint.xota.xs1.msky130_fd_pr__nfet_01v8.1overf .m.xint.xota.xs2.msky130_fd_pr__nfet_01v8.1overf .m.xint.xota.xs3.msky130_fd_pr__nfet_01v8.1overf .m.xint.xota.xs4.msky130_fd_pr__nfet_01v8.1overf .m.xint.xota.xs5.msky130_fd_pr__nfet_01v8.1overf .m.xint.xota.xs6.msky130_fd_pr__nfet_01v8.1overf .m.xint.xota.xs7.msky130_fd_pr__nfet_01v8.1overf .m.xint.xota.xs8.msky130_fd_pr__nfet_01v8.1overf )
+let white_v2 = 0
+foreach device $ota_resistors
+  let white_v2 = white_v2 + (onoise_total$device)^2
+end
+foreach device $ota_transistors
+  let white_v2 = white_v2 + (onoise_total$device)^2
+end
+foreach device $ota_flicker
+  let white_v2 = white_v2 - (onoise_total$device)^2
+end
+let folded_white_v2 = white_v2*2*band/fs
+set lowest_bin = "$&lowest_bin"
+
+* in-band flicker, a second sweep over the band alone
+noise v(xint.sp,xint.sn) vup dec 40 $lowest_bin 625k 1
+setplot noise4
+let flicker_v2 = 0
+foreach device $ota_flicker
+  let flicker_v2 = flicker_v2 + (onoise_total$device)^2
 end
 
-let ota_noise_v2 = ota_v2*2*band/fs
-let ktc_noise_v2 = 4*1.380649e-23*$tkelvin/(cs1*fs/(2*band))
+let ota_white_v2 = noise2.folded_white_v2
+let ota_flicker_v2 = flicker_v2
+let ota_noise_v2 = ota_white_v2 + ota_flicker_v2
+let ktc_noise_v2 = 4*1.380649e-23*$tkelvin/(noise2.cs1*noise2.fs/(2*noise2.band))
 let total_noise_v2 = ota_noise_v2 + ktc_noise_v2
-print ota_noise_v2 ktc_noise_v2 total_noise_v2
+print ota_white_v2 ota_flicker_v2 ota_noise_v2 ktc_noise_v2 total_noise_v2
 .endc
 .end
