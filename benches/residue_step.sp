@@ -140,7 +140,7 @@ xflash_c_n6 flash_n6 vcm sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
 
 .control
 set num_threads=1
-save v(resp) v(resn) i(vdda) v(xdut.ncm)
+save v(resp) v(resn) i(vdda)
 tran 0.05n 426n 0 0.05n
 let r = v(resp) - v(resn)
 
