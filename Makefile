@@ -32,7 +32,7 @@ build/gds/residue_amp.gds: layout/residue_amp.py
 unit: setup rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: gds
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; signoff run $$config || status=1; \

@@ -216,11 +216,4 @@ xsample_d1_p bd1_p phi1db vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0
 xd1_hi bd1_p d1_hi_b vrefp vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd1_lo bd1_p d1_lo vrefn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* wire estimates
-cw_sum_p sump vss 10f
-cw_sum_n sumn vss 10f
-cw_res_p resp vss 15f
-cw_res_n resn vss 15f
-cw_ncm ncm vss 5f
-
 .ends residue_amp
