@@ -32,8 +32,10 @@ xtan an vcm phi1 phi1b vdda vss subadc_tg
 
 * phi2: only u takes the taps, the x plates are shorted p to n
 * the taps on all three would put the threshold at four times the tap
-xtbp bup tapp phi2 phi2b vdda vss subadc_tg
-xtbn bun tapn phi2 phi2b vdda vss subadc_tg
+* four times the sampling gates: near the rails one device of each gate is weak, and a weak gate lets
+* the strobe's kickback move one top plate more than the other
+xtbp bup tapp phi2 phi2b vdda vss subadc_tg wn=1.68 wp=3.36
+xtbn bun tapn phi2 phi2b vdda vss subadc_tg wn=1.68 wp=3.36
 xm5 b1p phi2 b1n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm6 b2p phi2 b2n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -44,7 +46,7 @@ cw1 ap vss 2f
 cw2 an vss 2f
 .ends subadc_slice
 
-.subckt subadc_tg a b en enb vdda vss
-xmn a en b vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmp a enb b vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.subckt subadc_tg a b en enb vdda vss wn=0.42 wp=0.84
+xmn a en b vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xmp a enb b vdda sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends subadc_tg
