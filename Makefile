@@ -22,12 +22,16 @@ build/rtl/codes_tb.vvp: rtl/capture.sv rtl/recombine.sv benches/codes_tb.sv
 	yosys -q -p "read_slang rtl/capture.sv rtl/recombine.sv; hierarchy -check -top recombine; synth -top recombine" > build/rtl/synth_recombine.log
 	yosys -q -p "read_slang rtl/capture.sv rtl/recombine.sv; hierarchy -check -top capture; synth -top capture" > build/rtl/synth_capture.log
 
-# drawn blocks
-gds: build/gds/residue_amp.gds
+# drawn blocks, and their extracted netlists with parallel fingers merged, which the benches simulate
+gds: build/gds/residue_amp.gds build/extracted/residue_amp_merged.spice
 
 build/gds/residue_amp.gds: layout/residue_amp.py
 	mkdir -p build/gds
 	$(KLAYOUT_PYTHON) layout/residue_amp.py $@
+
+build/extracted/residue_amp_merged.spice: build/gds/residue_amp.gds spice/residue_amp.spice python/weyhybrid/fingers.py
+	signoff extract signoff/residue_amp.toml residue_amp -D merged= --out build/signoff/extract
+	$(PYTHON) python/weyhybrid/fingers.py build/extracted/residue_amp.spice $@
 
 unit: setup rtl
 	$(PYTHON) -m pytest -q tests

@@ -19,25 +19,26 @@ xp2c phi2 phi2db vddd vss clock_gen_inv wn=2 wp=4 l=0.15
 xp2d phi2db phi2d vddd vss clock_gen_inv wn=4 wp=8 l=0.15
 
 * non-overlap delays
-* long channels add about 0.2 ns to the gap so that it stays above 0.4 ns at ff_hot
-xd1a phi1d d1m vddd vss clock_gen_inv wn=0.42 wp=0.84 l=0.3
-xd1b d1m back1 vddd vss clock_gen_inv wn=0.42 wp=0.84 l=0.3
-xd2a phi2d d2m vddd vss clock_gen_inv wn=0.42 wp=0.84 l=0.3
-xd2b d2m back2 vddd vss clock_gen_inv wn=0.42 wp=0.84 l=0.3
+* the gap between the 10% points is 0.47 ns at ff_cold and 0.82 ns at ss_hot, at 50% it stays under 1.31 ns
+xd1a phi1d d1m vddd vss clock_gen_inv wn=0.42 wp=0.84 l=0.5
+xd1b d1m back1 vddd vss clock_gen_inv wn=0.42 wp=0.84 l=0.5
+xd2a phi2d d2m vddd vss clock_gen_inv wn=0.42 wp=0.84 l=0.6
+xd2b d2m back2 vddd vss clock_gen_inv wn=0.42 wp=0.84 l=0.6
 
-* strobes
-* strobe1 rises about 0.6 ns after phi2 so the adder plates have reached the taps
-xs1a phi2d s1m vddd vss clock_gen_inv wn=0.42 wp=0.84 l=0.15
-xs1b s1m s1n vddd vss clock_gen_inv wn=0.42 wp=0.84 l=0.15
-xs1c s1n s1o vddd vss clock_gen_inv wn=1 wp=2 l=0.15
-xs1d s1o strobe1 vddd vss clock_gen_inv wn=2 wp=4 l=0.15
-* strobe2 waits about 3 ns into phi1, while the flash plates and the taps settle, and falls with phi1d
-xs2a phi1d s2m vddd vss clock_gen_inv wn=0.42 wp=0.84 l=0.15
-xs2r s2m s2rc vss sky130_fd_pr__res_high_po w=0.5 l=30
-xs2c s2rc vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xs2b s2rc s2late vddd vss clock_gen_inv wn=0.42 wp=0.84 l=0.15
-xs2d phi1d s2late s2n vddd vss clock_gen_nand2
-xs2e s2n strobe2 vddd vss clock_gen_inv wn=2 wp=4 l=0.15
+* strobes rise late and fall with phi2d and phi1d
+* strobe1 rises 1.1 ns after phi2 at tt, 0.84 ns at ff_cold and 1.51 ns at ss_hot
+xs1a phi2d s1m vddd vss clock_gen_inv wn=0.42 wp=0.84 l=0.6
+xs1b s1m s1late vddd vss clock_gen_inv wn=0.42 wp=0.84 l=0.6
+xs1c phi2d s1late s1n vddd vss clock_gen_nand2
+xs1d s1n strobe1 vddd vss clock_gen_inv wn=2 wp=4 l=0.15
+* strobe2 waits on long inverters, so it tracks the mos tap switches it waits for
+* it rises 2.8 ns into phi1 at tt, 2.1 ns at ff_cold and 3.9 ns at ss_hot
+xs2a phi1d s2m vddd vss clock_gen_inv wn=0.42 wp=0.84 l=1
+xs2b s2m s2n vddd vss clock_gen_inv wn=0.42 wp=0.84 l=1
+xs2c s2n s2o vddd vss clock_gen_inv wn=0.42 wp=0.84 l=1
+xs2d s2o s2late vddd vss clock_gen_inv wn=0.42 wp=0.84 l=1
+xs2e phi1d s2late s2p vddd vss clock_gen_nand2
+xs2f s2p strobe2 vddd vss clock_gen_inv wn=2 wp=4 l=0.15
 
 * phase wiring
 cw1 phi1 vss 60f

@@ -1,8 +1,8 @@
 .subckt integrator1 up un dp0 dp1 dp2 dp3 dp4 dp5 dn0 dn1 dn2 dn3 dn4 dn5 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vrefp vrefn vcmi vcmo_int ib x1p x1n vdda vss
 
 * input sampling, bootstrapped
-xbp up bp phi1d phi1db vdda vss bootstrap_switch
-xbn un bn phi1d phi1db vdda vss bootstrap_switch
+xbp up bp phi1db vdda vss bootstrap_switch
+xbn un bn phi1db vdda vss bootstrap_switch
 
 * six 250 fF dac units per side make up cs1
 xu0 bp bn sp sn dp0 dn0 phi1d phi1db vrefp vrefn vdda vss integrator1_unit
