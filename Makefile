@@ -45,14 +45,14 @@ signoff: gds
 test: unit signoff
 
 # the converter and its blocks at the typical corner; rows that wait for unbuilt parts are listed after
-typical: setup rtl
+typical: setup rtl gds
 	signoff run signoff/typical/typical.toml
 	@echo "Still open (signoff/pending, key and reason):"
 	@grep -v '^#' signoff/pending | sed '/^ *$$/d'
 
 # operating points of every OTA in both phases
 op:
-	for corner in $(CORNERS_OP); do $(SIM) op_ota_int1 op_ota_int2 op_residue --corner $$corner; done
+	for corner in $(CORNERS_OP); do $(SIM) op_ota_int1 op_ota_int2 op_residue --corner $$corner --schematic; done
 
 # a short record shows tracking only; its picture goes to doc/plots
 # in-band noise of INT1, an estimate from .noise since transient devices are silent
