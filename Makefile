@@ -6,7 +6,7 @@ SIM := signoff sim $(CONFIG)
 CORNERS_OP := ss_cold ff_hot
 CYCLES ?= 128
 
-.PHONY: all setup rtl gds test unit signoff typical op noise tone clean
+.PHONY: all setup rtl gds test unit signoff typical op noise tone layout-plot clean
 
 all: rtl
 
@@ -59,11 +59,17 @@ op:
 noise:
 	$(SIM) int1_noise --corner tt,ss_hot,ff_hot
 
-tone: rtl
+tone: rtl gds
 	WEYHYBRID_TONE_CYCLES=$(CYCLES) $(SIM) adc_tone --corner tt
 	mkdir -p doc/plots
 	$(PYTHON) benches/plot_tone.py build/signoff/weyhybrid.sim.adc_tone/spec/adc_tone/tt/samples.txt doc/plots/tone_tt_$(CYCLES).png \
-	  "whole circuit, schematic, tt, -6 dBFS tone, $(CYCLES) cycles (tracking only)"
+	  "whole circuit, extracted residue amplifier, tt, -6 dBFS tone, $(CYCLES) cycles"
+	if [ $(CYCLES) -ge 512 ]; then $(PYTHON) benches/plot_spectrum.py build/signoff/weyhybrid.sim.adc_tone/spec/adc_tone/tt/samples.txt \
+	  doc/plots/tone_spectrum_tt_$(CYCLES).png "whole circuit, extracted residue amplifier, tt, $(CYCLES) samples"; fi
+
+# picture of the drawn residue amplifier for the datasheet
+layout-plot: build/gds/residue_amp.gds
+	$(KLAYOUT_PYTHON) layout/residue_amp.py build/gds/residue_amp.gds --png doc/plots/residue_amp_layout.png
 
 clean:
 	rm -rf build
