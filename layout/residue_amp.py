@@ -321,27 +321,33 @@ def array(d, pins, base):
             units[(row + 1, columns // 2 - 1 - column)] = ("p", item)
             units[(row + 1, columns // 2 + column)] = ("n", item)
 
+    # the dummy ring is shorted plate to plate and tied to vss, so no plate floats
+    def net_at(row, column):
+        return bottom_net(units[(row, column)][1], units[(row, column)][0]) if (row, column) in units else "vss"
+
     # bottom plates down to met1, one track per net and column
     for column in range(columns):
-        nets = sorted({bottom_net(item, side) for (row, col), (side, item) in units.items() if col == column})
+        nets = sorted({net_at(row, column) for row in range(rows)})
         track = {net: xs[column] + 0.4 + 0.55 * k for k, net in enumerate(nets)}
         for row in range(rows):
             x, y = xs[column], ys[row]
+            net = net_at(row, column)
             if (row, column) not in units:
+                # the short sits on the outer corner, clear of the summing-node strap in the centre gap
                 tab = d.mim(x, y, UNIT)
-                d.square("via3", x + 0.4, y + 0.4, 0.2)
-                d.via3(x + 0.4, tab)
-                d.box("met4", x + 0.15, tab - 0.25, x + 0.65, y + 0.65)
-                continue
-            side, item = units[(row, column)]
-            net = bottom_net(item, side)
-            tab = d.mim(x, y, SIDES.get(item, UNIT))
-            d.top_vias(x, y, SIDES.get(item, UNIT))
+                short = x + 0.4 if column < columns // 2 else x + UNIT - 0.4
+                d.square("via3", short, y + 0.4, 0.2)
+                d.via3(short, tab)
+                d.box("met4", short - 0.25, tab - 0.25, short + 0.25, y + 0.65)
+            else:
+                side, item = units[(row, column)]
+                tab = d.mim(x, y, SIDES.get(item, UNIT))
+                d.top_vias(x, y, SIDES.get(item, UNIT))
             d.via2(track[net], tab)
             d.box("met2", track[net] - 0.16, tab - 0.6, track[net] + 0.16, tab)
             d.via1(track[net], tab - 0.6)
         for net, x in track.items():
-            high = max(row for (row, col), (side, item) in units.items() if col == column and bottom_net(item, side) == net)
+            high = max(row for row in range(rows) if net_at(row, column) == net)
             pins.append((x, ys[high] - 1.0 + 0.16, net))
 
     # top plates: met4 down each column, joined below the first active row and strapped down the centre gap
