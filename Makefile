@@ -6,7 +6,7 @@ SIM := signoff sim $(CONFIG)
 CORNERS_OP := ss_cold ff_hot
 CYCLES ?= 128
 
-.PHONY: all setup rtl gds test unit signoff typical op noise tone layout-plot clean
+.PHONY: all setup rtl gds test unit signoff typical crossed op noise tone layout-plot clean
 
 all: rtl
 
@@ -49,6 +49,10 @@ typical: setup rtl gds
 	signoff run signoff/typical/typical.toml
 	@echo "Still open (signoff/pending, key and reason):"
 	@grep -v '^#' signoff/pending | sed '/^ *$$/d'
+
+# each block's shortest bench at the crossings of process, supply, temperature and passives
+crossed: gds
+	signoff run signoff/crossed/crossed.toml
 
 # operating points of every OTA in both phases
 op:
