@@ -68,8 +68,8 @@ tone: rtl gds
 	mkdir -p doc/plots
 	$(PYTHON) benches/plot_tone.py build/signoff/weyhybrid.sim.adc_tone/spec/adc_tone/tt/samples.txt doc/plots/tone_tt_$(CYCLES).png \
 	  "whole circuit, extracted residue amplifier, tt, -6 dBFS tone, $(CYCLES) cycles"
-	if [ $(CYCLES) -ge 512 ]; then $(PYTHON) benches/plot_spectrum.py build/signoff/weyhybrid.sim.adc_tone/spec/adc_tone/tt/samples.txt \
-	  doc/plots/tone_spectrum_tt_$(CYCLES).png "whole circuit, extracted residue amplifier, tt, $(CYCLES) samples"; fi
+	if [ $(CYCLES) -ge 512 ]; then $(PYTHON) benches/plot_tone.py build/signoff/weyhybrid.sim.adc_tone/spec/adc_tone/tt/samples.txt \
+	  doc/plots/tone_spectrum_tt_$(CYCLES).png "whole circuit, extracted residue amplifier, tt, $(CYCLES) samples" --spectrum; fi
 
 # picture of the drawn residue amplifier for the datasheet
 layout-plot: build/gds/residue_amp.gds
