@@ -90,8 +90,8 @@ rdn5 decision dn5 100
 
 * calibration controls
 * cal_up is low (c = -1) in even cycles and high (c = +1) in odd ones, changing on the clock edge as phi1 starts, so a flash window that followed it directly would move before strobe2
-* cal_en falls in cycle 10, so cycles 10 and 11 give the residue without a step
-vcal_en cal_en_src 0 pwl(0 {vddd} 503n {vddd} 503.1n 0)
+* cal_en falls in cycle 12, so cycles 12 and 13 give the residue without a step
+vcal_en cal_en_src 0 pwl(0 {vddd} 603n {vddd} 603.1n 0)
 rcal_en cal_en_src cal_en 200
 vcal_up cal_up_src 0 pulse(0 {vddd} 50n 0.1n 0.1n 49.9n 100n)
 rcal_up cal_up_src cal_up 200
@@ -107,18 +107,20 @@ rdither1 dither1_src dither1 200
 .control
 set num_threads=1
 save v(resp) v(resn) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
-tran 0.1n 625n 0 0.5n
+tran 0.1n 725n 0 0.5n
 
 let r = v(resp) - v(resn)
 let count = (v(q0) gt half_vddd) + (v(q1) gt half_vddd) + (v(q2) gt half_vddd) + (v(q3) gt half_vddd)
 + + (v(q4) gt half_vddd) + (v(q5) gt half_vddd) + (v(q6) gt half_vddd)
 
-* no-step residue of cycle 11, decided in cycle 12
-meas tran r_off find r at=599.4n
-meas tran count_off find count at=620n
+* no-step residue of cycle 13, decided in cycle 14
+meas tran r_off find r at=699.4n
+meas tran count_off find count at=720n
 
-* cycles 2 to 9 toggle, residue n is read at the end of its phi2 and its count during cycle n + 1
-let cycle = 2
+* cycles 4 to 11 toggle, residue n is read at the end of its phi2 and its count during cycle n + 1
+* the first cycles are left out because the residue amplifier's common-mode feedback starts from the
+* operating point, and its output common mode still sits near 1.1 V in cycle 2 at ff_hot
+let cycle = 4
 let up_cycles = 0
 let down_cycles = 0
 let up_total = 0

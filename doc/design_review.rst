@@ -136,3 +136,69 @@ it. A case marked open is on the pending list (signoff/pending) and is not yet c
        logic takes d1 on the rise of clk and d2 on its fall.
      - adc_dc samples the held outputs at exactly those edges. The flow's input delays
        are open with the flow.
+
+Review of the first circuit
+---------------------------
+
+The landed netlists were read against the plan and single blocks were run at the locked
+corners and at crossings of process, supply, temperature and passives. The cases below are
+the faults that the locked rows could not see. Each has a row of the project's own or a
+recorded run, and the crossings are held by signoff/crossed.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - bootstrap_switch at ff, 1.89 V and 125 C with the input near 1.3 V: the boosted gate
+       sat at 2.8 V, one device saw 2.20 V from source to gate and another 2.05 V from drain
+       to source as the clock fell, beyond the 1.95 V range of the kit's 1.8 V models.
+     - serious
+     - The node that turns the boost device on swings only between the bottom plate and vdda,
+       on a slow local copy of the clock. The gate is released through a weak long device
+       under a low-threshold cascode, and the bottom plate and gate stay grounded until the
+       boost device is off (doc/failures/bootstrap-switch-stress.md).
+     - bootstrap_stress row at every corner and crossing: 1.926 V worst at ff_hot and
+       1.929 V at ff 1.89 V -40 C (schematic). The main switch's gate stands 2.71 to 2.88 V
+       above its bulk while on, by design.
+   * - R3-2
+     - The non-overlap gap of clock_gen was 0.37 ns at tt and 0.25 ns at ff 1.89 V -40 C,
+       against 0.4 to 1.5 ns, where the sub-ADC's U plate switches come closest to joining
+       the input to a ladder tap.
+     - serious
+     - Longer back-off inverters (0.5 and 0.6 um channels).
+     - clock_nonoverlap row: the gap between the 10% points of the two edges is at least
+       0.4 ns at every corner and crossing (0.50 ns at ff_hot, 0.47 ns at ff -40 C, schematic).
+   * - R3-3
+     - The stated strobe delays were not the circuit's. strobe1 came 0.24 to 0.51 ns after
+       phi2, while the sub-ADC U plates were still short of their taps, and strobe2 came 1.6
+       to 2.4 ns into phi1 behind a poly and MIM delay that does not track the MOS tap gates.
+     - minor
+     - strobe1 waits on two 0.6 um inverters and strobe2 on four 1 um inverters, and both
+       fall with their delayed phase. The datasheet takes every delay from clock_timing. The
+       sub-ADC threshold bench also found the slice's threshold pulled low by kickback
+       through weak tap gates, and those gates were widened
+       (doc/failures/subadc-tap-gate-kickback.md).
+     - clock_timing at every corner and crossing, and the subadc_threshold and
+       flash_threshold rows, which run from clock_gen's own strobes.
+   * - R3-4
+     - On a fresh clone, `make typical` printed every row met at tt and then ended in an
+       error, because adc_dc cannot print the agreement figure before the model exists.
+     - minor
+     - `make typical` runs signoff/typical/typical.toml, the tt rows that the built circuit
+       can meet, and then lists the open rows of signoff/pending with their reasons.
+     - `make typical` on a fresh clone with an empty HOME.
+   * - R3-5
+     - int1_noise folded all of the OTA's noise by 2·band/fs, so the in-band flicker noise
+       counted at about a sixteenth of its weight (3.1e-10 V^2 at tt).
+     - minor
+     - The white part of each OTA device's noise is folded, and its flicker part is
+       integrated directly from the lowest bin of a 2^14-sample record to 625 kHz
+       (doc/failures/int1-noise-flicker-folding.md).
+     - make noise (schematic, .noise estimate): 1.75e-9 V^2 at tt, 2.28e-9 at ss_hot and
+       2.40e-9 at ff_hot against the 2.6e-9 V^2 budget.

@@ -23,7 +23,7 @@ which cancels the first stage's quantization error and leaves the flash error di
   d1, d2 (held by latches in the converter) --> capture --> recombine --> y[15:0]
 ```
 
-Every block is a hand-written SPICE subcircuit under spice/, one block a file, with the reasons for its sizes beside the devices. The logic is SystemVerilog under rtl/. The design and its faults are described in doc/datasheet.rst and doc/design_review.rst, and each design failure met so far has a note in doc/failures/.
+Every block is a hand-written SPICE subcircuit under spice/, one block a file, with the reasons for its sizes beside the devices. The residue amplifier is also drawn, by one klayout.db script (layout/residue_amp.py), and the converter simulates its extracted netlist. The logic is SystemVerilog under rtl/. The design and its faults are described in doc/datasheet.rst and doc/design_review.rst, and each design failure met so far has a note in doc/failures/.
 
 ## Results
 
@@ -57,25 +57,26 @@ Other recorded runs, all on the schematics:
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on these machines, and runs it on every configuration in signoff/. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, signoff/pending, which also lists the parts not yet built. The benches run in ngspice 45 with the SKY130 models of the kit under $PDK_ROOT, the logic in Icarus Verilog and Yosys, and the measurements in Python with NumPy.
+The project needs `signoff`, the sign-off command installed on these machines, and runs it on every configuration in signoff/. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, signoff/pending, which also lists the parts not yet built. The benches run in ngspice 45 with the SKY130 models of the kit under $PDK_ROOT, the logic in Icarus Verilog and Yosys, the measurements in Python with NumPy, and the drawn residue amplifier is written by KLayout's Python module ($PYTHON_EXE) and checked and extracted by Magic and Netgen through `signoff`.
 
 Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make typical` | the converter and its blocks at the typical corner, on their own benches (about 12 minutes) |
-| `make test` | the unit tests, then `signoff run` on every configuration in signoff/ (about 20 minutes on 8 cores) |
+| `make typical` | the converter and its blocks at the typical corner (signoff/typical/typical.toml), then the rows still open with their reasons |
+| `make test` | the unit tests, then `signoff run` on every configuration in signoff/: weyhybrid.toml (every row of the specification) and residue_amp.toml (the drawn amplifier's DRC, LVS and settling) |
 
-Longer runs are make targets whose results are recorded: `make op` (each OTA's operating point in both phases at ss_cold and ff_hot), `make noise` (INT1's in-band noise, an estimate from .noise) and `make tone CYCLES=N` (the whole circuit on a -6 dBFS tone).
+`make gds` draws the residue amplifier into build/gds/, extracts it and merges each transistor's parallel fingers into one device (build/extracted/residue_amp_merged.spice), which the benches of weyhybrid.toml, residue_amp.toml and typical/typical.toml simulate (the crossings and the op tables use the schematic). Longer runs are make targets whose results are recorded: `make crossed` (each block's shortest bench at six crossings of process, supply, temperature and passives), `make op` (each OTA's operating point in both phases at ss_cold and ff_hot, schematic), `make noise` (INT1's in-band noise, an estimate from .noise), `make tone CYCLES=N` (the whole circuit on a -6 dBFS tone) and `make layout-plot` (the picture of the drawn amplifier).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | leaf blocks (signoff cells) and the levels above them |
-| benches/ | ngspice decks, the whole-circuit command benches and the Icarus bench that forms codes |
+| layout/ | the klayout.db script that draws the residue amplifier |
+| benches/ | ngspice decks, the whole-circuit command benches, their post scripts and the Icarus bench that forms codes |
 | rtl/ | capture and recombine |
-| python/weyhybrid/ | measurement code: decisions, codes through the RTL, spectra |
-| signoff/ | the configuration, the specification's locked limits and the open items |
+| python/weyhybrid/ | measurement code: decisions, codes through the RTL, spectra, trip points, terminal stress, finger merging |
+| signoff/ | the configurations, the specification's locked limits and the open items; typical/ and crossed/ hold the two recorded configurations that CI does not run |
 | tests/ | unit tests, planted faults (tests/faults/) and test inputs (tests/cases/) |
 | doc/ | datasheet, design review, failure notes and plots |
