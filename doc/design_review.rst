@@ -33,8 +33,10 @@ it. A case marked open is on the pending list (signoff/pending) and is not yet c
      - serious
      - The flash window moves two taps with the forced step, and the logic adds the
        shift back.
-     - Window taps and their control are built in the flash (held inactive). The
-       model's calibration run with threshold errors is open.
+     - Window taps and their control are built in the flash (held inactive), and the
+       subadc_threshold row measures the sub-ADC's threshold errors (mean -0.5 mV and sigma
+       9.4 mV in W at ss_hot, 30 mismatch samples, schematic). The model's calibration run
+       with threshold errors is open.
    * - DR-3
      - With a residue gain below 2 the last flash bin is narrow, and the mean of D2
        is biased by 0.7% at Ga = 1.94.
@@ -47,7 +49,9 @@ it. A case marked open is on the pending list (signoff/pending) and is not yet c
      - serious
      - The moving window cancels flash offsets to first order, and the model draws them
        from the measured sigma.
-     - Open, with the model.
+     - The flash_threshold row measures the flash's threshold sigma at the residue (3.8 mV
+       at tt and ss_hot, 30 mismatch samples, schematic), which the model will draw from. The
+       model's calibration with drawn offsets is open.
    * - DR-5
      - The DACs would close on the previous decision for up to 3 ns of phi2, since D1
        arrives late, and kick the residue amplifier and INT1 by up to a volt.
@@ -62,7 +66,9 @@ it. A case marked open is on the pending list (signoff/pending) and is not yet c
      - serious
      - Unity-gain frequency at least 650 MHz and 65 to 75 degrees at both slow corners,
        with beta from the real capacitors.
-     - residue_ac and residue_step.
+     - residue_ac and residue_step on the extracted amplifier: 0.151% at ss_hot and 0.0008% at
+       ss_cold. The drawn amplifier reaches 587 MHz at ss_hot, under the 650 MHz aimed for,
+       because its outputs carry about 94 fF of wiring each. The settling row holds with that.
    * - DR-7
      - The thermometer DAC of INT1 is unshaped, and the SNDR budget had no line for
        its unit mismatch.
@@ -99,9 +105,10 @@ it. A case marked open is on the pending list (signoff/pending) and is not yet c
      - minor
      - Cs1 raised to 1.5 pF, thermal budget 2.6e-9 V^2, integrator swing budgets
        +/-0.4 V and +/-0.2 V.
-     - make noise (schematic): 1.50e-9 V^2 at tt and 2.11e-9 V^2 at ff_hot, an estimate from .noise
-       (doc/failures/int-noise-referral.md gives the referral). X1 and X2 peaks are printed by
-       adc_dc (about 0.25 V and 0.16 V at +/-0.5 of full scale, schematic).
+     - make noise (schematic): 1.75e-9 V^2 at tt and 2.40e-9 V^2 at ff_hot, an estimate from .noise
+       with in-band flicker counted directly (R3-5; doc/failures/int-noise-referral.md gives the
+       referral). X1 and X2 peaks are printed by adc_dc (at most 0.26 V and 0.14 V at +/-0.5
+       of full scale, signoff run, extracted residue amplifier).
    * - R2-1
      - In phi2 INT2's input plates were only shorted p to n, so nothing restored the
        summing-node common mode after injection or power-up.
