@@ -27,33 +27,47 @@ Every block is a hand-written SPICE subcircuit under spice/, one block a file, w
 
 ## Results
 
-Every figure below comes from the transistor schematics with estimated wire loads, in the whole `signoff run signoff/weyhybrid.toml` that `make test` runs, unless the run named says otherwise. No block is drawn yet, so nothing is extracted. Rows of the real-number model, the calibration, the logic's benches and the flow are open and listed in signoff/pending.
+Every figure below comes from the whole `signoff run signoff/weyhybrid.toml` that `make test` runs, at the four locked corners, unless the run named says otherwise. Benches that hold the residue amplifier simulate its drawn and extracted netlist, and every other block is simulated as its schematic with estimated wire loads. Rows of the real-number model, the calibration, the logic's benches and the flow are open and listed in signoff/pending.
 
 | Row (specification) | Limit | Result | Source and run |
 |---|---|---|---|
-| Mean of 32 codes after 16 settling cycles, DC at -0.5, 0 and +0.5 of full scale, every corner | at most 0.5% of full scale | 0.26% worst (ff_hot, -0.5) | schematic, adc_dc |
-| The same at the typical corner alone | at most 0.5% | 0.13% worst (-0.5) | schematic, adc_dc |
-| Analog supply power, typical corner, converting | at most 6 mW | 2.49 mW | schematic, adc_dc |
-| INT1 OTA with its SC load: DC gain, phase margin, CMFB phase margin | at least 40 dB, 60 deg, 60 deg | 60.6 dB, 84.6 deg, 99.2 deg (worst corners) | schematic, ota_int1_ac |
-| INT2 OTA, the same | at least 40 dB, 60 deg, 60 deg | 58.8 dB, 87.0 deg, 97.0 deg | schematic, ota_int2_ac |
-| Residue amplifier OTA, the same | at least 40 dB, 60 deg, 60 deg | 51.1 dB, 93.9 deg, 82.9 deg | schematic, residue_ac |
-| Residue 22 ns into phi2 against its final value, slow corners | at most 0.5%, extracted | 0.036% (ss_hot) on the schematic; not drawn yet | schematic, residue_step |
-| Comparator offset sigma, 30 mismatch samples | at most 8 mV | 2.55 mV worst (ss_hot); 2.50 mV at tt | schematic, comparator_offset |
+| Mean of 32 codes after 16 settling cycles, DC at -0.5, 0 and +0.5 of full scale, every corner | at most 0.5% of full scale | 0.13% worst (ss_cold) | adc_dc, extracted residue amplifier |
+| The same at the typical corner alone | at most 0.5% | 0 | adc_dc |
+| Analog supply power, typical corner, converting | at most 6 mW | 2.50 mW | adc_dc |
+| INT1 OTA with its SC load: DC gain, phase margin, CMFB phase margin | at least 40 dB, 60 deg, 60 deg | 60.6 dB, 84.6 deg, 99.2 deg (worst corners) | ota_int1_ac, schematic |
+| INT2 OTA, the same | at least 40 dB, 60 deg, 60 deg | 58.8 dB, 87.0 deg, 97.0 deg | ota_int2_ac, schematic |
+| Residue amplifier OTA, the same | at least 40 dB, 60 deg, 60 deg | 51.1 dB, 93.4 deg, 81.7 deg | residue_ac, extracted |
+| Residue 22 ns into phi2 against its final value, slow corners | at most 0.5%, extracted | 0.151% (ss_hot), 0.0008% (ss_cold) | residue_step, extracted; also in `signoff run signoff/residue_amp.toml` with DRC and LVS |
+| Comparator offset sigma, 30 mismatch samples | at most 8 mV | 2.55 mV worst (ss_hot); 2.50 mV at tt | comparator_offset, schematic |
 | SNDR after calibration, -6 dBFS near 200 kHz (model) | at least 64 dB | open: the model is not built | - |
 | Calibrated G against the residue gain (model) | at most 1% | open | - |
 | Mean code of the model against the transistors | at most 0.5% | open | - |
 | Logic bench, reset test, flow slack and violations | 0 failures, 0 unknowns, slack at least 0, 0 violations | open | - |
 
-The project holds three more rows of its own, met at every corner: no cycle's D2 differs from the flash code of the residue that U, X1, X2 and D1 call for outside 30 mV of a threshold (adc_dc), INT2's summing nodes return to within 0.4 mV of vcmi 30 cycles after a 0.6 V start (int2_cm_recovery), and no flash count moves with a toggling calibration step (cal_step).
+The project holds rows of its own, each met at the corners named:
 
-Other recorded runs, all on the schematics:
+| Row | Limit | Result | Source |
+|---|---|---|---|
+| residue_consistency: cycles whose D2 is not the flash code of the residue that U, X1, X2 and D1 call for, outside 30 mV of a threshold | 0 | 0 at every corner | adc_dc |
+| int2_cm_recovery: INT2 summing nodes against vcmi 30 cycles after a 0.6 V start | at most 10 mV | 0.40 mV (ff_hot) | schematic |
+| calibration_window: flash counts that move with a toggling calibration step | 0 | 0 at every corner | cal_step, extracted residue amplifier |
+| bootstrap_stress: worst terminal voltage of any bootstrap_switch device | at most 1.95 V | 1.926 V (ff_hot) | schematic |
+| clock_nonoverlap: smaller non-overlap gap, 10% to 10% | at least 0.4 ns | 0.50 ns (ff_hot) | clock_timing, schematic |
+| subadc_threshold: sub-ADC threshold error in W, mean ± 3 sigma of 30 samples, tt and ss_hot | within ±67 mV | -35.0 mV worst (tt) | schematic |
+| flash_threshold: flash threshold error at the residue, the same | within ±67 mV | -30.7 mV worst (ss_hot) | schematic |
+| residue_gain_range and residue_gain_spread: residue gain of 30 samples, tt and ff_hot | 1.8 to 2.2, sigma at most 0.01 | 1.931 to 1.985, sigma 0.0080 | extracted |
+
+The drawn residue amplifier passes DRC (the kit's KLayout deck and Magic's full rules) and LVS, measures 117.4 by 216.2 um, and its planted fault (a feedback unit's top plate left off its via) is caught by LVS (`signoff run signoff/residue_amp.toml`, SIGNOFF PASS).
+
+Other recorded runs:
 
 | Run | Result |
 |---|---|
-| `make tone CYCLES=128`, tt | the output follows a -6 dBFS tone at 156 kHz (doc/plots/tone_tt_128.png); 9.2 s of CPU a cycle on one core |
-| `make noise` | INT1 in-band noise 1.50e-9 V^2 at tt, 1.97e-9 at ss_hot and 2.11e-9 at ff_hot against a budget of 2.6e-9, an estimate from .noise |
-| `make op` | smallest margin to saturation in either phase: 110, 100 and 25 mV at ss_cold and 84, 72 and 64 mV at ff_hot for the INT1, INT2 and residue OTAs |
-| `make test` | 18 minutes on 8 cores |
+| `make crossed` | every row met at the six crossings (schematic), table in doc/datasheet.rst |
+| `make noise` | INT1 in-band noise 1.75e-9 V^2 at tt, 2.28e-9 at ss_hot and 2.40e-9 at ff_hot against a budget of 2.6e-9, an estimate from .noise with in-band flicker counted directly (schematic) |
+| `make op` | smallest margin to saturation in either phase: 110, 100 and 25 mV at ss_cold and 84, 72 and 64 mV at ff_hot for the INT1, INT2 and residue OTAs (schematic) |
+| `make tone CYCLES=128`, tt | the output follows a -6 dBFS tone at 156 kHz (doc/plots/tone_tt_128.png, schematic, before the repairs of the first review) |
+| `make test` | weyhybrid.toml alone took 164 minutes of CPU (41 minutes on 4 cores), residue_amp.toml about 2 |
 
 ## Tools
 
