@@ -40,18 +40,20 @@ Ports
    * - d1_0 to d1_5
      - out
      - vddd
-     - sub-ADC thermometer code, held from about 6 ns after the fall of clk for a whole cycle
+     - sub-ADC thermometer code, held from 3.2 to 6.3 ns after the fall of clk for a whole cycle
    * - d2_0 to d2_6
      - out
      - vddd
-     - flash thermometer code of the previous residue, held from about 6 ns after the rise of clk
+     - flash thermometer code of the previous residue, held from 4.6 to 8.1 ns after the rise of clk
    * - vdda, vddd, vss
      - supply
      - 1.71 to 1.89 V
      - analog and digital supplies and ground
 
 The logic takes d1 on the rise of clk and d2 on the fall that follows, so sample n pairs D1[n]
-with the D2 of its own residue. Both inputs have about 20 ns of setup and hold at those edges.
+with the D2 of its own residue. Both inputs have at least 17 ns of setup and 28 ns of hold at those
+edges. The output delays are the earliest and latest changes in adc_dc at +0.5 of full scale over
+the four locked corners (ff_hot to ss_cold, signoff run, extracted residue amplifier).
 
 Timing
 ------

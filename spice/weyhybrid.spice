@@ -21,7 +21,7 @@ xres vinp vinn x1p x1n x2p x2n dp0 dp1 dp2 dp3 dp4 dp5 dn0 dn1 dn2 dn3 dn4 dn5 d
 xflash resp resn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 vcmo_res cal_en_s cal_up_s phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db strobe2 d2p0 d2p1 d2p2 d2p3 d2p4 d2p5 d2p6 d2n0 d2n1 d2n2 d2n3 d2n4 d2n5 d2n6 vdda vddd vss flash
 
 * held decisions
-* d1 changes about 2 ns into phi2 and d2 about 2 ns into phi1, so the logic takes d1 on the rise of clk and d2 on its fall
+* d1 changes 3 to 6 ns into phi2 and d2 5 to 8 ns into phi1, so the logic takes d1 on the rise of clk and d2 on its fall
 xl1_0 dp0 dn0 d1_0 vddd vss decision_latch
 xl1_1 dp1 dn1 d1_1 vddd vss decision_latch
 xl1_2 dp2 dn2 d1_2 vddd vss decision_latch
