@@ -199,7 +199,8 @@ recorded run, and the crossings are held by signoff/crossed.toml.
      - minor
      - `make typical` runs signoff/typical/typical.toml, the tt rows that the built circuit
        can meet, and then lists the open rows of signoff/pending with their reasons.
-     - `make typical` on a fresh clone with an empty HOME.
+     - `make typical` on a fresh clone with an empty HOME: SIGNOFF PASS for the 19 rows at tt,
+       then the open rows, and status 0 (15 minutes, 50 minutes of CPU).
    * - R3-5
      - int1_noise folded all of the OTA's noise by 2·band/fs, so the in-band flicker noise
        counted at about a sixteenth of its weight (3.1e-10 V^2 at tt).

@@ -77,7 +77,7 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make typical` | the converter and its blocks at the typical corner (signoff/typical/typical.toml), then the rows still open with their reasons |
+| `make typical` | the converter and its blocks at the typical corner (signoff/typical/typical.toml), then the rows still open with their reasons (15 minutes, 50 minutes of CPU) |
 | `make test` | the unit tests, then `signoff run` on every configuration in signoff/: weyhybrid.toml (every row of the specification) and residue_amp.toml (the drawn amplifier's DRC, LVS and settling) |
 
 `make gds` draws the residue amplifier into build/gds/, extracts it and merges each transistor's parallel fingers into one device (build/extracted/residue_amp_merged.spice), which the benches of weyhybrid.toml, residue_amp.toml and typical/typical.toml simulate (the crossings and the op tables use the schematic). Longer runs are make targets whose results are recorded: `make crossed` (each block's shortest bench at six crossings of process, supply, temperature and passives), `make op` (each OTA's operating point in both phases at ss_cold and ff_hot, schematic), `make noise` (INT1's in-band noise, an estimate from .noise), `make tone CYCLES=N` (the whole circuit on a -6 dBFS tone) and `make layout-plot` (the picture of the drawn amplifier).
