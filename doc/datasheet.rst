@@ -411,5 +411,23 @@ CYCLES=128, on the schematics before the repairs of the first review). The codes
 input, shaped quantization noise riding on it. A record this short holds four bins of the 625 kHz
 band, so it shows tracking and no SNDR.
 
-Figures of the real-number model, the calibration and the logic's flow are open, and so is the
-1024-cycle transistor tone (signoff/pending).
+Tone record
+-----------
+
+.. image:: plots/tone_spectrum_tt_1024.png
+
+The whole circuit at tt converted 16 + 1024 cycles of a -6 dBFS tone at 195.3 kHz (make tone
+CYCLES=1024, extracted residue amplifier and every other block as schematic). Over the 625 kHz band
+its SNDR is 69.72 dB, with a four-term Blackman-Harris window and G kept at its nominal 2. Transient
+devices are silent, so the record holds no thermal or flicker noise, and the calibration is not in
+it. The run took 8.94 s of CPU a cycle on one core. It was made on the drawing whose dummy
+capacitor ring floated, one commit before the ring was tied to vss.
+
+The record reads 1.6 dB under the 71.3 dB that the first circuit's schematics gave with the same
+bench. Its third harmonic is at -68.7 dBc. The recorded D1 and D2 were recombined again outside the
+project with fixed values of G from 1.88 to 2.5, and the SNDR rose to 71.7 dB near G = 2.3, with the
+third harmonic at -72.8 dBc. Most of the loss is therefore a mismatch between the drawn stage's
+effective gain and the nominal G, which the foreground calibration is to measure. The calibration
+and the model are not built yet.
+
+Figures of the real-number model, the calibration and the logic's flow are open (signoff/pending).
