@@ -68,7 +68,7 @@ Other recorded runs:
 | `make op` | smallest margin to saturation in either phase: 110, 100 and 25 mV at ss_cold and 84, 72 and 64 mV at ff_hot for the INT1, INT2 and residue OTAs (schematic) |
 | `make tone CYCLES=1024`, tt | SNDR 69.72 dB over 1024 samples of a -6 dBFS tone at 195.3 kHz, with the extracted residue amplifier and every other block as schematic, without device noise and with G = 2 (doc/plots/tone_spectrum_tt_1024.png); 8.94 s of CPU a cycle on one core |
 | `make tone CYCLES=128`, tt | the output follows a -6 dBFS tone at 156 kHz (doc/plots/tone_tt_128.png, schematic, before the repairs of the first review) |
-| `bash .ci/run` (`make test`) on a fresh clone | 28 minutes on 8 cores, 2.5 hours of CPU in all |
+| `bash .ci/run` (`make test`) on a fresh clone | 26 and 28 minutes on 8 cores in two runs, 3.3 and 2.5 hours of CPU in all (the first figure with the machine to itself) |
 
 ## Tools
 
