@@ -13,14 +13,26 @@ all: rtl
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
-# rtl and its benches must compile cleanly
-rtl: build/rtl/codes_tb.vvp
+LOGIC := rtl/capture.sv rtl/recombine.sv rtl/divider.sv rtl/calibration.sv rtl/weyhybrid_logic.sv
+
+# rtl, the model and their benches must compile cleanly, and the logic must synthesise
+rtl: build/rtl/codes_tb.vvp build/rtl/logic_tb.vvp build/rtl/model_tb.vvp build/rtl/synth.log
 
 build/rtl/codes_tb.vvp: rtl/capture.sv rtl/recombine.sv benches/codes_tb.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
-	yosys -q -p "read_slang rtl/capture.sv rtl/recombine.sv; hierarchy -check -top recombine; synth -top recombine" > build/rtl/synth_recombine.log
-	yosys -q -p "read_slang rtl/capture.sv rtl/recombine.sv; hierarchy -check -top capture; synth -top capture" > build/rtl/synth_capture.log
+
+build/rtl/logic_tb.vvp: $(LOGIC) model/weyhybrid_model.sv model/logic_tb.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $^
+
+build/rtl/model_tb.vvp: $(LOGIC) model/weyhybrid_model.sv model/model_tb.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $^
+
+build/rtl/synth.log: $(LOGIC)
+	mkdir -p build/rtl
+	yosys -q -p "read_slang $(LOGIC); hierarchy -check -top weyhybrid_logic; synth -top weyhybrid_logic -flatten; tee -o $@ stat" > /dev/null
 
 # drawn blocks, and their extracted netlists with parallel fingers merged, which the benches simulate
 gds: build/gds/residue_amp.gds build/extracted/residue_amp_merged.spice

@@ -12,7 +12,7 @@ module codes_tb;
     logic signed [2:0] d1_code;
     logic signed [3:0] d2_code;
     logic              pair_valid;
-    logic [17:0]       g_inv;
+    logic [17:0]       g, g_inv;
     logic [17:0]       g_inv_in;
     logic              g_load = 1'b0;
     logic signed [15:0] y;
@@ -25,7 +25,8 @@ module codes_tb;
 
     capture capture_0 (.clk, .rst_n, .d1, .d2, .d1_code, .d2_code, .valid(pair_valid));
     recombine recombine_0 (.clk, .rst_n, .valid_in(pair_valid), .d1_code, .d2_code,
-                           .g_load, .g_inv_in, .g_inv, .y, .valid_out(y_valid));
+                           .step_en(1'b0), .step_up(1'b0), .dither(2'b00),
+                           .g_load, .g_in(18'd131072), .g_inv_in, .g, .g_inv, .y, .valid_out(y_valid));
 
     task automatic cycle(input logic [5:0] next_d1, input logic [6:0] next_d2);
         d1 = next_d1;

@@ -1,0 +1,84 @@
+#!/usr/bin/env python3
+"""Self-checking testbench of the logic around the model, and the reset test, in Icarus."""
+
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+
+from weyhybrid.spectrum import sndr_db  # noqa: E402
+
+SOURCES = ["rtl/capture.sv", "rtl/recombine.sv", "rtl/divider.sv", "rtl/calibration.sv", "rtl/weyhybrid_logic.sv",
+           "model/weyhybrid_model.sv", "model/logic_tb.sv"]
+RATE, BAND = 20e6, 625e3
+# review case DR-1: the ideal loop and back end read about 70.7 dB, and the inverted correction 58.7 dB
+KNOWN_ANSWER_DB = 70
+
+CASES = [
+    ("reset", []),
+    ("gain_1.8", ["+case=gain", "+ga=1.8"]),
+    ("gain_2.0", ["+case=gain", "+ga=2.0", "+codes=codes_gain_2.0.txt"]),
+    ("gain_2.2", ["+case=gain", "+ga=2.2"]),
+    ("dc_zero", ["+case=dc", "+vin_fs=0"]),
+    ("dc_plus_half", ["+case=dc", "+vin_fs=0.5"]),
+    ("dc_minus_half", ["+case=dc", "+vin_fs=-0.5"]),
+    ("reset_mid", ["+case=reset_mid"]),
+    ("exit", ["+case=exit"]),
+]
+
+
+def figure(text, name, case):
+    found = re.findall(rf"^{name} = (\d+)$", text, re.M)
+    if len(found) != 1:
+        raise SystemExit(f"case {case} printed no single {name}; its output:\n{text}")
+    return int(found[0])
+
+
+def run_case(folder, case, options):
+    image = folder / ("logic_tb_reference.vvp" if case == "exit" else "logic_tb.vvp")
+    arguments = ["+case=reset"] if case == "reset" else options
+    done = subprocess.run(["vvp", "-n", str(image), *arguments], cwd=folder, capture_output=True, text=True)
+    (folder / f"{case}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "ERROR" in done.stdout:
+        raise SystemExit(f"case {case} did not run ({done.returncode}): {done.stdout[-500:]} {done.stderr[-500:]}")
+    return done.stdout
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="logic_"))
+    sources = [str(ROOT / name) for name in SOURCES]
+    for image, extra in (("logic_tb.vvp", []), ("logic_tb_reference.vvp", ["-Plogic_tb.WITH_REFERENCE=1"])):
+        subprocess.run(["iverilog", "-g2012", "-Wall", *extra, "-o", str(folder / image), *sources], check=True)
+
+    with ThreadPoolExecutor(max_workers=int(os.environ.get("WEYHYBRID_LOGIC_JOBS", "2"))) as pool:
+        outputs = dict(zip([case for case, _ in CASES], pool.map(lambda item: run_case(folder, *item), CASES)))
+
+    failures = unknown = 0
+    for case, text in outputs.items():
+        failures += figure(text, "failures", case)
+        unknown += figure(text, "unknown_outputs", case)
+        for line in text.splitlines():
+            if line.startswith(("FAIL", "g =", "exit_worst")):
+                print(f"# {case}: {line}")
+
+    sndr = sndr_db(np.loadtxt(folder / "codes_gain_2.0.txt"), RATE, BAND)
+    print(f"known_answer_sndr_db = {sndr:.3f}")
+    if sndr < KNOWN_ANSWER_DB:
+        print(f"# gain_2.0: FAIL SNDR {sndr:.2f} dB below the known answer of {KNOWN_ANSWER_DB} dB")
+        failures += 1
+
+    print(f"cases = {len(CASES)}")
+    print(f"failures = {failures}")
+    print(f"unknown_outputs = {unknown}")
+
+
+if __name__ == "__main__":
+    main()

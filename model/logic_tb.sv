@@ -1,0 +1,224 @@
+`timescale 1ns / 1ps
+
+// Self-checking testbench of the logic around the model. +case= picks one of
+// gain (with +ga=), dc (with +vin_fs=), reset_mid, exit and reset. Every check that fails
+// prints a line starting with FAIL, and the run ends by printing failures and unknown_outputs.
+module logic_tb;
+
+    localparam real PI = 3.14159265358979;
+    localparam int  RECORD = 16384;
+    localparam int  TONE_BINS = 163;
+    localparam int  CALIBRATION_LIMIT = 140000;
+    localparam int  EXIT_BOUND = 4 * 2048 + 8;
+    parameter  bit  WITH_REFERENCE = 1'b0;
+
+    logic        clk = 1'b0;
+    logic        rst_n = 1'b1;
+    logic        cal_start = 1'b0;
+    logic [5:0]  d1;
+    logic [6:0]  d2;
+    logic        cal_en, cal_up;
+    logic [1:0]  dither;
+    logic signed [15:0] y;
+    logic        y_valid;
+    logic [17:0] g;
+    logic        cal_done, cal_fail;
+    real         vin = 0.0;
+    real         vin_fs = 0.0;
+    bit          dc_input = 1'b0;
+    longint      cycle = 0;
+    int          failures = 0;
+    int          unknown_outputs = 0;
+    string       test_case, codes_path;
+
+    weyhybrid_model model_0 (.clk, .vin, .cal_en, .cal_up, .dither, .d1, .d2);
+
+    weyhybrid_logic dut (
+        .clk, .rst_n, .cal_start, .d1, .d2, .cal_en, .cal_up, .dither,
+        .y, .y_valid, .g, .cal_done, .cal_fail
+    );
+
+    // a second converter that is never calibrated, for the exit case
+    logic [5:0]         d1_reference;
+    logic [6:0]         d2_reference;
+    logic signed [15:0] y_reference;
+    generate
+        if (WITH_REFERENCE) begin : reference
+            logic       unused_en, unused_up, unused_valid, unused_done, unused_fail;
+            logic [1:0] unused_dither;
+            logic [17:0] unused_g;
+            weyhybrid_model model_1 (.clk, .vin, .cal_en(1'b0), .cal_up(1'b0), .dither(2'b00),
+                                     .d1(d1_reference), .d2(d2_reference));
+            weyhybrid_logic logic_1 (
+                .clk, .rst_n, .cal_start(1'b0), .d1(d1_reference), .d2(d2_reference),
+                .cal_en(unused_en), .cal_up(unused_up), .dither(unused_dither), .y(y_reference),
+                .y_valid(unused_valid), .g(unused_g), .cal_done(unused_done), .cal_fail(unused_fail)
+            );
+        end
+    endgenerate
+
+    always #25 clk = ~clk;
+
+    always @(negedge clk) begin
+        cycle++;
+        vin = dc_input ? 0.8 * vin_fs : 0.4 * $sin(2.0 * PI * TONE_BINS * cycle / RECORD);
+    end
+
+    task automatic check(input bit condition, input string what);
+        if (!condition) begin
+            failures++;
+            $display("FAIL %s: %s", test_case, what);
+        end
+    endtask
+
+    task automatic count_unknown(input string when);
+        logic [41:0] outputs;
+        int unknown;
+        outputs = {cal_en, cal_up, dither, y, y_valid, g, cal_done, cal_fail};
+        unknown = 0;
+        foreach (outputs[i]) unknown += int'($isunknown(outputs[i]));
+        unknown_outputs += unknown;
+        if (unknown != 0) $display("FAIL reset: %0d unknown output bits %s", unknown, when);
+    endtask
+
+    task automatic start_calibration();
+        @(posedge clk) #5 cal_start = 1'b1;
+        @(posedge clk) #5 cal_start = 1'b0;
+    endtask
+
+    task automatic wait_done();
+        int waited;
+        waited = 0;
+        while (!cal_done && waited < CALIBRATION_LIMIT) begin
+            @(posedge clk);
+            waited++;
+        end
+        check(cal_done, "calibration never finished");
+    endtask
+
+    // every output at its reset value
+    task automatic check_idle(input string when);
+        check(!cal_en && !cal_done && !cal_fail && g == 18'd131072, {"outputs not at reset values ", when});
+    endtask
+
+    task automatic check_gain(input real ga);
+        real g_error;
+        g_error = (g / 65536.0 - ga) / ga * 100.0;
+        $display("g = %.5f ga = %.5f g_error_pct = %.4f", g / 65536.0, ga, g_error);
+        check(!cal_fail, "cal_fail raised on a busy input");
+        check(g_error < 1.0 && g_error > -1.0, "G is more than 1% from the residue gain");
+    endtask
+
+    // offsets at the plan's budgets: sub-ADC 67 mV and flash 5.5 mV at three sigma and one sigma
+    task automatic budget_offsets(input real ga);
+        model_0.gain_residue = ga;
+        model_0.subadc_sigma = 0.067 / 3.0;
+        model_0.flash_sigma  = 0.0055;
+        model_0.draw();
+    endtask
+
+    initial begin
+        int codes, exit_misses, worst;
+        if (!$value$plusargs("case=%s", test_case)) begin
+            $display("ERROR: give +case=NAME");
+            $finish(1);
+        end
+
+        // a DC input is there from power-up, so the loop starts from rest
+        if (test_case == "dc") begin
+            if (!$value$plusargs("vin_fs=%f", vin_fs)) begin
+                $display("ERROR: the dc case needs +vin_fs=");
+                $finish(1);
+            end
+            dc_input = 1'b1;
+            vin = 0.8 * vin_fs;
+            budget_offsets(1.97);
+        end
+
+        // reset: outputs known with rst_n low, before and after a clock, and after release
+        #10 rst_n = 1'b0;
+        #1 count_unknown("with rst_n low before a clock");
+        repeat (2) @(posedge clk);
+        #1 count_unknown("with rst_n low after a clock");
+        #5 rst_n = 1'b1;
+        @(posedge clk) #1 count_unknown("one clock after reset");
+
+        if (test_case == "gain") begin
+            real ga;
+            if (!$value$plusargs("ga=%f", ga)) begin
+                $display("ERROR: the gain case needs +ga=");
+                $finish(1);
+            end
+            budget_offsets(ga);
+            start_calibration();
+            wait_done();
+            check_gain(ga);
+            if ($value$plusargs("codes=%s", codes_path)) begin
+                codes = $fopen(codes_path, "w");
+                repeat (32) @(posedge clk);
+                repeat (RECORD) @(posedge clk) #1 $fdisplay(codes, "%0d", y);
+                $fclose(codes);
+            end
+
+        end else if (test_case == "dc") begin
+            repeat (1000) @(posedge clk);
+            start_calibration();
+            wait_done();
+            $display("g = %.5f cal_fail = %0d flash codes %b and %b, block sums %0d to %0d", g / 65536.0, cal_fail,
+                     dut.calibration_0.codes_down, dut.calibration_0.codes_up,
+                     dut.calibration_0.block_low, dut.calibration_0.block_high);
+            check(cal_fail, "a DC input did not raise cal_fail");
+            check(g == 18'd131072, "a failed calibration moved G from 2");
+
+        end else if (test_case == "reset_mid") begin
+            budget_offsets(2.1);
+            start_calibration();
+            repeat (50000) @(posedge clk);
+            #5 rst_n = 1'b0;
+            #1 check_idle("while reset is held in a calibration");
+            #20 rst_n = 1'b1;
+            @(posedge clk) #1 check_idle("one clock after the reset");
+            repeat (100) @(posedge clk);
+            #1 check_idle("100 clocks after the reset, with no cal_start");
+            start_calibration();
+            wait_done();
+            check_gain(2.1);
+
+        // the known step and dither leave y: against an uncalibrated twin, sample by sample, y may
+        // differ only by a flash code that the dither moved, at most 2048 LSB through (1 - z^-1)^2
+        end else if (test_case == "exit") begin
+            if (!WITH_REFERENCE) begin
+                $display("ERROR: the exit case needs the reference converter");
+                $finish(1);
+            end
+            start_calibration();
+            exit_misses = 0;
+            worst = 0;
+            while (!cal_done) begin
+                @(posedge clk) #1;
+                if (cycle > 2000) begin
+                    if (y - y_reference > worst) worst = y - y_reference;
+                    if (y_reference - y > worst) worst = y_reference - y;
+                    if (y - y_reference > EXIT_BOUND || y_reference - y > EXIT_BOUND) exit_misses++;
+                end
+            end
+            repeat (32) begin
+                @(posedge clk) #1;
+                if (y - y_reference > worst) worst = y - y_reference;
+                if (y_reference - y > worst) worst = y_reference - y;
+                if (y - y_reference > EXIT_BOUND || y_reference - y > EXIT_BOUND) exit_misses++;
+            end
+            $display("exit_worst_lsb = %0d", worst);
+            check(exit_misses == 0, $sformatf("%0d codes more than %0d LSB from the uncalibrated twin", exit_misses, EXIT_BOUND));
+
+        end else if (test_case != "reset") begin
+            $display("ERROR: unknown case %s", test_case);
+            $finish(1);
+        end
+
+        $display("failures = %0d", failures);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $finish(0);
+    end
+
+endmodule

@@ -1,0 +1,95 @@
+`timescale 1ns / 1ps
+
+// The model under the logic. Options: +params=FILE +codes=FILE, +vin_fs=X for a DC input or
+// +tone_bins=K +record=N for a sine of amplitude +amplitude=V (default 0.4 V, -6 dBFS) with K
+// cycles in N samples, +calibrate to run a calibration first, +settling=M and +samples=N for
+// the codes that are written. y at the clock k after release belongs to sample k - 3.
+module model_tb;
+
+    localparam real PI = 3.14159265358979;
+    localparam int  CALIBRATION_LIMIT = 140000;
+
+    logic        clk = 1'b0;
+    logic        rst_n = 1'b1;
+    logic        cal_start = 1'b0;
+    logic [5:0]  d1;
+    logic [6:0]  d2;
+    logic        cal_en, cal_up;
+    logic [1:0]  dither;
+    logic signed [15:0] y;
+    logic        y_valid;
+    logic [17:0] g;
+    logic        cal_done, cal_fail;
+    real         vin = 0.0;
+
+    real    vin_fs, amplitude;
+    int     tone_bins, record, settling, samples, codes, waited;
+    longint cycle = 0;
+    string  codes_path;
+    bit     dc_input;
+
+    weyhybrid_model model_0 (.clk, .vin, .cal_en, .cal_up, .dither, .d1, .d2);
+
+    weyhybrid_logic logic_0 (
+        .clk, .rst_n, .cal_start, .d1, .d2, .cal_en, .cal_up, .dither,
+        .y, .y_valid, .g, .cal_done, .cal_fail
+    );
+
+    always #25 clk = ~clk;
+
+    // input for the sample taken at the next rise
+    always @(negedge clk) begin
+        cycle++;
+        vin = dc_input ? 0.8 * vin_fs : amplitude * $sin(2.0 * PI * tone_bins * cycle / record);
+    end
+
+    initial begin
+        if (!$value$plusargs("codes=%s", codes_path) || !$test$plusargs("params=")) begin
+            $display("ERROR: give +params=FILE and +codes=FILE");
+            $finish(1);
+        end
+        dc_input = $value$plusargs("vin_fs=%f", vin_fs);
+        if (!dc_input && !($value$plusargs("tone_bins=%d", tone_bins) && $value$plusargs("record=%d", record))) begin
+            $display("ERROR: give +vin_fs=X or +tone_bins=K and +record=N");
+            $finish(1);
+        end
+        if (!$value$plusargs("amplitude=%f", amplitude)) amplitude = 0.4;
+        if (!$value$plusargs("settling=%d", settling)) settling = 16;
+        if (!$value$plusargs("samples=%d", samples)) samples = 32;
+        codes = $fopen(codes_path, "w");
+
+        #10 rst_n = 1'b0;
+        repeat (3) @(posedge clk);
+        #5 rst_n = 1'b1;
+
+        if ($test$plusargs("calibrate")) begin
+            @(posedge clk) #5 cal_start = 1'b1;
+            @(posedge clk) #5 cal_start = 1'b0;
+            waited = 0;
+            while (!cal_done && waited < CALIBRATION_LIMIT) begin
+                @(posedge clk);
+                waited++;
+            end
+            if (!cal_done) begin
+                $display("ERROR: calibration did not finish in %0d clocks", CALIBRATION_LIMIT);
+                $finish(1);
+            end
+            $display("cal_clocks = %0d", waited);
+        end
+        $display("g_q16 = %0d", g);
+        $display("cal_fail = %0d", cal_fail);
+
+        repeat (settling) @(posedge clk);
+        repeat (samples) begin
+            @(posedge clk) #1;
+            if (!y_valid || $isunknown(y)) begin
+                $display("ERROR: no valid code at clock %0d", cycle);
+                $finish(1);
+            end
+            $fdisplay(codes, "%0d", y);
+        end
+        $fclose(codes);
+        $finish(0);
+    end
+
+endmodule

@@ -1,0 +1,265 @@
+`timescale 1ns / 1ps
+
+// Foreground calibration of G. For 2^17 samples the residue amplifier subtracts a forced half
+// step c delta1/2 (c = +1 with cal_up high) and two dither units, and the flash window follows
+// the step. Window-corrected D2 is summed for each sign, and G = (mean(D2 | c = -1) -
+// mean(D2 | c = +1)) / 2 in LSB2 when both signs reach at least three flash codes and the
+// input moves. A DC input holds the loop in a short limit cycle that puts the residue on a few
+// points, where the mean of D2 no longer follows the gain (1.6% off at -0.5 of full scale with
+// sub-ADC offsets at their budget), so the sum of D1 over blocks of 16 samples, the input
+// decimated by the oversampling ratio, must span at least 16, one delta1 of block mean.
+module calibration (
+    input  logic              clk,
+    input  logic              rst_n,
+    input  logic              cal_start,
+    input  logic              valid_in,
+    input  logic signed [2:0] d1_code,
+    input  logic signed [3:0] d2_code,
+    output logic              cal_en,
+    output logic              cal_up,
+    output logic [1:0]        dither,
+    output logic              step_en,
+    output logic              step_up,
+    output logic [1:0]        step_dither,
+    output logic              g_load,
+    output logic [17:0]       g_out,
+    output logic [17:0]       g_inv_out,
+    output logic              cal_done,
+    output logic              cal_fail
+);
+
+    localparam int          LENGTH_LOG2 = 17;
+    localparam int          WIDTH       = 40;
+    localparam logic [17:0] G_NOMINAL     = 18'd131072;
+    localparam logic [17:0] G_INV_NOMINAL = 18'd32768;
+    // a G outside 1 to 3 cannot come from a working stage, so it counts as a failed calibration
+    localparam logic [17:0] G_LOW  = 18'd65536;
+    localparam logic [17:0] G_HIGH = 18'd196608;
+
+    typedef enum logic [2:0] {IDLE, FORCE, DRAIN, MEAN_DOWN, MEAN_UP, INVERT, FINISH} state_t;
+    state_t state;
+
+    logic [LENGTH_LOG2-1:0] count;
+    logic [16:0] lfsr_up;
+    logic [14:0] lfsr_dither0;
+    logic [17:0] lfsr_dither1;
+
+    // controls of each sample, delayed to meet its D2 at the output of capture
+    logic       en_delay;
+    logic       up_delay;
+    logic [1:0] dither_delay;
+
+    logic signed [21:0]       sum_down, sum_up;
+    logic [LENGTH_LOG2:0]     n_down, n_up;
+    logic [7:0]               codes_down, codes_up;
+    logic [3:0]               block_count;
+    logic signed [7:0]        block_sum, block_high, block_low;
+    logic                     block_seen;
+    logic signed [4:0]        d2_true;
+    logic [2:0]               flash_count;
+    logic signed [WIDTH-1:0]  mean_down;
+    logic signed [WIDTH-1:0]  g_wide;
+
+    logic             divide_start, divide_busy, divide_done;
+    logic [WIDTH-1:0] dividend, divisor, quotient;
+    logic             negative;
+
+    divider #(.WIDTH(WIDTH)) divider_0 (
+        .clk, .rst_n, .start(divide_start), .dividend, .divisor, .quotient,
+        .busy(divide_busy), .done(divide_done)
+    );
+
+    function automatic int popcount(input logic [7:0] bits);
+        popcount = 0;
+        for (int i = 0; i < 8; i++) popcount += int'(bits[i]);
+    endfunction
+
+    // d2_code = 2 count - 7; the window sat 2 LSB2 (4 in d2_code) below for c = +1
+    assign d2_true     = step_up ? d2_code - 5'sd4 : d2_code + 5'sd4;
+    assign flash_count = 3'((5'(d2_code) + 5'sd7) >>> 1);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            step_en      <= 1'b0;
+            step_up      <= 1'b0;
+            step_dither  <= '0;
+            en_delay     <= 1'b0;
+            up_delay     <= 1'b0;
+            dither_delay <= '0;
+        end else begin
+            en_delay     <= cal_en;
+            up_delay     <= cal_up;
+            dither_delay <= dither;
+            step_en      <= en_delay;
+            step_up      <= up_delay;
+            step_dither  <= dither_delay;
+        end
+    end
+
+    // pseudo-random step sign and dither, three maximal-length registers of their own
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            lfsr_up      <= 17'h1b5a3;
+            lfsr_dither0 <= 15'h2c71;
+            lfsr_dither1 <= 18'h0d2e9;
+        end else if (state == FORCE) begin
+            lfsr_up      <= {lfsr_up[15:0], lfsr_up[16] ^ lfsr_up[13]};
+            lfsr_dither0 <= {lfsr_dither0[13:0], lfsr_dither0[14] ^ lfsr_dither0[13]};
+            lfsr_dither1 <= {lfsr_dither1[16:0], lfsr_dither1[17] ^ lfsr_dither1[10]};
+        end
+    end
+
+    // sums for each sign
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            sum_down   <= '0;
+            sum_up     <= '0;
+            n_down     <= '0;
+            n_up       <= '0;
+            codes_down  <= '0;
+            codes_up    <= '0;
+            block_count <= '0;
+            block_sum   <= '0;
+            block_high  <= '0;
+            block_low   <= '0;
+            block_seen  <= 1'b0;
+        end else if (state == IDLE) begin
+            if (cal_start) begin
+                sum_down    <= '0;
+                sum_up      <= '0;
+                n_down      <= '0;
+                n_up        <= '0;
+                codes_down  <= '0;
+                codes_up    <= '0;
+                block_count <= '0;
+                block_sum   <= '0;
+                block_seen  <= 1'b0;
+            end
+        end else if (step_en && valid_in) begin
+            block_count <= block_count + 1'b1;
+            if (&block_count) begin
+                block_sum  <= '0;
+                block_seen <= 1'b1;
+                if (!block_seen || block_sum + 8'(d1_code) > block_high) block_high <= block_sum + 8'(d1_code);
+                if (!block_seen || block_sum + 8'(d1_code) < block_low)  block_low  <= block_sum + 8'(d1_code);
+            end else begin
+                block_sum <= block_sum + 8'(d1_code);
+            end
+            if (step_up) begin
+                sum_up                <= sum_up + 22'(d2_true);
+                n_up                  <= n_up + 1'b1;
+                codes_up[flash_count] <= 1'b1;
+            end else begin
+                sum_down                <= sum_down + 22'(d2_true);
+                n_down                  <= n_down + 1'b1;
+                codes_down[flash_count] <= 1'b1;
+            end
+        end
+    end
+
+    // sequence
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state        <= IDLE;
+            count        <= '0;
+            cal_en       <= 1'b0;
+            cal_up       <= 1'b0;
+            dither       <= '0;
+            divide_start <= 1'b0;
+            dividend     <= '0;
+            divisor      <= '0;
+            negative     <= 1'b0;
+            mean_down    <= '0;
+            g_wide       <= '0;
+            g_load       <= 1'b0;
+            g_out        <= G_NOMINAL;
+            g_inv_out    <= G_INV_NOMINAL;
+            cal_done     <= 1'b0;
+            cal_fail     <= 1'b0;
+        end else begin
+            divide_start <= 1'b0;
+            g_load       <= 1'b0;
+            case (state)
+                IDLE: if (cal_start) begin
+                    state    <= FORCE;
+                    count    <= '0;
+                    cal_en   <= 1'b1;
+                    cal_up   <= lfsr_up[16];
+                    dither   <= {lfsr_dither1[17], lfsr_dither0[14]};
+                    cal_done <= 1'b0;
+                    cal_fail <= 1'b0;
+                end
+
+                FORCE: begin
+                    count <= count + 1'b1;
+                    if (&count) begin
+                        state  <= DRAIN;
+                        cal_en <= 1'b0;
+                        cal_up <= 1'b0;
+                        dither <= '0;
+                    end else begin
+                        cal_up <= lfsr_up[16];
+                        dither <= {lfsr_dither1[17], lfsr_dither0[14]};
+                    end
+                end
+
+                // the last forced samples reach the sums four clocks later
+                DRAIN: begin
+                    count <= count + 1'b1;
+                    if (count == 3'd4) begin
+                        if (popcount(codes_down) < 3 || popcount(codes_up) < 3
+                            || !block_seen || block_high - block_low < 8'sd16) begin
+                            state    <= FINISH;
+                            cal_fail <= 1'b1;
+                        end else begin
+                            state        <= MEAN_DOWN;
+                            negative     <= sum_down[21];
+                            dividend     <= WIDTH'(sum_down[21] ? -sum_down : sum_down) << 16;
+                            divisor      <= WIDTH'(n_down);
+                            divide_start <= 1'b1;
+                        end
+                    end
+                end
+
+                MEAN_DOWN: if (divide_done) begin
+                    mean_down    <= negative ? -$signed(quotient) : $signed(quotient);
+                    state        <= MEAN_UP;
+                    negative     <= sum_up[21];
+                    dividend     <= WIDTH'(sum_up[21] ? -sum_up : sum_up) << 16;
+                    divisor      <= WIDTH'(n_up);
+                    divide_start <= 1'b1;
+                end
+
+                // G = (mean_down - mean_up) / 4 in d2_code units, Q2.16
+                MEAN_UP: if (divide_done) begin
+                    g_wide <= (mean_down - (negative ? -$signed(quotient) : $signed(quotient))) >>> 2;
+                    state  <= INVERT;
+                end
+
+                INVERT: begin
+                    if (g_wide < $signed(WIDTH'(G_LOW)) || g_wide >= $signed(WIDTH'(G_HIGH))) begin
+                        state    <= FINISH;
+                        cal_fail <= 1'b1;
+                    end else if (!divide_busy && !divide_start && !divide_done) begin
+                        dividend     <= WIDTH'(1) << 32;
+                        divisor      <= g_wide;
+                        divide_start <= 1'b1;
+                    end else if (divide_done) begin
+                        g_out     <= g_wide[17:0];
+                        g_inv_out <= quotient[17:0];
+                        g_load    <= 1'b1;
+                        state     <= FINISH;
+                    end
+                end
+
+                FINISH: begin
+                    cal_done <= 1'b1;
+                    state    <= IDLE;
+                end
+
+                default: state <= IDLE;
+            endcase
+        end
+    end
+
+endmodule
