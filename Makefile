@@ -6,7 +6,7 @@ SIM := signoff sim $(CONFIG)
 CORNERS_OP := ss_cold ff_hot
 CYCLES ?= 128
 
-.PHONY: all setup rtl gds test unit signoff typical crossed op noise tone layout-plot clean
+.PHONY: all setup rtl gds test unit signoff typical crossed op noise tone cal-sequence layout-plot clean
 
 all: rtl
 
@@ -82,6 +82,13 @@ tone: rtl gds
 	  "whole circuit, extracted residue amplifier, tt, -6 dBFS tone, $(CYCLES) cycles"
 	if [ $(CYCLES) -ge 512 ]; then $(PYTHON) benches/plot_tone.py build/signoff/weyhybrid.sim.adc_tone/spec/adc_tone/tt/samples.txt \
 	  doc/plots/tone_spectrum_tt_$(CYCLES).png "whole circuit, extracted residue amplifier, tt, $(CYCLES) samples" --spectrum; fi
+
+# the whole circuit through the start of a calibration, with the controls that the logic's RTL drives in Icarus
+cal-sequence: rtl gds
+	$(SIM) cal_sequence --corner tt
+	mkdir -p doc/plots
+	$(PYTHON) benches/plot_tone.py build/signoff/weyhybrid.sim.cal_sequence/spec/cal_sequence/tt/cal_sequence.txt doc/plots/cal_sequence_tt.png \
+	  "whole circuit, extracted residue amplifier, tt, 16 + 24 cycles, controls from the logic's RTL" --calibration
 
 # picture of the drawn residue amplifier for the datasheet
 layout-plot: build/gds/residue_amp.gds

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Whole converter from a supply ramp at one DC input: codes through the RTL, power, and the residue path."""
+"""Whole converter from a supply ramp at one DC input: codes through the RTL, power, the residue path, and the model at the same input."""
 
 import sys
 from pathlib import Path
@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from weyhybrid import converter, decisions  # noqa: E402
+from weyhybrid import blocks, converter, decisions, model  # noqa: E402
 
 SETTLING, MEASURED = 16, 32
 SAMPLES = SETTLING + MEASURED
@@ -42,6 +42,15 @@ def main():
     print(f"x1_peak_mv = {1e3 * np.max(np.abs(record.x1[window])):.2f}")
     print(f"x2_peak_mv = {1e3 * np.max(np.abs(record.x2[window])):.2f}")
     print(f"cpu_s_per_cycle = {cpu / (SAMPLES + 5):.3f}")
+
+    # the model with this corner's block runs, no mismatch and no noise, as the transistors ran
+    values = {**{name: 0 for name in ("noise_inband_v2", "subadc_sigma_v", "flash_sigma_v", "dac_unit_sigma")}, "seed": 1}
+    measured = blocks.deterministic(folder)
+    values.update({name: measured[name] for name in ("residue_gain", "residue_settle_error", "ota1_gain_db", "ota2_gain_db",
+                                                     "int1_step_gain", "int2_step_gain")})
+    _, model_codes = model.run(folder, values, model.dc_options(vin_fs, SETTLING, MEASURED))
+    print(f"model_mean_code = {model_codes.mean():.3f}")
+    print(f"agreement_pct = {abs(model_codes.mean() - codes.mean()) / decisions.SPAN_CODES * 100:.5f}")
 
 
 if __name__ == "__main__":

@@ -104,7 +104,8 @@ module logic_tb;
     task automatic check_gain(input real ga);
         real g_error;
         g_error = (g / 65536.0 - ga) / ga * 100.0;
-        $display("g = %.5f ga = %.5f g_error_pct = %.4f", g / 65536.0, ga, g_error);
+        $display("g = %.5f ga = %.5f g_error_pct = %.4f block sums %0d to %0d", g / 65536.0, ga, g_error,
+                 dut.calibration_0.block_low, dut.calibration_0.block_high);
         check(!cal_fail, "cal_fail raised on a busy input");
         check(g_error < 1.0 && g_error > -1.0, "G is more than 1% from the residue gain");
     endtask

@@ -2,8 +2,9 @@
 
 // The model under the logic. Options: +params=FILE +codes=FILE, +vin_fs=X for a DC input or
 // +tone_bins=K +record=N for a sine of amplitude +amplitude=V (default 0.4 V, -6 dBFS) with K
-// cycles in N samples, +calibrate to run a calibration first, +settling=M and +samples=N for
-// the codes that are written. y at the clock k after release belongs to sample k - 3.
+// cycles in N samples, or +input=FILE for one input a sample (0 after its end), +calibrate to run a
+// calibration first, +settling=M and +samples=N for the codes that are written. y at the clock k
+// after release belongs to sample k - 3.
 module model_tb;
 
     localparam real PI = 3.14159265358979;
@@ -25,8 +26,10 @@ module model_tb;
     real    vin_fs, amplitude;
     int     tone_bins, record, settling, samples, codes, waited;
     longint cycle = 0;
-    string  codes_path;
-    bit     dc_input;
+    string  codes_path, input_path;
+    bit     dc_input, listed_input = 1'b0;
+    real    listed[$];
+    int     listed_next = 0;
 
     weyhybrid_model model_0 (.clk, .vin, .cal_en, .cal_up, .dither, .d1, .d2);
 
@@ -40,8 +43,28 @@ module model_tb;
     // input for the sample taken at the next rise
     always @(negedge clk) begin
         cycle++;
-        vin = dc_input ? 0.8 * vin_fs : amplitude * $sin(2.0 * PI * tone_bins * cycle / record);
+        if (listed_input) vin = (rst_n && listed_next < listed.size()) ? listed[listed_next++] : 0.0;
+        else vin = dc_input ? 0.8 * vin_fs : amplitude * $sin(2.0 * PI * tone_bins * cycle / record);
     end
+
+    task automatic read_input();
+        int file, status;
+        real value;
+        file = $fopen(input_path, "r");
+        if (file == 0) begin
+            $display("ERROR: cannot read %s", input_path);
+            $finish(1);
+        end
+        while (!$feof(file)) begin
+            status = $fscanf(file, "%f\n", value);
+            if (status != 1) begin
+                $display("ERROR: %s holds a line that is not a number", input_path);
+                $finish(1);
+            end
+            listed.push_back(value);
+        end
+        $fclose(file);
+    endtask
 
     initial begin
         if (!$value$plusargs("codes=%s", codes_path) || !$test$plusargs("params=")) begin
@@ -49,8 +72,12 @@ module model_tb;
             $finish(1);
         end
         dc_input = $value$plusargs("vin_fs=%f", vin_fs);
-        if (!dc_input && !($value$plusargs("tone_bins=%d", tone_bins) && $value$plusargs("record=%d", record))) begin
-            $display("ERROR: give +vin_fs=X or +tone_bins=K and +record=N");
+        if ($value$plusargs("input=%s", input_path)) begin
+            listed_input = 1'b1;
+            read_input();
+        end
+        if (!dc_input && !listed_input && !($value$plusargs("tone_bins=%d", tone_bins) && $value$plusargs("record=%d", record))) begin
+            $display("ERROR: give +vin_fs=X, +input=FILE, or +tone_bins=K and +record=N");
             $finish(1);
         end
         if (!$value$plusargs("amplitude=%f", amplitude)) amplitude = 0.4;

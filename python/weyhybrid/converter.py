@@ -15,6 +15,11 @@ CLOCK_START = 200e-9
 D1_NODES = [f"d1_{k}" for k in range(6)]
 D2_NODES = [f"d2_{k}" for k in range(7)]
 ANALOG_NODES = ["vinp", "vinn", "xdut.x1p", "xdut.x1n", "xdut.x2p", "xdut.x2n", "xdut.resp", "xdut.resn"]
+CALIBRATION_OFF = """* calibration held off
+vcal cal_en 0 0
+vup cal_up 0 0
+vd0 dither0 0 0
+vd1 dither1 0 0"""
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|singular matrix", re.I)
 
 
@@ -25,8 +30,11 @@ def setting(name, default=None):
     return value
 
 
-def deck(title, vdd, vddd, inputs, samples, measures=()):
-    """The whole converter from a supply ramp, with inputs as the lines of vvinp and vvinn."""
+def deck(title, vdd, vddd, inputs, samples, measures=(), controls=CALIBRATION_OFF):
+    """The whole converter from a supply ramp, with inputs as the lines of vvinp and vvinn.
+
+    controls holds the lines that drive cal_en, cal_up, dither0 and dither1.
+    """
     levels = "\n".join(f'.include "{ROOT / "spice" / name}.spice"' for name in UPPER_LEVELS)
     saved = " ".join(f"v({node})" for node in D1_NODES + D2_NODES + ANALOG_NODES)
     stop = CLOCK_START + (samples + 1) * PERIOD + 30e-9
@@ -55,11 +63,7 @@ rinn vinn_source vinn 50
 vclk clk_source 0 pulse(0 {vddd} {CLOCK_START} 0.1n 0.1n 24.9n 50n)
 rclk clk_source clk 50
 
-* calibration held off
-vcal cal_en 0 0
-vup cal_up 0 0
-vd0 dither0 0 0
-vd1 dither1 0 0
+{controls}
 
 xdut vinp vinn vrefp vrefn vcm ibias clk cal_en cal_up dither0 dither1 {" ".join(D1_NODES)} {" ".join(D2_NODES)} vdda vddd 0 weyhybrid
 

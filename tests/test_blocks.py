@@ -1,0 +1,251 @@
+import math
+
+import numpy as np
+import pytest
+
+from weyhybrid import blocks
+
+HEADER = """* tt
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.include /kit/continuous/models_fet.spice
+.option seed=1 reltol=1e-4
+.temp 27
+.param vdd=1.8
+.param vddd=1.8
+"""
+
+
+def test_read_values_known_lines():
+    text = "r1 = -1.91032800000e-01\nr2 = 2.039967e-01\n\nota1_phi2_db = 6.7065388213e+01\n"
+    values = blocks.read_values(text, ["r1", "r2"])
+    assert values["r1"] == -0.1910328
+    assert values["r2"] == pytest.approx(0.2039967)
+    assert values["ota1_phi2_db"] == pytest.approx(67.065388213)
+
+
+def test_read_values_missing_or_garbled_fails():
+    with pytest.raises(ValueError, match="no value for r2"):
+        blocks.read_values("r1 = 1.0\n", ["r1", "r2"])
+    with pytest.raises(ValueError, match="no value"):
+        blocks.read_values("", ["r1"])
+    with pytest.raises(ValueError, match="not 'name = number'"):
+        blocks.read_values("r1 = 1.0\nError: measure r2 failed\n", ["r1"])
+    with pytest.raises(ValueError, match="no number"):
+        blocks.read_values("r1 = 1.0,2.0\n")
+    with pytest.raises(ValueError, match="nan"):
+        blocks.read_values("r1 = nan\n")
+    with pytest.raises(ValueError, match="twice"):
+        blocks.read_values("r1 = 1.0\nr1 = 1.0\n")
+
+
+def test_check_log_catches_failures():
+    blocks.check_log("Circuit: residue\nNo. of Data Rows : 5181\nsettle_error_pct = 2.3e-02\n", 0)
+    failures = [
+        " meas tran r1 find r at=299.4n failed!",
+        "Error: measure  r1  find(AT) : out of interval",
+        "doAnalyses: TRAN:  Timestep too small; time = 1.2e-16",
+        "tran simulation(s) aborted",
+        "Warning from checkvalid: vector r1 is not available or has zero length.",
+        "Error on line 27246 or its substitute:",
+    ]
+    for line in failures:
+        with pytest.raises(RuntimeError):
+            blocks.check_log(f"Circuit: residue\n{line}\n", 0)
+    with pytest.raises(RuntimeError, match="exit 1"):
+        blocks.check_log("Circuit: residue\n", 1)
+
+
+def test_two_point_gain_known_answer_and_sign():
+    assert blocks.two_point_gain(-0.1, -0.1971, 0.1, 0.1971) == pytest.approx(1.971)
+    assert blocks.two_point_gain(0.1, 0.1971, -0.1, -0.1971) == pytest.approx(1.971)
+    assert blocks.two_point_gain(-0.1, 0.1971, 0.1, -0.1971) == pytest.approx(-1.971)
+    # an offset in both points cancels
+    assert blocks.two_point_gain(-0.1, -0.1871, 0.1, 0.2071) == pytest.approx(1.971)
+    with pytest.raises(ValueError):
+        blocks.two_point_gain(0.1, 0.0, 0.1, 0.2)
+
+
+def test_step_gain_removes_the_drift_of_a_phase_without_step():
+    step = 0.8 / 3
+    assert blocks.step_gain(0.0, 0.2652, step) == pytest.approx(0.99450, abs=1e-5)
+    assert blocks.step_gain(0.002, 0.2672, step) == pytest.approx(0.99450, abs=1e-5)
+    assert blocks.step_gain(0.0, -0.2652, step) == pytest.approx(-0.99450, abs=1e-5)
+    assert blocks.step_gain(0.0, 0.2652, step, ratio=0.5) == pytest.approx(1.9890, abs=1e-4)
+
+
+def test_settle_error_known_answer():
+    assert blocks.settle_error(-0.512960, -0.512953) == pytest.approx(7e-6 / 0.512953)
+    # 0.15% short of a -0.5 V final value, from either side
+    assert blocks.settle_error(-0.49925, -0.5) == pytest.approx(0.0015)
+    assert blocks.settle_error(-0.50075, -0.5) == pytest.approx(0.0015)
+    assert blocks.settle_error(0.49925, 0.5) == pytest.approx(0.0015)
+    with pytest.raises(ValueError):
+        blocks.settle_error(0.001, 0.0)
+
+
+def test_worst_gain_in_either_order():
+    assert blocks.worst_gain_db(67.07, 66.07) == 66.07
+    assert blocks.worst_gain_db(66.07, 67.07) == 66.07
+    with pytest.raises(ValueError):
+        blocks.worst_gain_db()
+
+
+def test_offset_sigma_known_answer():
+    assert blocks.offset_sigma([-1e-3, 1e-3]) == pytest.approx(math.sqrt(2) * 1e-3)
+    draws = np.random.default_rng(7).normal(-1e-3, 2.5e-3, 4000)
+    assert blocks.offset_sigma(draws) == pytest.approx(2.5e-3, rel=0.03)
+    with pytest.raises(ValueError):
+        blocks.offset_sigma([1e-3])
+    with pytest.raises(ValueError):
+        blocks.offset_sigma([1e-3, float("nan"), 2e-3])
+
+
+def noise_values(transistor_total, transistor_flicker, resistor_total, resistor_flicker):
+    """Integrated noise lines as ngspice names them, one transistor and one resistor of the OTA, one bias device."""
+    device = "onoise_total.m.xint.xota.xm1.msky130_fd_pr__pfet_01v8"
+    resistor = "onoise_total_r.xint.xota.xrb.rbody"
+    return {
+        "onoise_total": 1.0,
+        "inoise_total": 1e6,
+        device: transistor_total,
+        f"{device}.1overf": transistor_flicker,
+        f"{device}.id": math.sqrt(abs(transistor_total**2 - transistor_flicker**2)),
+        f"{device}.rd": 1e-9,
+        resistor: resistor_total,
+        f"{resistor}_1overf": resistor_flicker,
+        f"{resistor}_thermal": math.sqrt(abs(resistor_total**2 - resistor_flicker**2)),
+        "onoise_total.m.xbias.xmn0.msky130_fd_pr__nfet_01v8": 0.5,
+        "onoise_total.m.xbias.xmn0.msky130_fd_pr__nfet_01v8.1overf": 0.1,
+    }
+
+
+def test_inband_noise_known_answer():
+    # 1.6e-8 V^2 of white noise over the wide sweep folds to 1e-9 (2 band / fs = 1/16)
+    wide = noise_values(1.2e-4, 0.5e-4, 0.4e-4, 0.3e-4)
+    white = (1.2e-4**2 - 0.5e-4**2) + (0.4e-4**2 - 0.3e-4**2)
+    band = noise_values(2e-5, 1.5e-5, 1e-5, 0.5e-5)
+    flicker = 1.5e-5**2 + 0.5e-5**2
+    result = blocks.inband_noise(wide, band, 300.0)
+    assert result["ota_white_v2"] == pytest.approx(white / 16)
+    assert result["ota_flicker_v2"] == pytest.approx(flicker)
+    # 4kT/(Cs OSR) with 1.5 pF and OSR 16 at 300 K
+    assert result["ktc_v2"] == pytest.approx(6.903e-10, rel=1e-3)
+    assert result["total_v2"] == pytest.approx(white / 16 + flicker + 6.903e-10, rel=1e-4)
+
+
+def test_inband_noise_missing_or_garbled_fails():
+    wide = noise_values(1.2e-4, 0.5e-4, 0.4e-4, 0.3e-4)
+    band = noise_values(2e-5, 1.5e-5, 1e-5, 0.5e-5)
+    with pytest.raises(ValueError, match="no device noise"):
+        blocks.inband_noise(wide, band, 300.0, path="xint.xnone.")
+    with pytest.raises(ValueError, match="no device noise"):
+        blocks.inband_noise({"onoise_total": 1.0}, band, 300.0)
+    with pytest.raises(ValueError, match="more flicker"):
+        blocks.inband_noise(noise_values(1e-5, 2e-5, 0.4e-4, 0.3e-4), band, 300.0)
+    with pytest.raises(ValueError):
+        blocks.inband_noise(wide, band, 0.0)
+
+
+def comparator_columns(trips, inputs, supply=1.8, undecided=None):
+    """Outputs of comparators on the ramp: p high while a strobe is high and the input is above the trip."""
+    time = np.arange(0, blocks.strobe_instants(len(inputs))[-1] + 30e-9, 0.5e-9)
+    strobe = np.zeros(time.size, dtype=int)
+    ramp = np.full(time.size, np.nan)
+    for index, instant in enumerate(blocks.strobe_instants(len(inputs))):
+        high = (time >= instant + 1e-9) & (time < instant + 23e-9)
+        strobe[high] = 1
+        ramp[high] = inputs[index]
+    columns = {"time": time}
+    for index, trip in enumerate(trips):
+        above = np.nan_to_num(ramp, nan=-1.0) > trip
+        columns[f"v(outp{index})"] = supply * (strobe & above)
+        columns[f"v(outn{index})"] = supply * (strobe & ~above)
+    if undecided is not None:
+        columns[f"v(outn{undecided})"] = columns[f"v(outp{undecided})"]
+    return columns
+
+
+def test_comparator_trips_known_answer():
+    inputs = blocks.comparator_ramp(12e-3, 1e-3)
+    assert inputs[0] == pytest.approx(-12e-3) and inputs[-1] == pytest.approx(12e-3) and inputs.size == 25
+    trips = [-4.4e-3, 3.6e-3, 0.25e-3]
+    found = blocks.comparator_trips(comparator_columns(trips, inputs), 3, inputs, 1.8)
+    assert found == pytest.approx(trips, abs=0.5e-3)
+    assert found[0] < 0 < found[1]
+
+
+def test_comparator_that_never_trips_or_gives_both_outputs_fails():
+    inputs = blocks.comparator_ramp(12e-3, 1e-3)
+    with pytest.raises(ValueError, match="no flip"):
+        blocks.comparator_trips(comparator_columns([1e-3, 20e-3], inputs), 2, inputs, 1.8)
+    with pytest.raises(ValueError, match="not one decision"):
+        blocks.comparator_trips(comparator_columns([1e-3, 2e-3], inputs, undecided=1), 2, inputs, 1.8)
+    with pytest.raises(KeyError):
+        blocks.comparator_trips(comparator_columns([1e-3], inputs), 2, inputs, 1.8)
+
+
+def test_corner_header_switches_mismatch_and_seed():
+    nominal = blocks.corner_header(HEADER.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1"), mismatch=False)
+    assert ".param MC_MM_SWITCH=0" in nominal and "MC_MM_SWITCH=1" not in nominal
+    assert ".option seed=1 reltol=1e-4" in nominal
+    mismatch = blocks.corner_header(HEADER, mismatch=True, seed=5)
+    assert ".param MC_MM_SWITCH=1" in mismatch
+    assert ".option reltol=1e-4" in mismatch and ".option seed=5" in mismatch
+    assert mismatch.count("seed") == 1
+    assert ".param MC_PR_SWITCH=0" in mismatch
+
+
+def test_corner_header_without_one_switch_fails():
+    with pytest.raises(ValueError, match="0 MC_MM_SWITCH"):
+        blocks.corner_header(HEADER.replace(".param MC_MM_SWITCH=0\n", ""), mismatch=True)
+    with pytest.raises(ValueError, match="2 MC_MM_SWITCH"):
+        blocks.corner_header(HEADER + ".param MC_MM_SWITCH=1\n", mismatch=True)
+
+
+def test_header_temperature_and_supply():
+    assert blocks.header_temperature(HEADER) == 27.0
+    assert blocks.header_temperature(HEADER.replace(".temp 27", ".temp -40")) == -40.0
+    assert blocks.header_param(HEADER, "vdd") == 1.8
+    with pytest.raises(ValueError):
+        blocks.header_temperature(HEADER.replace(".temp 27\n", ""))
+    with pytest.raises(ValueError):
+        blocks.header_param(HEADER, "vcm")
+
+
+def test_bench_circuit_stops_at_control(tmp_path, monkeypatch):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "good.sp").write_text("title line\n.include $ROOT/spice/a.spice\nr1 a 0 1k\n.control\nop\n.endc\n.end\n")
+    (tmp_path / "benches" / "bad.sp").write_text("title line\nr1 a 0 1k\n.end\n")
+    monkeypatch.setattr(blocks, "ROOT", tmp_path)
+    assert blocks.bench_circuit("good") == f".include {tmp_path}/spice/a.spice\nr1 a 0 1k\n"
+    with pytest.raises(ValueError, match="no .control"):
+        blocks.bench_circuit("bad")
+    with pytest.raises(OSError):
+        blocks.bench_circuit("absent")
+
+
+def test_differential_source_sign_and_timing():
+    text = blocks.differential("u", 0.9, [0.0, 0.4], [130.0], 50)
+    lines = text.splitlines()
+    assert lines[0] == "vup up_source 0 pwl(0n 0.9 130n 0.9 131n 1.1)"
+    assert lines[1] == "rup up_source up 50"
+    assert lines[2] == "vun un_source 0 pwl(0n 0.9 130n 0.9 131n 0.7)"
+
+
+def test_residue_read_instants_follow_the_held_phase():
+    times = blocks.residue_timing()
+    assert times["r1"] == pytest.approx(299.4) and times["r2"] == pytest.approx(349.4)
+    assert times["r_early"] == pytest.approx(425.8 + 22.0)
+    assert times["r_final"] == pytest.approx(625.0)
+
+
+def test_entry_points_outside_a_command_bench_fail(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(RuntimeError, match="SIGNOFF_DIR"):
+        blocks.deterministic()
+    with pytest.raises(RuntimeError, match="SIGNOFF_HEADER"):
+        blocks.noise_and_mismatch(folder=tmp_path)
+    with pytest.raises(OSError):
+        blocks.deterministic(folder=tmp_path, header=tmp_path / "absent.spice", netlist=tmp_path / "cells.spice")
