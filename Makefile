@@ -6,7 +6,7 @@ SIM := signoff sim $(CONFIG)
 CORNERS_OP := ss_cold ff_hot
 CYCLES ?= 128
 
-.PHONY: all setup rtl gds test unit signoff typical crossed op noise tone cal-sequence layout-plot clean
+.PHONY: all setup rtl gds test unit signoff typical crossed op noise tone cal-sequence model-plot model-record dc-plot layout-plot clean
 
 all: rtl
 
@@ -89,6 +89,23 @@ cal-sequence: rtl gds
 	mkdir -p doc/plots
 	$(PYTHON) benches/plot_tone.py build/signoff/weyhybrid.sim.cal_sequence/spec/cal_sequence/tt/cal_sequence.txt doc/plots/cal_sequence_tt.png \
 	  "whole circuit, extracted residue amplifier, tt, 16 + 24 cycles, controls from the logic's RTL" --calibration
+
+# the model's calibrated spectrum at tt, with that corner's block runs
+model-plot: rtl gds
+	$(SIM) model --corner tt
+	mkdir -p doc/plots
+	$(PYTHON) benches/plot_model.py spectrum build/signoff/weyhybrid.sim.model/spec/model/tt/model_codes.txt doc/plots/model_spectrum_tt.png \
+	  "model, tt block runs, -6 dBFS, 2^14 samples after calibration"
+
+# the model with its noise off on the input of the 1024-cycle transistor tone, for the two SNDRs side by side
+model-record: rtl gds
+	$(SIM) model_record --corner tt
+
+# mean code against DC input, transistors and model, from the adc_dc runs of the last make signoff
+dc-plot:
+	mkdir -p doc/plots
+	$(PYTHON) benches/plot_model.py dc build/signoff/weyhybrid/spec/adc_dc doc/plots/dc_codes.png \
+	  "adc_dc, signoff run, extracted residue amplifier"
 
 # picture of the drawn residue amplifier for the datasheet
 layout-plot: build/gds/residue_amp.gds

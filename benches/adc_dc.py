@@ -44,11 +44,7 @@ def main():
     print(f"cpu_s_per_cycle = {cpu / (SAMPLES + 5):.3f}")
 
     # the model with this corner's block runs, no mismatch and no noise, as the transistors ran
-    values = {**{name: 0 for name in ("noise_inband_v2", "subadc_sigma_v", "flash_sigma_v", "dac_unit_sigma")}, "seed": 1}
-    measured = blocks.deterministic(folder)
-    values.update({name: measured[name] for name in ("residue_gain", "residue_settle_error", "ota1_gain_db", "ota2_gain_db",
-                                                     "int1_step_gain", "int2_step_gain")})
-    _, model_codes = model.run(folder, values, model.dc_options(vin_fs, SETTLING, MEASURED))
+    _, model_codes = model.run(folder, model.quiet(blocks.deterministic(folder)), model.dc_options(vin_fs, SETTLING, MEASURED))
     print(f"model_mean_code = {model_codes.mean():.3f}")
     print(f"agreement_pct = {abs(model_codes.mean() - codes.mean()) / decisions.SPAN_CODES * 100:.5f}")
 

@@ -14,19 +14,14 @@ from weyhybrid.spectrum import sndr_db  # noqa: E402
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     measured = {**blocks.deterministic(folder), **blocks.noise_and_mismatch(folder)}
-    values = {
-        "residue_gain": measured["residue_gain"],
-        "residue_settle_error": measured["residue_settle_error"],
-        "ota1_gain_db": measured["ota1_gain_db"],
-        "ota2_gain_db": measured["ota2_gain_db"],
-        "int1_step_gain": measured["int1_step_gain"],
-        "int2_step_gain": measured["int2_step_gain"],
+    values = {name: measured[name] for name in model.RESIDUE_KEYS}
+    values.update({
         "noise_inband_v2": measured["noise_inband_v2"],
         "subadc_sigma_v": model.SUBADC_REFERRAL * measured["comparator_sigma_v"],
         "flash_sigma_v": model.FLASH_REFERRAL * measured["comparator_sigma_v"],
         "dac_unit_sigma": model.dac_unit_sigma(),
         "seed": int(os.environ.get("SIGNOFF_SEED") or 1),
-    }
+    })
     printed, codes = model.run(folder, values, model.tone_options())
 
     g = printed["g_q16"] / 65536

@@ -30,11 +30,8 @@ def main():
     (folder / "record_input.txt").write_text("".join(f"{value:.9f}\n" for value in inputs))
 
     measured = blocks.deterministic(folder)
-    values = {**{name: 0 for name in ("noise_inband_v2", "subadc_sigma_v", "flash_sigma_v", "dac_unit_sigma")}, "seed": 1}
-    values.update({name: measured[name] for name in ("residue_gain", "residue_settle_error", "ota1_gain_db", "ota2_gain_db",
-                                                     "int1_step_gain", "int2_step_gain")})
     # as the transistor record: no calibration, G = 2
-    _, codes = model.run(folder, values, [f"+input={folder / 'record_input.txt'}", f"+settling={SETTLING + model.PIPELINE}",
+    _, codes = model.run(folder, model.quiet(measured), [f"+input={folder / 'record_input.txt'}", f"+settling={SETTLING + model.PIPELINE}",
                                           f"+samples={cycles}"])
     for name, value in measured.items():
         print(f"{name} = {value:.6g}")

@@ -6,6 +6,8 @@ switched-capacitor loop with input feed-forward quantizes W = U + 2·X1 + X2 wit
 whose residue is amplified by 2 and digitized by a 3-bit flash. The logic forms
 y = 8192·D1 + (1 − z⁻¹)²·(4096·D2/G) with G = 2 until calibration sets it. One step of the first
 stage (delta1 = 0.267 V) is 8192 codes, so full scale is ±24576 and y over-ranges to ±32767.
+The analog part is the transistor-level macro weyhybrid, and the logic (weyhybrid_logic) captures
+its decisions, recombines them and runs a foreground calibration of G.
 
 Ports
 -----
@@ -54,6 +56,52 @@ The logic takes d1 on the rise of clk and d2 on the fall that follows, so sample
 with the D2 of its own residue. Both inputs have at least 17 ns of setup and 28 ns of hold at those
 edges. The output delays are the earliest and latest changes in adc_dc at +0.5 of full scale over
 the four locked corners (ff_hot to ss_cold, signoff run, extracted residue amplifier).
+
+The logic runs on the same clk.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port of weyhybrid_logic
+     - Direction
+     - Width
+     - Function
+   * - clk
+     - in
+     - 1
+     - the converter's clock, 20 MHz
+   * - rst_n
+     - in
+     - 1
+     - asynchronous reset, active low. Every output is known while it is low
+   * - cal_start
+     - in
+     - 1
+     - starts a calibration when high at a rise of clk while none runs
+   * - d1, d2
+     - in
+     - 6, 7
+     - the converter's thermometer codes, taken on the rise and on the fall of clk
+   * - cal_en, cal_up, dither[1:0]
+     - out
+     - 1, 1, 2
+     - calibration controls to the converter, changed on the rise of clk
+   * - y
+     - out
+     - 16
+     - output word, two's complement. y of sample n changes on the rise of clk that starts cycle n + 3
+   * - y_valid
+     - out
+     - 1
+     - high once the capture pipeline holds a sample pair
+   * - g
+     - out
+     - 18
+     - G in use, unsigned with 16 fractional bits (131072 is 2.0)
+   * - cal_done, cal_fail
+     - out
+     - 1, 1
+     - the last calibration has finished, and it failed and left G at 2
 
 Timing
 ------

@@ -5,12 +5,13 @@
 //
 //   W  = U + 2 X1 + X2
 //   D1 = (number of sub-ADC comparators with W above t_i + o_i) - 3
-//   r  = (1 - e_r) (Ga (W - D1 delta1 - c delta1/2) - (Ga/2) d),   c = +-1 and d = +-LSB2/8 +- LSB2/4 in calibration
+//   r  = (1 - e_r) (Ga (W - D1 delta1 - k c delta1/2) - d),   c = +-1 and d = +-d0 +- d1 in calibration
 //   D2 = number of flash comparators with r above (m_j - 2c) LSB2 + f_j, m_j = -3 ... 3
 //   X1 <- p1 X1 + g1 (U - sum_i s_i (delta1/2)(1 + e_i)),   s_i = +-1 as comparator i fired
 //   X2 <- p2 X2 + g2 X1
 //
-// with p = 1 - 1/A for an integrator whose sampling and integrating capacitors are equal.
+// with p = 1 - 1/A for an integrator whose sampling and integrating capacitors are equal, k the
+// calibration unit's step over the one that Ga implies, and d0, d1 the dither units' steps at the residue.
 // d1 appears 6 ns after the following fall of clk and d2 6 ns after the next rise, as the
 // circuit's decision latches hold them.
 module weyhybrid_model (
@@ -29,6 +30,9 @@ module weyhybrid_model (
 
     // parameters from block runs, read from the file given by +params
     real gain_residue      = 2.0;
+    real step_ratio        = 1.0;
+    real dither0_volts     = LSB2 / 8.0;
+    real dither1_volts     = LSB2 / 4.0;
     real settle_error      = 0.0;
     real ota1_gain         = 1.0e6;
     real ota2_gain         = 1.0e6;
@@ -79,6 +83,9 @@ module weyhybrid_model (
                 $finish(1);
             end
             if (name == "residue_gain") gain_residue = value;
+            else if (name == "calibration_step_ratio") step_ratio = value;
+            else if (name == "dither0_v") dither0_volts = value;
+            else if (name == "dither1_v") dither1_volts = value;
             else if (name == "residue_settle_error") settle_error = value;
             else if (name == "ota1_gain_db") ota1_gain = 10.0 ** (value / 20.0);
             else if (name == "ota2_gain_db") ota2_gain = 10.0 ** (value / 20.0);
@@ -137,9 +144,9 @@ module weyhybrid_model (
         end
 
         step         = !cal_en ? 0.0 : cal_up ? 1.0 : -1.0;
-        dither_volts = !cal_en ? 0.0 : (dither[0] ? 1.0 : -1.0) * LSB2 / 8.0 + (dither[1] ? 1.0 : -1.0) * LSB2 / 4.0;
+        dither_volts = !cal_en ? 0.0 : (dither[0] ? 1.0 : -1.0) * dither0_volts + (dither[1] ? 1.0 : -1.0) * dither1_volts;
         residue = (1.0 - settle_error)
-                * (gain_residue * (w - (fired - 3) * DELTA1 - step * DELTA1 / 2.0) - gain_residue / 2.0 * dither_volts);
+                * (gain_residue * (w - (fired - 3) * DELTA1 - step_ratio * step * DELTA1 / 2.0) - dither_volts);
 
         for (int j = 0; j < 7; j++)
             flash_bits[j] = residue > (j - 3 - 2.0 * step) * LSB2 + flash_offset[j];

@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -72,6 +73,52 @@ def test_step_gain_removes_the_drift_of_a_phase_without_step():
     assert blocks.step_gain(0.002, 0.2672, step) == pytest.approx(0.99450, abs=1e-5)
     assert blocks.step_gain(0.0, -0.2652, step) == pytest.approx(-0.99450, abs=1e-5)
     assert blocks.step_gain(0.0, 0.2652, step, ratio=0.5) == pytest.approx(1.9890, abs=1e-4)
+
+
+def test_calibration_steps_known_answer_and_sign():
+    # a 0.536 V step against 2 x 0.8/3 V, and dither steps of 9 mV and 16.5 mV
+    reads = {"r_up": -0.256, "r_down": 0.280, "r_dither0_low": 0.298, "r_dither1_high": 0.247}
+    figures = blocks.calibration_steps(reads, 2.0)
+    assert figures["calibration_step_ratio"] == pytest.approx(1.005, rel=1e-9)
+    assert figures["dither0_v"] == pytest.approx(0.009, rel=1e-9)
+    assert figures["dither1_v"] == pytest.approx(0.0165, rel=1e-9)
+    # an offset in every cycle cancels
+    shifted = blocks.calibration_steps({name: value + 0.01 for name, value in reads.items()}, 2.0)
+    assert shifted == pytest.approx(figures, rel=1e-9)
+    # units that raise the residue when high give negative figures
+    swapped = {"r_up": 0.280, "r_down": -0.256, "r_dither0_low": -0.274, "r_dither1_high": -0.223}
+    assert blocks.calibration_steps(swapped, 2.0) == pytest.approx(
+        {"calibration_step_ratio": -1.005, "dither0_v": -0.009, "dither1_v": -0.0165}, rel=1e-9)
+    # the extracted amplifier at tt
+    tt = {"r_up": -0.2428066, "r_down": 0.2837578, "r_dither0_low": 0.329322, "r_dither1_high": 0.2313811}
+    figures = blocks.calibration_steps(tt, 1.971463)
+    assert figures["calibration_step_ratio"] == pytest.approx(1.0015996, abs=1e-7)
+    assert figures["dither0_v"] == pytest.approx(0.0227821, abs=1e-7)
+    assert figures["dither1_v"] == pytest.approx(0.02618835, abs=1e-7)
+
+
+def test_calibration_steps_missing_or_garbled_fails():
+    reads = {"r_up": -0.256, "r_down": 0.280, "r_dither0_low": 0.298, "r_dither1_high": 0.247}
+    with pytest.raises(ValueError, match="no residue for r_dither1_high"):
+        blocks.calibration_steps({name: value for name, value in reads.items() if name != "r_dither1_high"}, 2.0)
+    with pytest.raises(ValueError, match="no residue for r_up"):
+        blocks.calibration_steps({**reads, "r_up": None}, 2.0)
+    with pytest.raises(ValueError, match="not finite"):
+        blocks.calibration_steps({**reads, "r_down": float("nan")}, 2.0)
+    for gain in (0.0, float("nan")):
+        with pytest.raises(ValueError, match="gain"):
+            blocks.calibration_steps(reads, gain)
+    with pytest.raises(ValueError, match="no value for r_dither0_low"):
+        blocks.read_values("r1 = -0.19\nr2 = 0.2\nr_up = -0.24\nr_down = 0.28\nr_dither1_high = 0.23\n",
+                           ["r1", "r2", *blocks.CAL_CYCLES])
+
+
+def test_each_calibration_pair_differs_in_its_own_control_alone():
+    cycles = blocks.CAL_CYCLES
+    assert cycles["r_up"] ^ cycles["r_down"] == {"cal_up"}
+    assert cycles["r_dither0_low"] ^ cycles["r_down"] == {"dither0"}
+    assert cycles["r_dither1_high"] ^ cycles["r_down"] == {"dither1"}
+    assert "cal_up" in cycles["r_up"] and "dither0" not in cycles["r_dither0_low"] and "dither1" in cycles["r_dither1_high"]
 
 
 def test_settle_error_known_answer():
@@ -238,6 +285,39 @@ def test_residue_read_instants_follow_the_held_phase():
     assert times["r1"] == pytest.approx(299.4) and times["r2"] == pytest.approx(349.4)
     assert times["r_early"] == pytest.approx(425.8 + 22.0)
     assert times["r_final"] == pytest.approx(625.0)
+    # the calibration cycles start 0.45 ns after the held phi2 ends at 625.75 ns, as a cycle follows a normal phi2
+    assert times["r_up"] == pytest.approx(626.2 + 49.4)
+    assert times["r_down"] == pytest.approx(725.6)
+    assert times["r_dither0_low"] == pytest.approx(775.6)
+    assert times["r_dither1_high"] == pytest.approx(825.6)
+    assert times["stop"] == pytest.approx(826.0)
+
+
+def test_runs_merge_adjacent_cycles():
+    starts = [10.0, 60.0, 110.0, 160.0, 210.0]
+    assert blocks.runs([True, False, False, True, True], starts, 300.0) == [(10.0, 60.0), (160.0, 300.0)]
+    assert blocks.runs([True, True, False, True, False], starts, 300.0) == [(10.0, 110.0), (160.0, 210.0)]
+    assert blocks.runs([False] * 5, starts, 300.0) == []
+
+
+def test_calibration_controls_change_in_phi1():
+    lines = blocks.calibration_controls([12.524, 13.524, 14.524, 15.524], 900.0).splitlines()
+    assert lines[0] == "vcal_en cal_en 0 pwl(0n 0 631.2n 0 631.3n {vdd} 900n {vdd} 900.1n 0)"
+    assert lines[1] == "vcal_up cal_up 0 pwl(0n 0 631.2n 0 631.3n {vdd} 681.2n {vdd} 681.3n 0)"
+    assert lines[2] == "vdither0 dither0 0 pwl(0n 0 631.2n 0 631.3n {vdd} 731.2n {vdd} 731.3n 0 781.2n 0 781.3n {vdd} 900n {vdd} 900.1n 0)"
+    assert lines[3] == "vdither1 dither1 0 pwl(0n 0 781.2n 0 781.3n {vdd} 900n {vdd} 900.1n 0)"
+
+
+def test_residue_deck_sources_run_forward_in_time():
+    deck = blocks.residue_deck("header.spice", "cells.spice")
+    sources = re.findall(r"^(v\S+) .*pwl\((.*)\)$", deck, re.M)
+    assert {"vcal_en", "vcal_up", "vdither0", "vdither1", "vphi2", "vdpa", "vdnb", "vup"} <= {name for name, _ in sources}
+    for name, body in sources:
+        times = [float(point[:-1]) for point in body.split()[::2]]
+        assert all(later > earlier for earlier, later in zip(times, times[1:])), name
+    phi2 = dict(sources)["vphi2"].split()[::2]
+    assert "425.75n" in phi2 and "625.75n" in phi2 and "651.95n" in phi2 and "825.75n" in phi2
+    assert "vcal_en cal_en 0 0" not in deck
 
 
 def test_entry_points_outside_a_command_bench_fail(monkeypatch, tmp_path):

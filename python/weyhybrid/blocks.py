@@ -37,6 +37,15 @@ STEP_INPUTS = ({"u": 0.8, "x1": 0.1, "x2": 0.0667}, {"u": -0.8, "x1": -0.1, "x2"
 SETTLE_AFTER = 22.0
 HOLD = 200.0
 
+# calibration cycles after the held phi2, at w = 0 and d1 = 0 with cal_en high, and the controls high in each
+# They follow the held phi2 with the gaps that follow a normal one, so the first starts 0.45 ns after it ends.
+# The step is taken with dither0 high and dither1 low, as in a calibration, which leaves it centered near zero.
+DELTA1 = 0.8 / 3
+CONTROLS = ("cal_up", "dither0", "dither1")
+CAL_CYCLES = {"r_up": {"cal_up", "dither0"}, "r_down": {"dither0"}, "r_dither0_low": set(), "r_dither1_high": {"dither0", "dither1"}}
+CAL_START = GAIN_CYCLES + 1 + (PHI2[0] + HOLD + PERIOD - PHI2[1]) / PERIOD
+CONTROL_AT = 5.0
+
 # in-band noise of int1
 FS = 20e6
 BAND = 625e3
@@ -101,6 +110,22 @@ def two_point_gain(input1, output1, input2, output2):
 def step_gain(baseline_change, step_change, step, ratio=CS_OVER_CI):
     """Output change over a phase with the step, less that over a phase without, over ratio times the step."""
     return two_point_gain(0.0, baseline_change, step, step_change) / ratio
+
+
+def calibration_steps(reads, gain, delta1=DELTA1):
+    """Calibration step over the gain times delta1, and each dither step as half its residue change, lowering when high."""
+    missing = [name for name in CAL_CYCLES if reads.get(name) is None]
+    if missing:
+        raise ValueError(f"no residue for {', '.join(missing)}")
+    if not all(math.isfinite(reads[name]) for name in CAL_CYCLES):
+        raise ValueError("a calibration residue is not finite")
+    if not math.isfinite(gain) or gain == 0:
+        raise ValueError(f"residue gain {gain}")
+    return {
+        "calibration_step_ratio": (reads["r_down"] - reads["r_up"]) / (2 * gain * delta1 / 2),
+        "dither0_v": (reads["r_dither0_low"] - reads["r_down"]) / 2,
+        "dither1_v": (reads["r_down"] - reads["r_dither1_high"]) / 2,
+    }
 
 
 def settle_error(early, final):
@@ -235,17 +260,33 @@ def pulses(windows, high="{vdd}", low="0"):
     return points
 
 
+def runs(flags, starts, end):
+    """(start, stop) windows over each run of set flags, a run lasting from its first start to the next start, or to end."""
+    windows = []
+    for index, flag in enumerate(flags):
+        if not flag:
+            continue
+        stop = starts[index + 1] if index + 1 < len(starts) else end
+        if windows and windows[-1][1] == starts[index]:
+            windows[-1] = (windows[-1][0], stop)
+        else:
+            windows.append((starts[index], stop))
+    return windows
+
+
 def cycle_windows(window, cycles):
     return [(PERIOD * cycle + window[0], PERIOD * cycle + window[1]) for cycle in cycles]
 
 
-def clock(cycles, hold=None):
-    """Both phases, their delayed copies and the complements, through 100 ohm; hold stretches the last phi2."""
+def clock(cycles, hold=None, held=None):
+    """Both phases, their delayed copies and the complements, through 100 ohm; hold stretches the phi2 of cycle held, the last by default."""
+    cycles = list(cycles)
+    index = len(cycles) - 1 if held is None else cycles.index(held)
     lines = []
     for name, window, extra in (("phi1", PHI1, None), ("phi1d", PHI1D, None), ("phi2", PHI2, 0.0), ("phi2d", PHI2D, EDGE)):
         spans = cycle_windows(window, cycles)
         if hold and extra is not None:
-            spans[-1] = (spans[-1][0], spans[-1][0] + hold + extra)
+            spans[index] = (spans[index][0], spans[index][0] + hold + extra)
         for suffix, high, low in (("", "{vdd}", "0"), ("b", "0", "{vdd}")):
             lines.append(pwl(f"v{name}{suffix}", f"{name}{suffix}_source", pulses(spans, high, low)))
             lines.append(f"r{name}{suffix} {name}{suffix}_source {name}{suffix} 100")
@@ -373,10 +414,6 @@ vcm vcm 0 0.9
 vcmi vcmi 0 0.3
 vcmo vcmo_res 0 0.7
 iib ib 0 10u
-vcal_en cal_en 0 0
-vcal_up cal_up 0 0
-vdither0 dither0 0 0
-vdither1 dither1 0 0
 """
 
 
@@ -394,27 +431,43 @@ def flash_load():
 
 
 def residue_timing():
-    """Read instants (ns): w1 and w2 as the gain cycles end, then 22 ns into the held phi2 and at its end."""
+    """Read instants (ns): w1 and w2 as the gain cycles end, 22 ns into the held phi2 and at its end, then as each calibration cycle ends."""
     held = PERIOD * (GAIN_CYCLES + 1) + PHI2[0]
-    return {
+    times = {
         "r1": PERIOD * (GAIN_CYCLES - 2) + PHASE_END,
         "r2": PERIOD * (GAIN_CYCLES - 1) + PHASE_END,
         "r_early": held + EDGE / 2 + SETTLE_AFTER,
         "r_final": held + HOLD - 0.75,
-        "stop": held + HOLD + 0.25,
     }
+    for index, name in enumerate(CAL_CYCLES):
+        times[name] = PERIOD * (CAL_START + index) + PHASE_END
+    times["stop"] = PERIOD * (CAL_START + len(CAL_CYCLES) - 1) + PHI2[1] + 0.25
+    return times
+
+
+def calibration_controls(calibration, end):
+    """cal_en high from the first calibration cycle, and each control high in its own cycles, changing CONTROL_AT into phi1."""
+    # The sources drive the nodes directly, as the dc sources of the gain testbench do, so the cycles before
+    # the calibration see exactly the circuit that they saw without it.
+    starts = [PERIOD * cycle + CONTROL_AT for cycle in calibration]
+    lines = [pwl("vcal_en", "cal_en", pulses([(starts[0], end)]))]
+    for control in CONTROLS:
+        flags = [control in high for high in CAL_CYCLES.values()]
+        lines.append(pwl(f"v{control}", control, pulses(runs(flags, starts, end))))
+    return "\n".join(lines) + "\n"
 
 
 def residue_deck(header, netlist):
     previous, measured = GAIN_CYCLES, GAIN_CYCLES + 1
     gain_cycles = list(range(GAIN_CYCLES))
+    calibration = [CAL_START + index for index in range(len(CAL_CYCLES))]
     each = dict(zip(range(measured + 1), cycle_windows(DECISION, range(measured + 1))))
     held = (each[measured][0], PERIOD * measured + PHI2[0] + HOLD + 0.6)
     groups = {
-        "dpa": [each[cycle] for cycle in gain_cycles + [previous]],
+        "dpa": [each[cycle] for cycle in gain_cycles + [previous]] + cycle_windows(DECISION, calibration),
         "dpb": [each[previous]],
         "dna": [held],
-        "dnb": [each[cycle] for cycle in gain_cycles] + [held],
+        "dnb": [each[cycle] for cycle in gain_cycles] + [held] + cycle_windows(DECISION, calibration),
     }
     decision_lines = [pwl(f"v{group}", f"{group}_source", pulses(spans)) for group, spans in groups.items()]
     for index in range(6):
@@ -422,17 +475,22 @@ def residue_deck(header, netlist):
         decision_lines += [f"rdp{index} dp{group}_source dp{index} 100", f"rdn{index} dn{group}_source dn{index} 100"]
 
     switch_at = [PERIOD * cycle + SWITCH for cycle in (GAIN_CYCLES - 2, GAIN_CYCLES - 1, previous)]
+    switch_at.append(PERIOD * calibration[0] + CONTROL_AT)
     before, after = STEP_INPUTS
-    inputs = (differential("u", 0.9, [*GAIN_INPUTS, before["u"], after["u"]], switch_at, 100)
-              + differential("x1", 0.6, [0.0, 0.0, before["x1"], after["x1"]], switch_at, 100)
-              + differential("x2", 0.6, [0.0, 0.0, before["x2"], after["x2"]], switch_at, 100))
-    return ("residue amplifier gain at d1 = 0, then the worst dac step\n"
+    inputs = (differential("u", 0.9, [*GAIN_INPUTS, before["u"], after["u"], 0.0], switch_at, 100)
+              + differential("x1", 0.6, [0.0, 0.0, before["x1"], after["x1"], 0.0], switch_at, 100)
+              + differential("x2", 0.6, [0.0, 0.0, before["x2"], after["x2"], 0.0], switch_at, 100))
+    return ("residue amplifier gain at d1 = 0, then the worst dac step, then the calibration and dither steps\n"
             + includes(header, netlist)
             + RESIDUE
+            + "\n* calibration controls, low until the calibration cycles\n"
+            + calibration_controls(calibration, residue_timing()["stop"] + PERIOD)
             + "\n* inputs move 4.25 ns into a phi2, while the u plates hold the references and the x plates are shorted\n"
+            + "* w = 0 for the calibration cycles is set early in the first one's phi1, after the held phi2 has been read\n"
             + inputs
-            + "\n* phases, phi2 held in the last cycle for the final value\n" + clock(range(measured + 1), hold=HOLD)
-            + "\n* decisions: d1 = 0 in the gain cycles, then +3, then -3 held with phi2\n"
+            + "\n* phases, phi2 held in the measured cycle for the final value\n"
+            + clock([*range(measured + 1), *calibration], hold=HOLD, held=measured)
+            + "\n* decisions: d1 = 0 in the gain cycles, then +3, then -3 held with phi2, then 0 in the calibration cycles\n"
             + "\n".join(decision_lines) + "\n\n"
             + flash_load()
             + ".end\n")
@@ -522,7 +580,7 @@ def reads(signal, names, times):
 
 
 def deterministic(folder=None, header=None, netlist=None):
-    """OTA gains, integrator steps, residue gain and settling at the corner of the header, without mismatch."""
+    """OTA gains, integrator steps, residue gain, settling, calibration and dither steps at the corner of the header, without mismatch."""
     folder, header_text, netlist = corner_files(folder, header, netlist)
     nominal = folder / "header_nominal.spice"
     nominal.write_text(corner_header(header_text, mismatch=False))
@@ -538,7 +596,7 @@ def deterministic(folder=None, header=None, netlist=None):
             step_times[f"{signal}_{label}_start"] = PERIOD * cycle + PHASE_START
             step_times[f"{signal}_{label}_end"] = PERIOD * cycle + PHASE_END
     residue_times = residue_timing()
-    residue_names = ["r1", "r2", "r_early", "r_final"]
+    residue_names = ["r1", "r2", "r_early", "r_final", *CAL_CYCLES]
 
     control = "\n\n".join([
         ota_control(1),
@@ -568,13 +626,15 @@ print {' '.join(residue_names)} > residue.txt""",
     def change(signal, label):
         return steps[f"{signal}_{label}_end"] - steps[f"{signal}_{label}_start"]
 
+    residue_gain = two_point_gain(GAIN_INPUTS[0], residue["r1"], GAIN_INPUTS[1], residue["r2"])
     return {
         "ota1_gain_db": worst_gain_db(ota["ota1_phi2_db"], ota["ota1_phi1_db"]),
         "ota2_gain_db": worst_gain_db(ota["ota2_phi2_db"], ota["ota2_phi1_db"]),
         "int1_step_gain": step_gain(change("x1", "base"), change("x1", "step"), INT1_STEP),
         "int2_step_gain": step_gain(change("x2", "base"), change("x2", "step"), INT2_STEP),
-        "residue_gain": two_point_gain(GAIN_INPUTS[0], residue["r1"], GAIN_INPUTS[1], residue["r2"]),
+        "residue_gain": residue_gain,
         "residue_settle_error": settle_error(residue["r_early"], residue["r_final"]),
+        **calibration_steps(residue, residue_gain),
     }
 
 

@@ -7,7 +7,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 SOURCES = ["rtl/capture.sv", "rtl/recombine.sv", "rtl/divider.sv", "rtl/calibration.sv", "rtl/weyhybrid_logic.sv",
            "model/weyhybrid_model.sv", "model/model_tb.sv"]
-PARAMETERS = ["residue_gain", "residue_settle_error", "ota1_gain_db", "ota2_gain_db", "int1_step_gain", "int2_step_gain",
+PARAMETERS = ["residue_gain", "calibration_step_ratio", "dither0_v", "dither1_v", "residue_settle_error", "ota1_gain_db", "ota2_gain_db", "int1_step_gain", "int2_step_gain",
               "noise_inband_v2", "subadc_sigma_v", "flash_sigma_v", "dac_unit_sigma", "seed"]
 
 # a tone of 163 cycles in 2^14 samples at 20 MS/s, 199.0 kHz, coherent and prime to the record
@@ -64,6 +64,18 @@ def run(folder, values, options, name="model", root=ROOT):
     if not words or not all(re.fullmatch(r"-?\d+", word) for word in words):
         raise RuntimeError("the model wrote no codes or a code that is not a number")
     return {key: int(value) for key, value in printed.items()}, np.array([int(word) for word in words])
+
+
+# the residue amplifier's deterministic block run, which the model takes whole
+RESIDUE_KEYS = ["residue_gain", "calibration_step_ratio", "dither0_v", "dither1_v", "residue_settle_error", "ota1_gain_db",
+                "ota2_gain_db", "int1_step_gain", "int2_step_gain"]
+
+
+def quiet(measured):
+    """Parameters of the deterministic block runs with no mismatch and no noise, as the transistor runs are."""
+    values = {name: measured[name] for name in RESIDUE_KEYS}
+    values.update({"noise_inband_v2": 0, "subadc_sigma_v": 0, "flash_sigma_v": 0, "dac_unit_sigma": 0, "seed": 1})
+    return values
 
 
 def tone_options(calibrate=True, amplitude=0.4):

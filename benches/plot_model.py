@@ -1,0 +1,97 @@
+#!/usr/bin/env python3
+"""Datasheet curves: the spectrum of a model record, and mean code against DC input from the adc_dc runs.
+
+usage: plot_model.py spectrum CODES PICTURE CAPTION
+       plot_model.py dc ADC_DC_RUNS PICTURE CAPTION
+"""
+
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+from weyhybrid.spectrum import blackman_harris, sndr_db  # noqa: E402
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+RATE, BAND = 20e6, 625e3
+FULL_SCALE_CODE = 24576
+CORNERS = {"tt": "tab:blue", "ss_hot": "tab:red", "ss_cold": "tab:purple", "ff_hot": "tab:orange"}
+RUN = re.compile(r"^(tt|ss_hot|ss_cold|ff_hot)_vin_fs_(-?[\d.]+)$")
+
+
+def spectrum(codes_path, caption):
+    y = np.loadtxt(codes_path, ndmin=1)
+    if y.ndim != 1 or len(y) < 512:
+        raise SystemExit(f"{codes_path} is not a record of 512 codes or more")
+    window = blackman_harris(len(y))
+    amplitude = np.abs(np.fft.rfft((y - y.mean()) * window)) / (window.sum() / 2)
+    level = 20 * np.log10(np.maximum(amplitude, 1e-12) / FULL_SCALE_CODE)
+    frequency = np.arange(len(amplitude)) * RATE / len(y)
+    figure, axes = plt.subplots(figsize=(7, 3.2), dpi=90)
+    axes.semilogx(frequency[1:], level[1:], color="tab:blue", linewidth=0.6)
+    axes.axvline(BAND, color="tab:red", linewidth=0.8, linestyle="--", label="625 kHz band edge")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("dBFS")
+    axes.set_ylim(-160, 5)
+    axes.set_title(f"{caption}, SNDR {sndr_db(y, RATE, BAND):.1f} dB in band", fontsize=9)
+    axes.legend(fontsize=8, loc="lower right")
+    axes.grid(alpha=0.3, which="both")
+    return figure
+
+
+def figure_of(text, name, path):
+    found = re.findall(rf"^{name} = (-?[\d.]+)$", text, re.M)
+    if len(found) != 1:
+        raise SystemExit(f"{path} holds no single {name}")
+    return float(found[0])
+
+
+def dc(runs_path, caption):
+    points = {}
+    for run in sorted(Path(runs_path).iterdir()):
+        match = RUN.match(run.name)
+        if not match:
+            continue
+        text = (run / "command.log").read_text()
+        corner, vin_fs = match.group(1), float(match.group(2))
+        ideal = FULL_SCALE_CODE * vin_fs
+        points.setdefault(corner, []).append((vin_fs, figure_of(text, "mean_code", run) - ideal,
+                                              figure_of(text, "model_mean_code", run) - ideal))
+    if not points:
+        raise SystemExit(f"{runs_path} holds no adc_dc runs")
+    figure, axes = plt.subplots(figsize=(7, 3.2), dpi=90)
+    for offset, (corner, rows) in enumerate(sorted(points.items())):
+        rows = np.array(sorted(rows))
+        shift = 0.012 * (offset - 1.5)
+        axes.scatter(rows[:, 0] + shift, rows[:, 1], color=CORNERS[corner], s=28, label=f"{corner}, transistors")
+        axes.scatter(rows[:, 0] + shift, rows[:, 2], facecolors="none", edgecolors=CORNERS[corner], s=60,
+                     label=f"{corner}, model")
+    limit = 0.005 * 2 * FULL_SCALE_CODE
+    for bound in (-limit, limit):
+        axes.axhline(bound, color="0.4", linewidth=0.8, linestyle="--")
+    axes.set_xlabel("DC input (fraction of full scale)")
+    axes.set_ylabel("mean code - ideal code")
+    axes.set_ylim(-1.3 * limit, 1.3 * limit)
+    axes.set_title(f"{caption}; dashed: 0.5% of full scale", fontsize=9)
+    axes.legend(fontsize=6, ncol=4, loc="lower center")
+    axes.grid(alpha=0.3)
+    return figure
+
+
+def main(arguments):
+    if len(arguments) != 4 or arguments[0] not in ("spectrum", "dc"):
+        raise SystemExit(__doc__)
+    kind, source, picture, caption = arguments
+    figure = spectrum(source, caption) if kind == "spectrum" else dc(source, caption)
+    figure.tight_layout()
+    figure.savefig(picture)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
