@@ -2,7 +2,7 @@ comparator offset on a slow differential ramp, then decision time at 5 mV overdr
 
 * the first run sweeps the ramp, the second holds the trip point plus and minus the overdrive
 .param sweep=1 trip=0 overdrive=5m
-.param ramp_lo=-24m ramp_hi=24m ramp_time=8.05u
+.param ramp_lo=-24m ramp_hi=24m ramp_time=4.05u
 .param step_at=105n
 .param ramp_step={(ramp_hi-ramp_lo)/ramp_time}
 .param va={sweep*ramp_lo + (1-sweep)*(trip+overdrive)}
@@ -43,7 +43,10 @@ xcvalid valid 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 save v(strobe) v(outp) v(outn) v(valid) i(vsupply)
 
 * trip point
-tran 50p 8.05u 0 0.5n
+* one strobe every 0.6 mV of ramp adds 0.17 mV rms to the trip points, under 0.5% of a 2.5 mV sigma.
+* reltol=1e-3 gave the same trip points as the global 1e-4 on two ss_hot samples, in a third of the time
+option reltol=1e-3
+tran 50p 4.05u 0 0.5n
 meas tran tflip when v(outp)=$&vhalf rise=1
 let strobe_index = floor((tflip - 26.4n)/50n)
 let trip_v = ramp_lo + ramp_step*(26.45n + strobe_index*50n)

@@ -122,6 +122,8 @@ xflash_c_n6 flash_n6 vcm sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
 
 .control
 set num_threads=1
+* reltol=1e-3 gave the same gains as the global 1e-4 on two ss_hot samples, 15% faster
+option reltol=1e-3
 save v(resp) v(resn)
 tran 0.05n 350n 0 0.2n
 let r = v(resp) - v(resn)

@@ -141,7 +141,8 @@ xflash_c_n6 flash_n6 vcm sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
 .control
 set num_threads=1
 save v(resp) v(resn) i(vdda)
-tran 0.05n 426n 0 0.05n
+* a 0.2 ns step limit reads 0.1501% at ss_hot against 0.1509% at 0.05 ns, in a third of the time
+tran 0.05n 426n 0 0.2n
 let r = v(resp) - v(resn)
 
 * phi2 of the measured cycle rises at 225.8 ns

@@ -289,10 +289,189 @@ corner where its margin is least, and its figure is the mean plus or minus three
      - 1.955, 0.0080
      - every sample within 1.8 to 2.2, sigma at most 0.01
 
-The flash sigma of 3.8 mV at the residue is what the model will draw its flash offsets from
-(review case DR-4 estimated 5.5 mV). The residue gain sits 1.5 to 2.5% under the capacitor ratio
+The model draws its own offsets from the comparator's mismatch run at each corner, referred to W by
+the adders' 4.3 and to the residue by review case DR-4's 1.83 (about 11 mV and 4.7 to 5.0 mV), which
+is more than the 9.4 to 9.6 mV and 3.8 mV measured here. The residue gain sits 1.5 to 2.5% under the capacitor ratio
 of 2 because of the OTA's finite loop gain and the summing node's parasitic capacitance, and the
 calibration measures it.
+
+Calibration
+-----------
+
+A calibration starts when cal_start is high at a rise of clk and lasts 2^17 samples (6.55 ms). On
+every rise of clk the logic raises cal_en and draws cal_up and both dither bits from three
+maximal-length shift registers of 17, 15 and 18 bits. In the phi2 of that sample the residue
+amplifier's calibration unit subtracts c·delta1/2 from W (c = +1 with cal_up high), each dither
+unit lowers the residue when its bit is high and raises it when low, and the flash window moves two
+taps in the direction of the step, so the step alone never clips the flash. Two clocks later, as
+the sample's D2 leaves capture, the logic adds the window shift back (D2 − 2c, in LSB2) and sums it
+for its sign. At the end G = (mean(D2 | c = −1) − mean(D2 | c = +1))/2 is formed by a restoring
+divider, followed by 1/G for the recombination, about 130 clocks in all.
+
+The calibration fails, leaves G at 2 and raises cal_fail when either sign reached fewer than three
+flash codes, when D1 summed over blocks of 16 samples spans less than 16 (the input did not move by
+one delta1 of block mean), or when G falls outside 1 to 3. A DC input fails in this way, so a
+calibration needs a signal at the input, such as the -6 dBFS tone of the benches. While cal_en is
+high the recombination removes the step and the dither from D2 before the noise transfer function,
+with the G in use and the dither units' nominal G/16 and G/8 LSB2, so y carries no forced step when
+the calibration ends.
+
+The drawn residue amplifier does not give exactly the plan's calibration step. Its calibration
+unit's step at the residue is 0.16% (tt) to 0.47% (ss_hot) larger than the residue gain implies,
+which G follows, and its dither steps are 22.0 to 22.9 mV and 23.9 to 29.4 mV against the nominal
+16.7 and 33.3 mV (deterministic block run of the model bench, extracted). The bottom plate of the
+p-side calibration unit couples 2.9 fF to its summing node against 1.4 fF for every other plate,
+and the unused calibration and dither plates float in normal cycles and carry part of the DAC
+swing, which raises the residue gain by about 0.8% outside a calibration. The dither error in y
+during a calibration averages to zero.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Residue gain Ga
+     - Calibration step over Ga
+     - Calibrated G
+     - abs(G − Ga)/Ga
+   * - tt
+     - 1.9715
+     - 1.0016
+     - 1.9764
+     - 0.25%
+   * - ss_hot
+     - 1.9571
+     - 1.0047
+     - 1.9670
+     - 0.51%
+   * - ss_cold
+     - 1.9751
+     - 1.0046
+     - 1.9855
+     - 0.52%
+   * - ff_hot
+     - 1.9575
+     - 1.0021
+     - 1.9623
+     - 0.24%
+
+G is the model's calibration under the logic's RTL, with the parameters of each corner's block runs
+(model bench, signoff run). The gain_calibration row holds it within 1% of Ga.
+
+The logic testbench (benches/logic.py, Icarus, model with its parameters set by each case) runs the
+calibration with sub-ADC offsets at the 67 mV budget (three sigma) and flash offsets at 5.5 mV
+sigma. It is self-checking and counts failures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Condition
+     - Result
+   * - gain_1.8, gain_2.0, gain_2.2
+     - -6 dBFS tone, Ga = 1.8, 2.0, 2.2
+     - G 1.7951, 1.9961, 2.1944 (within 0.28%)
+   * - gain_2.0 known answer
+     - y after calibration, 2^14 samples
+     - 70.33 dB against at least 70 dB
+   * - dc_zero, dc_plus_half, dc_minus_half
+     - DC at 0, +0.5 and -0.5 of full scale from rest
+     - cal_fail raised, G kept at 2
+   * - reset_mid
+     - rst_n pulsed 50000 clocks into a calibration, then a new one
+     - every output at its reset value, then G within 0.07% of 2.1
+   * - exit
+     - y against an uncalibrated twin through a calibration and 32 samples after
+     - at most 7168 LSB apart, one dithered flash code through the NTF
+   * - reset
+     - outputs with rst_n low before and after a clock, and after release
+     - no unknown output bit
+
+Model
+-----
+
+model/weyhybrid_model.sv models the analog part in real numbers, one sample a clock, under the
+logic's own RTL (capture, recombine and calibration), in Icarus. With U the input, X1 and X2 the
+integrator outputs, c and d the calibration step and dither, and s_i = ±1 as sub-ADC comparator i
+fired:
+
+* W = U + 2·X1 + X2, and D1 counts the sub-ADC thresholds (odd multiples of delta1/2, each with a
+  drawn offset) that W exceeds, less 3.
+* r = (1 − e_r)·(Ga·(W − D1·delta1 − k·c·delta1/2) − d), and D2 counts the flash thresholds
+  ((m − 2c)·LSB2 for m = −3 to 3, each with a drawn offset) that r exceeds.
+* X1 ← (1 − 1/A1)·X1 + g1·(U − Σ s_i·(delta1/2)·(1 + e_i)) and X2 ← (1 − 1/A2)·X2 + g2·X1.
+
+The model takes the controls 1 ns after the rise of clk, as cal_sync does in phi1, and hands d1 and
+d2 to the logic with the converter's own delays. Its parameters come from block runs that the model
+bench makes at the same corner through the kit's models and the cells' netlists, the residue
+amplifier extracted (python/weyhybrid/blocks.py).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Block run
+     - tt
+   * - A1, A2
+     - each OTA's DC gain with its switched-capacitor load, as ota_int1_ac and ota_int2_ac
+     - 67.1 dB, 66.1 dB
+   * - g1, g2
+     - each integrator's output step at the end of its own phase over the ideal step
+     - 0.9947, 0.9977
+   * - Ga, k
+     - residue amplifier, two-point DC transfer at D1 = 0, and the calibration unit's step at W = 0
+     - 1.9715, 1.0016
+   * - e_r
+     - residue amplifier, worst DAC step 22 ns into phi2, against its final value
+     - 0.023%
+   * - d0, d1
+     - residue amplifier, each dither unit's step with cal_en high
+     - 22.8 mV, 26.2 mV
+   * - comparator offsets
+     - 16 comparators with mismatch in one run (seed 1), sigma of their trip points, referred to W
+       by 4.3 and to the residue by 1.83, then drawn with a fixed seed
+     - 2.55 mV
+   * - e_i
+     - INT1's six DAC units drawn with a fixed seed from the kit's MIM matching of 0.47%·um and the
+       drawn 11 by 11 um unit
+     - 0.043%
+   * - input noise
+     - INT1's .noise run, white floor folded and in-band flicker integrated directly, plus kT/C,
+       added as seeded white noise of 16 times the in-band power. It is an estimate, because
+       transient devices are silent
+     - 1.75e-9 V²
+
+.. image:: plots/model_spectrum_tt.png
+
+The model bench calibrates, then records 2^14 samples of a -6 dBFS tone at 199.0 kHz (163 cycles
+in the record) and computes the SNDR over the 625 kHz band with a four-term Blackman-Harris window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - SNDR
+     - In-band noise estimate
+     - Comparator sigma
+   * - tt
+     - 69.73 dB
+     - 1.75e-9 V²
+     - 2.55 mV
+   * - ss_hot
+     - 69.20 dB
+     - 2.28e-9 V²
+     - 2.63 mV
+   * - ss_cold
+     - 69.62 dB
+     - 1.33e-9 V²
+     - 2.63 mV
+   * - ff_hot
+     - 69.01 dB
+     - 2.40e-9 V²
+     - 2.71 mV
+
+Figures from the model bench at each locked corner (signoff run, model with block runs of the
+schematic and the extracted residue amplifier). The specification's row asks for 64 dB and its
+stretch row for 68 dB.
 
 Input sampling switch
 ---------------------

@@ -26,32 +26,39 @@ it. A case marked open is on the pending list (signoff/pending) and is not yet c
      - y = 8192 D1 + (1 - z^-1)^2 (4096 D2 / G), with G the residue gain (nominal 2).
      - tests/test_recombine.py: an ideal behavioural loop's tone through the RTL in Icarus
        reads at least 70 dB (71.8 dB, behavioural loop, not the transistors), and the same record with the D2 weight doubled reads below
-       64 dB (59.3 dB). The sndr row is open until the model exists.
+       64 dB (59.3 dB). The logic testbench's known-answer case (benches/logic.py, case gain_2.0)
+       calibrates the model and reads 70.33 dB against its 70 dB bound, and tests/test_model.py
+       holds the ideal model to the 70.7 dB of the plan's quantization budget and fails it with the
+       D2 weight doubled. The sndr row holds the model at every corner.
    * - DR-2
      - The forced half step fills the flash range during calibration, so any sub-ADC
        error clips the residue and biases G by 1 to 2%.
      - serious
      - The flash window moves two taps with the forced step, and the logic adds the
        shift back.
-     - Window taps and their control are built in the flash (held inactive), and the
-       subadc_threshold row measures the sub-ADC's threshold errors (mean -0.5 mV and sigma
-       9.4 mV in W at ss_hot, 30 mismatch samples, schematic). The model's calibration run
-       with threshold errors is open.
+     - gain_calibration row: the model's calibration at every corner draws its sub-ADC offsets
+       from the comparator's own mismatch run, referred to W (about 11 mV sigma against the
+       9.4 to 9.6 mV that subadc_threshold measures), and the logic testbench's gain cases run
+       with sub-ADC offsets at the 67 mV budget (three sigma). calibration_window and the
+       transistor record of make cal-sequence show the window moving with the step, with no
+       clipped count.
    * - DR-3
      - With a residue gain below 2 the last flash bin is narrow, and the mean of D2
        is biased by 0.7% at Ga = 1.94.
      - serious
      - Two dither units give +/-LSB2/8 +/-LSB2/4 on their own bits during calibration.
-     - Dither units are built in the residue amplifier (held inactive). The model's
-       calibration sweep of Ga is open.
+     - Logic testbench gain cases at Ga = 1.8, 2.0 and 2.2 (G within 0.28% of each), and the
+       gain_calibration row at every corner, whose model takes the drawn dither steps and the
+       calibration unit's step from the extracted amplifier's block run.
    * - DR-4
      - Flash offsets bias the difference of means by about 0.12% of G per mV.
      - serious
      - The moving window cancels flash offsets to first order, and the model draws them
        from the measured sigma.
-     - The flash_threshold row measures the flash's threshold sigma at the residue (3.8 mV
-       at tt and ss_hot, 30 mismatch samples, schematic), which the model will draw from. The
-       model's calibration with drawn offsets is open.
+     - gain_calibration row: the model draws flash offsets with a fixed seed from the
+       comparator's mismatch run at each corner, referred to the residue by the review's 1.83
+       (4.7 to 5.0 mV, against the 3.8 mV that flash_threshold measures). The logic testbench's
+       gain cases draw them at the review's 5.5 mV.
    * - DR-5
      - The DACs would close on the previous decision for up to 3 ns of phi2, since D1
        arrives late, and kick the residue amplifier and INT1 by up to a volt.
@@ -74,7 +81,8 @@ it. A case marked open is on the pending list (signoff/pending) and is not yet c
        its unit mismatch.
      - serious
      - Budget line from the kit's MIM matching (0.47%·um), about 0.7e-9 V^2.
-     - Open, with the model's drawn unit errors.
+     - sndr row: the model draws INT1's six DAC unit errors with a fixed seed from the kit's
+       coefficient and the drawn 11 by 11 um unit (0.043% sigma) at every corner.
    * - DR-8
      - Capacitors that sample at 0.6 V and return to vcm in phi2 lift the residue
        amplifier's input common mode until its tail leaves saturation at ss_cold. With
@@ -97,8 +105,14 @@ it. A case marked open is on the pending list (signoff/pending) and is not yet c
        every calibration residue on a threshold.
      - minor
      - The logic removes the known step and dither from D2 before the NTF, and raises
-       cal_fail when a sign uses fewer than three codes.
-     - Open, with the calibration logic.
+       cal_fail when a sign uses fewer than three codes. The three-code rule alone passed a DC
+       input held in a limit cycle with G 1.6% wrong, so the calibration also fails when D1
+       summed over blocks of 16 samples spans less than 16.
+     - Logic testbench: case exit compares y sample by sample with an uncalibrated twin
+       through the calibration and 32 samples after it: no code is more than one dithered flash
+       code apart (7168 LSB at most, bound 8200). A copy of the logic that adds the window shift
+       back but leaves the step in reads 23552 LSB and fails 61586 codes. Cases dc_zero,
+       dc_plus_half and dc_minus_half end in cal_fail with G at 2.
    * - DR-11
      - The INT1 OTA noise is 2.3e-9 to 2.9e-9 V^2 in band, not 1.4e-9, and X1 reaches
        +/-0.4 V once sub-ADC errors are counted.

@@ -669,6 +669,7 @@ print all > noise_band.txt
 
 source comparators.cir
 save {outputs}
+option reltol=1e-3
 tran 50p {stop:.6g}n 0 2n
 set wr_singlescale
 set wr_vecnames
