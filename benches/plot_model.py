@@ -13,14 +13,14 @@ import matplotlib
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from weyhybrid.spectrum import blackman_harris, sndr_db  # noqa: E402
+import plot_tone  # noqa: E402
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-RATE, BAND = 20e6, 625e3
-FULL_SCALE_CODE = 24576
+FULL_SCALE_CODE = plot_tone.FULL_SCALE_CODE
 CORNERS = {"tt": "tab:blue", "ss_hot": "tab:red", "ss_cold": "tab:purple", "ff_hot": "tab:orange"}
 RUN = re.compile(r"^(tt|ss_hot|ss_cold|ff_hot)_vin_fs_(-?[\d.]+)$")
 
@@ -29,18 +29,8 @@ def spectrum(codes_path, caption):
     y = np.loadtxt(codes_path, ndmin=1)
     if y.ndim != 1 or len(y) < 512:
         raise SystemExit(f"{codes_path} is not a record of 512 codes or more")
-    window = blackman_harris(len(y))
-    amplitude = np.abs(np.fft.rfft((y - y.mean()) * window)) / (window.sum() / 2)
-    level = 20 * np.log10(np.maximum(amplitude, 1e-12) / FULL_SCALE_CODE)
-    frequency = np.arange(len(amplitude)) * RATE / len(y)
     figure, axes = plt.subplots(figsize=(7, 3.2), dpi=90)
-    axes.semilogx(frequency[1:], level[1:], color="tab:blue", linewidth=0.6)
-    axes.axvline(BAND, color="tab:red", linewidth=0.8, linestyle="--", label="625 kHz band edge")
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("dBFS")
-    axes.set_ylim(-160, 5)
-    axes.set_title(f"{caption}, SNDR {sndr_db(y, RATE, BAND):.1f} dB in band", fontsize=9)
-    axes.legend(fontsize=8, loc="lower right")
+    plot_tone.spectrum_of(axes, y, caption)
     axes.grid(alpha=0.3, which="both")
     return figure
 

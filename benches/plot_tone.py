@@ -39,7 +39,10 @@ def codes(axes, table, caption):
 def spectrum(axes, table, caption):
     if len(table) < SETTLING + 512:
         raise SystemExit("a spectrum needs a record of 512 cycles or more")
-    y = table[SETTLING:, 7]
+    spectrum_of(axes, table[SETTLING:, 7], caption)
+
+
+def spectrum_of(axes, y, caption):
     window = blackman_harris(len(y))
     amplitude = np.abs(np.fft.rfft((y - y.mean()) * window)) / (window.sum() / 2)
     level = 20 * np.log10(np.maximum(amplitude, 1e-12) / FULL_SCALE_CODE)

@@ -653,8 +653,25 @@ capacitor ring floated, one commit before the ring was tied to vss.
 The record reads 1.6 dB under the 71.3 dB that the first circuit's schematics gave with the same
 bench. Its third harmonic is at -68.7 dBc. The recorded D1 and D2 were recombined again outside the
 project with fixed values of G from 1.88 to 2.5, and the SNDR rose to 71.7 dB near G = 2.3, with the
-third harmonic at -72.8 dBc. Most of the loss is therefore a mismatch between the drawn stage's
-effective gain and the nominal G, which the foreground calibration is to measure. The calibration
-and the model are not built yet.
+third harmonic at -72.8 dBc, so a fixed G partly offsets the distortion.
 
-Figures of the real-number model, the calibration and the logic's flow are open (signoff/pending).
+The model with its noise off, its offsets and unit errors at zero and G at 2, on the same input
+sampled at the same instants and with the block runs of tt, reads 72.46 dB (make model-record,
+model). The two SNDRs stand side by side below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record, tt, -6 dBFS at 195.3 kHz, 1024 samples, G = 2
+     - SNDR
+   * - Whole circuit, extracted residue amplifier (make tone CYCLES=1024)
+     - 69.72 dB
+   * - Whole circuit, first circuit's schematics (the same bench)
+     - 71.3 dB
+   * - Model, noise off (make model-record)
+     - 72.46 dB
+
+The model is linear in its blocks, so it holds no harmonic, while the extracted record's third
+harmonic (585.9 kHz, inside the band) is at -68.7 dBc. The split of the 2.7 dB between distortion
+and other causes was not measured. The model spectrum at tt after
+calibration, with noise, offsets and unit errors, is in the Model section (69.73 dB).
