@@ -57,14 +57,16 @@ module calibration (
     logic                     block_seen;
     logic signed [4:0]        d2_true;
     logic [2:0]               flash_count;
-    logic signed [WIDTH-1:0]  mean_down;
-    logic signed [WIDTH-1:0]  g_wide;
+    // means and G carry 16 fraction bits, and no mean of a 4-bit code reaches 2^7
+    logic signed [23:0]       mean_down;
+    logic signed [23:0]       g_wide;
 
     logic             divide_start, divide_busy, divide_done;
-    logic [WIDTH-1:0] dividend, divisor, quotient;
+    logic [WIDTH-1:0] dividend, quotient;
+    logic [17:0]      divisor;
     logic             negative;
 
-    divider #(.WIDTH(WIDTH)) divider_0 (
+    divider #(.WIDTH(WIDTH), .DIVISOR_WIDTH(18)) divider_0 (
         .clk, .rst_n, .start(divide_start), .dividend, .divisor, .quotient,
         .busy(divide_busy), .done(divide_done)
     );
@@ -215,34 +217,34 @@ module calibration (
                             state        <= MEAN_DOWN;
                             negative     <= sum_down[21];
                             dividend     <= WIDTH'(sum_down[21] ? -sum_down : sum_down) << 16;
-                            divisor      <= WIDTH'(n_down);
+                            divisor      <= n_down;
                             divide_start <= 1'b1;
                         end
                     end
                 end
 
                 MEAN_DOWN: if (divide_done) begin
-                    mean_down    <= negative ? -$signed(quotient) : $signed(quotient);
+                    mean_down    <= negative ? -$signed(quotient[23:0]) : $signed(quotient[23:0]);
                     state        <= MEAN_UP;
                     negative     <= sum_up[21];
                     dividend     <= WIDTH'(sum_up[21] ? -sum_up : sum_up) << 16;
-                    divisor      <= WIDTH'(n_up);
+                    divisor      <= n_up;
                     divide_start <= 1'b1;
                 end
 
                 // G = (mean_down - mean_up) / 4 in d2_code units, Q2.16
                 MEAN_UP: if (divide_done) begin
-                    g_wide <= (mean_down - (negative ? -$signed(quotient) : $signed(quotient))) >>> 2;
+                    g_wide <= (mean_down - (negative ? -$signed(quotient[23:0]) : $signed(quotient[23:0]))) >>> 2;
                     state  <= INVERT;
                 end
 
                 INVERT: begin
-                    if (g_wide < $signed(WIDTH'(G_LOW)) || g_wide >= $signed(WIDTH'(G_HIGH))) begin
+                    if (g_wide < $signed(24'(G_LOW)) || g_wide >= $signed(24'(G_HIGH))) begin
                         state    <= FINISH;
                         cal_fail <= 1'b1;
                     end else if (!divide_busy && !divide_start && !divide_done) begin
                         dividend     <= WIDTH'(1) << 32;
-                        divisor      <= g_wide;
+                        divisor      <= g_wide[17:0];
                         divide_start <= 1'b1;
                     end else if (divide_done) begin
                         g_out     <= g_wide[17:0];

@@ -2,20 +2,21 @@
 
 // restoring division of unsigned words, one quotient bit a clock
 module divider #(
-    parameter int WIDTH = 40
+    parameter int WIDTH = 40,
+    parameter int DIVISOR_WIDTH = 18
 ) (
-    input  logic             clk,
-    input  logic             rst_n,
-    input  logic             start,
-    input  logic [WIDTH-1:0] dividend,
-    input  logic [WIDTH-1:0] divisor,
-    output logic [WIDTH-1:0] quotient,
-    output logic             busy,
-    output logic             done
+    input  logic                     clk,
+    input  logic                     rst_n,
+    input  logic                     start,
+    input  logic [WIDTH-1:0]         dividend,
+    input  logic [DIVISOR_WIDTH-1:0] divisor,
+    output logic [WIDTH-1:0]         quotient,
+    output logic                     busy,
+    output logic                     done
 );
 
-    logic [WIDTH-1:0]         remainder;
-    logic [WIDTH+1:0]         trial;
+    logic [DIVISOR_WIDTH-1:0] remainder;
+    logic [DIVISOR_WIDTH+1:0] trial;
     logic [$clog2(WIDTH)-1:0] bit_index;
 
     assign trial = {1'b0, remainder, quotient[WIDTH-1]} - {2'b0, divisor};
@@ -36,11 +37,11 @@ module divider #(
                 busy      <= 1'b1;
             end else if (busy) begin
                 // the dividend shifts out of quotient as the answer shifts in
-                if (trial[WIDTH+1]) begin
-                    remainder <= {remainder[WIDTH-2:0], quotient[WIDTH-1]};
+                if (trial[DIVISOR_WIDTH+1]) begin
+                    remainder <= {remainder[DIVISOR_WIDTH-2:0], quotient[WIDTH-1]};
                     quotient  <= {quotient[WIDTH-2:0], 1'b0};
                 end else begin
-                    remainder <= trial[WIDTH-1:0];
+                    remainder <= trial[DIVISOR_WIDTH-1:0];
                     quotient  <= {quotient[WIDTH-2:0], 1'b1};
                 end
                 if (bit_index == 0) begin
