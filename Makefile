@@ -6,7 +6,7 @@ SIM := signoff sim $(CONFIG)
 CORNERS_OP := ss_cold ff_hot
 CYCLES ?= 128
 
-.PHONY: all setup rtl gds test unit signoff typical crossed op noise tone cal-sequence model-plot model-record dc-plot layout-plot clean
+.PHONY: all setup rtl gds test unit signoff typical crossed op noise tone cal-sequence model-plot model-record dc-plot flow layout-plot clean
 
 all: rtl
 
@@ -106,6 +106,10 @@ dc-plot:
 	mkdir -p doc/plots
 	$(PYTHON) benches/plot_model.py dc build/signoff/weyhybrid/spec/adc_dc doc/plots/dc_codes.png \
 	  "adc_dc, signoff run, extracted residue amplifier"
+
+# the logic through the stock OpenROAD flow alone, as make signoff runs it
+flow: rtl
+	$(SIM) flow --corner tt
 
 # picture of the drawn residue amplifier for the datasheet
 layout-plot: build/gds/residue_amp.gds

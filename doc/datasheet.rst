@@ -73,7 +73,8 @@ The logic runs on the same clk.
    * - rst_n
      - in
      - 1
-     - asynchronous reset, active low. Every output is known while it is low
+     - asynchronous reset, active low. Every output is known while it is low, and the logic leaves
+       reset on the second rise of clk after rst_n rises
    * - cal_start
      - in
      - 1

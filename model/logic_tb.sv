@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 // Self-checking testbench of the logic around the model. +case= picks one of
-// gain (with +ga=), dc (with +vin_fs=), reset_mid, exit and reset. Every check that fails
+// gain (with +ga=), ideal, dc (with +vin_fs=), reset_mid, exit and reset. Every check that fails
 // prints a line starting with FAIL, and the run ends by printing failures and unknown_outputs.
 module logic_tb;
 
@@ -144,13 +144,17 @@ module logic_tb;
         #5 rst_n = 1'b1;
         @(posedge clk) #1 count_unknown("one clock after reset");
 
-        if (test_case == "gain") begin
+        // the logic leaves reset on the second rise of clk after rst_n
+        @(posedge clk);
+
+        if (test_case == "gain" || test_case == "ideal") begin
             real ga;
-            if (!$value$plusargs("ga=%f", ga)) begin
+            if (test_case == "ideal") ga = 2.0;
+            else if (!$value$plusargs("ga=%f", ga)) begin
                 $display("ERROR: the gain case needs +ga=");
                 $finish(1);
             end
-            budget_offsets(ga);
+            if (test_case == "gain") budget_offsets(ga);
             start_calibration();
             wait_done();
             check_gain(ga);
@@ -179,6 +183,7 @@ module logic_tb;
             #1 check_idle("while reset is held in a calibration");
             #20 rst_n = 1'b1;
             @(posedge clk) #1 check_idle("one clock after the reset");
+            @(posedge clk);
             repeat (100) @(posedge clk);
             #1 check_idle("100 clocks after the reset, with no cal_start");
             start_calibration();

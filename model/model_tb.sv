@@ -89,6 +89,9 @@ module model_tb;
         repeat (3) @(posedge clk);
         #5 rst_n = 1'b1;
 
+        // the logic leaves reset on the second rise of clk after rst_n
+        repeat (2) @(posedge clk);
+
         if ($test$plusargs("calibrate")) begin
             @(posedge clk) #5 cal_start = 1'b1;
             @(posedge clk) #5 cal_start = 1'b0;

@@ -21,9 +21,10 @@ which cancels the first stage's quantization error and leaves the flash error di
                           +-----------+       +-------------+       +---------+
 
   d1, d2 (held by latches in the converter) --> capture --> recombine --> y[15:0]
+                                                  calibration --> cal_en, cal_up, dither --> converter
 ```
 
-Every block is a hand-written SPICE subcircuit under spice/, one block a file, with the reasons for its sizes beside the devices. The residue amplifier is also drawn, by one klayout.db script (layout/residue_amp.py), and the converter simulates its extracted netlist. The logic is SystemVerilog under rtl/. The design and its faults are described in doc/datasheet.rst and doc/design_review.rst, and each design failure met so far has a note in doc/failures/.
+Every block is a hand-written SPICE subcircuit under spice/, one block a file, with the reasons for its sizes beside the devices. The residue amplifier is also drawn, by one klayout.db script (layout/residue_amp.py), and the converter simulates its extracted netlist. The logic is SystemVerilog under rtl/: capture, recombine, a foreground calibration of G and the top weyhybrid_logic, which goes through the kit's stock OpenROAD flow (flow/). A real-number SystemVerilog model of the analog part (model/) runs under the same RTL in Icarus, with its parameters from block runs at each corner. The design and its faults are described in doc/datasheet.rst and doc/design_review.rst, and each design failure met so far has a note in doc/failures/.
 
 ## Results
 
@@ -72,7 +73,7 @@ Other recorded runs:
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on these machines, and runs it on every configuration in signoff/. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, signoff/pending, which also lists the parts not yet built. The benches run in ngspice 45 with the SKY130 models of the kit under $PDK_ROOT, the logic in Icarus Verilog and Yosys, the measurements in Python with NumPy, and the drawn residue amplifier is written by KLayout's Python module ($PYTHON_EXE) and checked and extracted by Magic and Netgen through `signoff`.
+The project needs `signoff`, the sign-off command installed on these machines, and runs it on every configuration in signoff/. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, signoff/pending, which also lists the parts not yet built. The benches run in ngspice 45 with the SKY130 models of the kit under $PDK_ROOT, the logic and the model in Icarus Verilog and Yosys, the measurements in Python with NumPy, and the drawn residue amplifier is written by KLayout's Python module ($PYTHON_EXE) and checked and extracted by Magic and Netgen through `signoff`. The logic is placed and routed by OpenROAD-flow-scripts under $FLOW_HOME on sky130hd (the flow's own `make lvs` fails as installed and is not used).
 
 Two commands do all the set-up on a fresh machine:
 
@@ -90,8 +91,10 @@ Two commands do all the set-up on a fresh machine:
 | spice/ | leaf blocks (signoff cells) and the levels above them |
 | layout/ | the klayout.db script that draws the residue amplifier |
 | benches/ | ngspice decks, the whole-circuit command benches, their post scripts and the Icarus bench that forms codes |
-| rtl/ | capture and recombine |
-| python/weyhybrid/ | measurement code: decisions, codes through the RTL, spectra, trip points, terminal stress, finger merging |
+| rtl/ | capture, recombine, calibration, its divider and the top weyhybrid_logic |
+| model/ | the real-number model, its testbench and the self-checking testbench of the logic |
+| flow/ | the stock OpenROAD flow's configuration, constraints and the script that runs it |
+| python/weyhybrid/ | measurement code: decisions, codes through the RTL, spectra, trip points, terminal stress, finger merging, the model's block runs and its runner |
 | signoff/ | the configurations, the specification's locked limits and the open items; typical/ and crossed/ hold the two recorded configurations that CI does not run |
 | tests/ | unit tests, planted faults (tests/faults/) and test inputs (tests/cases/) |
 | doc/ | datasheet, design review, failure notes and plots |
