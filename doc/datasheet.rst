@@ -360,7 +360,9 @@ G is the model's calibration under the logic's RTL, with the parameters of each 
 
 The logic testbench (benches/logic.py, Icarus, model with its parameters set by each case) runs the
 calibration with sub-ADC offsets at the 67 mV budget (three sigma) and flash offsets at 5.5 mV
-sigma. It is self-checking and counts failures.
+sigma. It is self-checking and counts failures. The figures below are from its run in `make
+typical` on a fresh clone. With the same seeds, the spread of G between cases (up to 0.54%, 0.31%
+with no offsets at all) is the estimator's own over 2^17 samples, above the plan's 0.2%.
 
 .. list-table::
    :header-rows: 1
@@ -370,16 +372,16 @@ sigma. It is self-checking and counts failures.
      - Result
    * - gain_1.8, gain_2.0, gain_2.2
      - -6 dBFS tone, Ga = 1.8, 2.0, 2.2
-     - G 1.7951, 1.9961, 2.1944 (within 0.28%)
-   * - gain_2.0 known answer
-     - y after calibration, 2^14 samples
-     - 70.33 dB against at least 70 dB
+     - G 1.8026, 1.9939, 2.1881 (within 0.54%)
+   * - known_answer
+     - ideal model, Ga = 2, no offsets, y after calibration, 2^14 samples
+     - 70.25 dB against at least 70 dB (G 2.0062)
    * - dc_zero, dc_plus_half, dc_minus_half
      - DC at 0, +0.5 and -0.5 of full scale from rest
      - cal_fail raised, G kept at 2
    * - reset_mid
      - rst_n pulsed 50000 clocks into a calibration, then a new one
-     - every output at its reset value, then G within 0.07% of 2.1
+     - every output at its reset value, then G within 0.14% of 2.1
    * - exit
      - y against an uncalibrated twin through a calibration and 32 samples after
      - at most 7168 LSB apart, one dithered flash code through the NTF
@@ -473,6 +475,45 @@ in the record) and computes the SNDR over the 625 kHz band with a four-term Blac
 Figures from the model bench at each locked corner (signoff run, model with block runs of the
 schematic and the extracted residue amplifier). The specification's row asks for 64 dB and its
 stretch row for 68 dB.
+
+Logic implementation
+--------------------
+
+flow/run_flow.py runs the stock OpenROAD flow scripts on weyhybrid_logic for sky130hd
+(flow/config.mk, flow/constraint.sdc) and then times the routed database with OpenSTA at each of
+the flow's two corners, one corner loaded at a time, with the flow's own extracted parasitics.
+The slow corner is the ss 1.60 V 100 C library and the fast one the ff 1.95 V -40 C library,
+which bracket the 1.71 to 1.89 V of vddd. The kit has no 125 C library for these cells. Every
+timing check carries a 5% derate, early and late.
+
+The port delays are those stated under Ports: d1 changes 3.2 to 6.3 ns after the fall of clk and
+is taken on the next rise, and d2 changes 4.6 to 8.1 ns after the rise and is taken on the fall.
+cal_en, cal_up and dither must settle 5 ns before the fall of clk, where the latches of cal_sync
+close, and y, g and the flags are taken outside on the next rise with 10 ns kept for the wiring.
+rst_n is released through two registers inside and is not timed itself.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Setup slack, slow corner
+     - 12.49 ns
+   * - Setup slack, fast corner
+     - 16.55 ns
+   * - Hold slack, slow corner
+     - 0.335 ns
+   * - Hold slack, fast corner
+     - 0.160 ns
+   * - Detailed routing violations and antenna nets after routing
+     - 0 and 0
+   * - Standard cells without taps and fillers, cell area
+     - 3,840, 39,552 um²
+   * - Die area
+     - 106,103 um²
+
+Figures from the flow bench (signoff run). The flow's `make lvs` fails as installed and is not
+used, and no DRC or LVS of the routed logic is run outside the router's own checks.
 
 Input sampling switch
 ---------------------

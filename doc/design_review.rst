@@ -26,8 +26,8 @@ it. A case marked open is on the pending list (signoff/pending) and is not yet c
      - y = 8192 D1 + (1 - z^-1)^2 (4096 D2 / G), with G the residue gain (nominal 2).
      - tests/test_recombine.py: an ideal behavioural loop's tone through the RTL in Icarus
        reads at least 70 dB (71.8 dB, behavioural loop, not the transistors), and the same record with the D2 weight doubled reads below
-       64 dB (59.3 dB). The logic testbench's known-answer case (benches/logic.py, case gain_2.0)
-       calibrates the model and reads 70.33 dB against its 70 dB bound, and tests/test_model.py
+       64 dB (59.3 dB). The logic testbench's known-answer case (benches/logic.py,
+       case known_answer) calibrates the ideal model and reads 70.25 dB against its 70 dB bound, and tests/test_model.py
        holds the ideal model to the 70.7 dB of the plan's quantization budget and fails it with the
        D2 weight doubled. The sndr row holds the model at every corner.
    * - DR-2
@@ -47,7 +47,7 @@ it. A case marked open is on the pending list (signoff/pending) and is not yet c
        is biased by 0.7% at Ga = 1.94.
      - serious
      - Two dither units give +/-LSB2/8 +/-LSB2/4 on their own bits during calibration.
-     - Logic testbench gain cases at Ga = 1.8, 2.0 and 2.2 (G within 0.28% of each), and the
+     - Logic testbench gain cases at Ga = 1.8, 2.0 and 2.2 (G within 0.54% of each), and the
        gain_calibration row at every corner, whose model takes the drawn dither steps and the
        calibration unit's step from the extracted amplifier's block run.
    * - DR-4
