@@ -201,6 +201,26 @@ schematic with estimated wire loads.
      - DC at -0.5, 0 and +0.5 of full scale, every corner
      - 0.13% of full scale at most (ss_cold), 0 at tt
      - adc_dc, extracted residue amplifier
+   * - Mean code of the model against the transistors
+     - the same DC inputs and corners, model with each run's own block runs
+     - 0.13% of full scale at most (ss_cold, where the transistors read 64 codes high), 0 elsewhere
+     - adc_dc, model and extracted residue amplifier
+   * - SNDR after calibration, -6 dBFS at 199.0 kHz, 625 kHz band
+     - every corner
+     - 69.00 dB at least (ff_hot), 69.73 dB at tt
+     - model bench, model
+   * - Calibrated G against the extracted residue gain
+     - every corner
+     - 0.54% at most (ss_hot)
+     - model bench, model
+   * - Logic testbench failures, unknown outputs after reset
+     - ten cases in Icarus
+     - 0, 0
+     - logic bench, RTL and model
+   * - Routed logic: setup slack, hold slack, violations
+     - slow and fast corners, 5% derate
+     - 12.49 ns, 0.160 ns, 0
+     - flow bench, stock OpenROAD flow on sky130hd
    * - D2 against the flash code of the residue that U, X1, X2 and D1 call for
      - the same runs
      - no miss
@@ -243,8 +263,12 @@ schematic with estimated wire loads.
      - clock_timing, schematic
    * - CPU time of the whole circuit
      - one core
-     - 7.8 to 10.4 s a cycle
+     - 10.0 to 12.5 s a cycle, with the machine shared by another job
      - adc_dc
+
+.. image:: plots/dc_codes.png
+
+The mean codes against DC input come from the adc_dc runs of the signoff run (`make dc-plot`).
 
 The residue amplifier's unity-gain frequency at ss_hot is below the 650 MHz that the plan set as a
 means to settling. The drawn output nodes carry about 94 fF of wiring each, against the 15 fF that
@@ -337,23 +361,23 @@ during a calibration averages to zero.
    * - tt
      - 1.9715
      - 1.0016
-     - 1.9764
-     - 0.25%
+     - 1.9776
+     - 0.31%
    * - ss_hot
      - 1.9571
      - 1.0047
-     - 1.9670
-     - 0.51%
+     - 1.9677
+     - 0.54%
    * - ss_cold
      - 1.9751
      - 1.0046
-     - 1.9855
-     - 0.52%
+     - 1.9850
+     - 0.50%
    * - ff_hot
      - 1.9575
      - 1.0021
-     - 1.9623
-     - 0.24%
+     - 1.9638
+     - 0.32%
 
 G is the model's calibration under the logic's RTL, with the parameters of each corner's block runs
 (model bench, signoff run). The gain_calibration row holds it within 1% of Ga.
@@ -464,11 +488,11 @@ in the record) and computes the SNDR over the 625 kHz band with a four-term Blac
      - 2.28e-9 V²
      - 2.63 mV
    * - ss_cold
-     - 69.62 dB
+     - 70.10 dB
      - 1.33e-9 V²
      - 2.63 mV
    * - ff_hot
-     - 69.01 dB
+     - 69.00 dB
      - 2.40e-9 V²
      - 2.71 mV
 

@@ -28,11 +28,14 @@ Every block is a hand-written SPICE subcircuit under spice/, one block a file, w
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/weyhybrid.toml` that `make test` runs, at the four locked corners, unless the run named says otherwise. Benches that hold the residue amplifier simulate its drawn and extracted netlist, and every other block is simulated as its schematic with estimated wire loads. Rows of the real-number model, the calibration, the logic's benches and the flow are open and listed in signoff/pending.
+Every figure below comes from the whole `signoff run signoff/weyhybrid.toml` that `make test` runs (commit 191da93, fresh clone, SIGNOFF PASS), at the four locked corners, unless the run named says otherwise. Benches that hold the residue amplifier simulate its drawn and extracted netlist, and every other block is simulated as its schematic with estimated wire loads. The model takes its parameters from block runs of those same netlists at each corner. Every row is met, and signoff/pending lists nothing.
 
 | Row (specification) | Limit | Result | Source and run |
 |---|---|---|---|
+| SNDR after calibration, -6 dBFS near 200 kHz, 625 kHz band (model), every corner | at least 64 dB (stretch 68 dB) | 69.00 dB worst (ff_hot), 69.73 dB at tt; the stretch row is met at every corner | model bench, model |
+| Calibrated G against the extracted residue gain at the same corner (model) | at most 1% | 0.54% worst (ss_hot) | model bench, model |
 | Mean of 32 codes after 16 settling cycles, DC at -0.5, 0 and +0.5 of full scale, every corner | at most 0.5% of full scale | 0.13% worst (ss_cold) | adc_dc, extracted residue amplifier |
+| Mean code of the model against the transistors, same DC input and corner | at most 0.5% | 0.13% worst (ss_cold), 0 elsewhere | adc_dc, model and extracted residue amplifier |
 | The same at the typical corner alone | at most 0.5% | 0 | adc_dc |
 | Analog supply power, typical corner, converting | at most 6 mW | 2.50 mW | adc_dc |
 | INT1 OTA with its SC load: DC gain, phase margin, CMFB phase margin | at least 40 dB, 60 deg, 60 deg | 60.6 dB, 84.6 deg, 99.2 deg (worst corners) | ota_int1_ac, schematic |
@@ -40,10 +43,10 @@ Every figure below comes from the whole `signoff run signoff/weyhybrid.toml` tha
 | Residue amplifier OTA, the same | at least 40 dB, 60 deg, 60 deg | 51.1 dB, 93.4 deg, 81.7 deg | residue_ac, extracted |
 | Residue 22 ns into phi2 against its final value, slow corners | at most 0.5%, extracted | 0.151% (ss_hot), 0.0008% (ss_cold) | residue_step, extracted; also in `signoff run signoff/residue_amp.toml` with DRC and LVS |
 | Comparator offset sigma, 30 mismatch samples | at most 8 mV | 2.55 mV worst (ss_hot); 2.50 mV at tt | comparator_offset, schematic |
-| SNDR after calibration, -6 dBFS near 200 kHz (model) | at least 64 dB | open: the model is not built | - |
-| Calibrated G against the residue gain (model) | at most 1% | open | - |
-| Mean code of the model against the transistors | at most 0.5% | open | - |
-| Logic bench, reset test, flow slack and violations | 0 failures, 0 unknowns, slack at least 0, 0 violations | open | - |
+| Self-checking testbench of the logic around the model | 0 failures | 0 of 10 cases | logic bench, Icarus |
+| Outputs of the logic unknown after reset | 0 | 0 | logic bench, Icarus |
+| Worst setup and hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 ns | 12.49 ns (slow), 0.160 ns (fast) | flow bench, stock OpenROAD flow on sky130hd |
+| Routing violations of the routed logic | 0 | 0 (router DRC and antenna nets) | flow bench |
 
 The project holds rows of its own, each met at the corners named:
 
@@ -58,6 +61,8 @@ The project holds rows of its own, each met at the corners named:
 | flash_threshold: flash threshold error at the residue, the same | within ±67 mV | -30.7 mV worst (ss_hot) | schematic |
 | residue_gain_range and residue_gain_spread: residue gain of 30 samples, tt and ff_hot | 1.8 to 2.2, sigma at most 0.01 | 1.931 to 1.985, sigma 0.0080 | extracted |
 
+The planted faults are all caught: a cascode bias resistor of ota_int1 drawn ten times too long (integrator1_gain), a wiring slip in residue_drive's calibration gate, which leaves the converter converting and only the model's calibration wrong (gain_calibration), and a wrong window-shift sign in calibration.sv (logic_bench).
+
 The drawn residue amplifier passes DRC (the kit's KLayout deck and Magic's full rules) and LVS, measures 117.4 by 216.2 um, and its planted fault (a feedback unit's top plate left off its via) is caught by LVS (`signoff run signoff/residue_amp.toml`, SIGNOFF PASS).
 
 Other recorded runs:
@@ -69,7 +74,10 @@ Other recorded runs:
 | `make op` | smallest margin to saturation in either phase: 110, 100 and 25 mV at ss_cold and 84, 72 and 64 mV at ff_hot for the INT1, INT2 and residue OTAs (schematic) |
 | `make tone CYCLES=1024`, tt | SNDR 69.72 dB over 1024 samples of a -6 dBFS tone at 195.3 kHz, with the extracted residue amplifier and every other block as schematic, without device noise and with G = 2 (doc/plots/tone_spectrum_tt_1024.png); 8.94 s of CPU a cycle on one core |
 | `make tone CYCLES=128`, tt | the output follows a -6 dBFS tone at 156 kHz (doc/plots/tone_tt_128.png, schematic, before the repairs of the first review) |
-| `bash .ci/run` (`make test`) on a fresh clone | 26 and 28 minutes on 8 cores in two runs, 3.3 and 2.5 hours of CPU in all (the first figure with the machine to itself) |
+| `bash .ci/run` (`make test`) on a fresh clone, empty HOME | CI_FIGURES |
+| `make typical` on a fresh clone, empty HOME | SIGNOFF PASS, 24 of 24 items at tt; 21 minutes and 75 minutes of CPU with the machine shared by CI |
+| `make model-record`, tt | the model with its noise off on the input of the 1024-cycle transistor tone reads 72.46 dB, beside the transistor record's 69.72 dB (model) |
+| `make cal-sequence`, tt | the whole circuit through 24 calibration cycles driven by the logic's own sequence: no window error, no clipped count, D2 shifts by the step (doc/cal_sequence.rst; extracted residue amplifier) |
 
 ## Tools
 
@@ -79,10 +87,10 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make typical` | the converter and its blocks at the typical corner (signoff/typical/typical.toml), then the rows still open with their reasons (15 minutes, 50 minutes of CPU) |
-| `make test` | the unit tests, then `signoff run` on every configuration in signoff/: weyhybrid.toml (every row of the specification) and residue_amp.toml (the drawn amplifier's DRC, LVS and settling) |
+| `make typical` | the converter, its blocks, the model and the logic's testbench at the typical corner (signoff/typical/typical.toml), then the rows still open with their reasons (about 20 minutes, 75 minutes of CPU) |
+| `make test` | the unit tests, then `signoff run` on every configuration in signoff/: weyhybrid.toml (every row of the specification, with the model, the logic's testbench and the flow) and residue_amp.toml (the drawn amplifier's DRC, LVS and settling) |
 
-`make gds` draws the residue amplifier into build/gds/, extracts it and merges each transistor's parallel fingers into one device (build/extracted/residue_amp_merged.spice), which the benches of weyhybrid.toml, residue_amp.toml and typical/typical.toml simulate (the crossings and the op tables use the schematic). Longer runs are make targets whose results are recorded: `make crossed` (each block's shortest bench at six crossings of process, supply, temperature and passives), `make op` (each OTA's operating point in both phases at ss_cold and ff_hot, schematic), `make noise` (INT1's in-band noise, an estimate from .noise), `make tone CYCLES=N` (the whole circuit on a -6 dBFS tone) and `make layout-plot` (the picture of the drawn amplifier).
+`make gds` draws the residue amplifier into build/gds/, extracts it and merges each transistor's parallel fingers into one device (build/extracted/residue_amp_merged.spice), which the benches of weyhybrid.toml, residue_amp.toml and typical/typical.toml simulate (the crossings and the op tables use the schematic). Longer runs are make targets whose results are recorded: `make crossed` (each block's shortest bench at six crossings of process, supply, temperature and passives), `make op` (each OTA's operating point in both phases at ss_cold and ff_hot, schematic), `make noise` (INT1's in-band noise, an estimate from .noise), `make tone CYCLES=N` (the whole circuit on a -6 dBFS tone), `make cal-sequence` (the whole circuit through the start of a calibration), `make model-plot` and `make model-record` (the model's spectrum at tt, and the model on the transistor tone's input), `make dc-plot` (mean code against DC input from the last signoff run), `make flow` (the logic through the flow alone) and `make layout-plot` (the picture of the drawn amplifier).
 
 ## Layout of the repository
 
