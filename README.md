@@ -74,7 +74,7 @@ Other recorded runs:
 | `make op` | smallest margin to saturation in either phase: 110, 100 and 25 mV at ss_cold and 84, 72 and 64 mV at ff_hot for the INT1, INT2 and residue OTAs (schematic) |
 | `make tone CYCLES=1024`, tt | SNDR 69.72 dB over 1024 samples of a -6 dBFS tone at 195.3 kHz, with the extracted residue amplifier and every other block as schematic, without device noise and with G = 2 (doc/plots/tone_spectrum_tt_1024.png); 8.94 s of CPU a cycle on one core |
 | `make tone CYCLES=128`, tt | the output follows a -6 dBFS tone at 156 kHz (doc/plots/tone_tt_128.png, schematic, before the repairs of the first review) |
-| `bash .ci/run` (`make test`) on a fresh clone, empty HOME | CI_FIGURES |
+| `bash .ci/run` (`make test`) on a fresh clone, empty HOME | status 0, SIGNOFF PASS for both configurations; 40.8 minutes on 8 cores with the machine to itself and 3.83 hours of CPU (227.5 min user, 2.6 min sys, commit 316d0e2), over the 3.5 hours that keep a 2-core machine inside 120 minutes. An earlier run (191da93) took 46.7 minutes and 3.90 hours of CPU while `make typical` shared the machine |
 | `make typical` on a fresh clone, empty HOME | SIGNOFF PASS, 24 of 24 items at tt; 21 minutes and 75 minutes of CPU with the machine shared by CI |
 | `make model-record`, tt | the model with its noise off on the input of the 1024-cycle transistor tone reads 72.46 dB, beside the transistor record's 69.72 dB (model) |
 | `make cal-sequence`, tt | the whole circuit through 24 calibration cycles driven by the logic's own sequence: no window error, no clipped count, D2 shifts by the step (doc/cal_sequence.rst; extracted residue amplifier) |
