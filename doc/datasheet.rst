@@ -403,7 +403,8 @@ with no offsets at all) is the estimator's own over 2^17 samples, above the plan
    * - gain_2.0 SNDR (listed miss)
      - y after calibration with offsets at budget, 2^14 samples
      - 69.76 dB, under the 70 dB that this case was first held to. The SNDR bound now sits on
-       known_answer. This result is listed here and does not count as a failure
+       known_answer. The testbench prints this case as a listed miss (listed_misses = 1), which
+       does not count as a failure
    * - dc_zero, dc_plus_half, dc_minus_half
      - DC at 0, +0.5 and -0.5 of full scale from rest
      - cal_fail raised, G kept at 2
