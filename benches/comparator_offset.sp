@@ -40,6 +40,7 @@ xcoutn outn 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 xcvalid valid 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 
 .control
+set num_threads=1
 save v(strobe) v(outp) v(outn) v(valid) i(vsupply)
 
 * trip point
