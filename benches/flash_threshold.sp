@@ -56,6 +56,9 @@ rresp resp_src resp 1k
 vresn resn_src 0 {0.7-threshold/2}
 rresn resn_src resn 1k
 
+* klu takes an ss_hot sample from 4.2 s to 3.7 s with the same decisions
+.options klu
+
 .control
 set num_threads=1
 save v(dp) v(dn)

@@ -120,6 +120,9 @@ xflash_n_n6 resn phi2 flash_n6 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 
 xflash_p_n6 resn phi2b flash_n6 vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xflash_c_n6 flash_n6 vcm sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
 
+* klu takes a sample from 4.9 s to 4.1 s with the same gain
+.options klu
+
 .control
 set num_threads=1
 * reltol=1e-3 gave the same gains as the global 1e-4 on two ss_hot samples, 15% faster

@@ -51,6 +51,9 @@ rx2p x2p_src x2p 300
 vx2n x2n_src 0 {0.6-x2_in/2}
 rx2n x2n_src x2n 300
 
+* klu cuts each operating point, which needs gmin stepping at ss_hot, so a sample takes 4.2 s there instead of 7.1 s
+.options klu
+
 .control
 set num_threads=1
 save v(dp) v(dn)
