@@ -6,7 +6,7 @@ SIM := signoff sim $(CONFIG)
 CORNERS_OP := ss_cold ff_hot
 CYCLES ?= 128
 
-.PHONY: all setup rtl gds test unit signoff typical crossed op noise tone cal-sequence model-plot model-record dc-plot flow layout-plot clean
+.PHONY: all setup rtl gds test unit signoff typical crossed op noise tone cal-sequence model-plot model-record dc-plot settling-plot flow layout-plot clean
 
 all: rtl
 
@@ -106,6 +106,13 @@ dc-plot:
 	mkdir -p doc/plots
 	$(PYTHON) benches/plot_model.py dc build/signoff/weyhybrid/spec/adc_dc doc/plots/dc_codes.png \
 	  "adc_dc, signoff run, extracted residue amplifier"
+
+# residue settling of the worst step at both slow corners, extracted residue amplifier
+settling-plot: gds
+	$(SIM) residue_step --corner ss_hot,ss_cold
+	mkdir -p doc/plots
+	$(PYTHON) benches/plot_model.py settling build/signoff/weyhybrid.sim.residue_step/spec/residue_step doc/plots/residue_settling.png \
+	  "residue_step, signoff sim, extracted residue amplifier"
 
 # the logic through the stock OpenROAD flow alone, as make signoff runs it
 flow: rtl

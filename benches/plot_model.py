@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
-"""Datasheet curves: the spectrum of a model record, and mean code against DC input from the adc_dc runs.
+"""Datasheet curves: the spectrum of a model record, mean code against DC input from the adc_dc runs,
+and the residue settling of the residue_step runs.
 
 usage: plot_model.py spectrum CODES PICTURE CAPTION
        plot_model.py dc ADC_DC_RUNS PICTURE CAPTION
+       plot_model.py settling RESIDUE_STEP_RUNS PICTURE CAPTION
 """
 
 import re
@@ -23,6 +25,12 @@ import matplotlib.pyplot as plt  # noqa: E402
 FULL_SCALE_CODE = plot_tone.FULL_SCALE_CODE
 CORNERS = {"tt": "tab:blue", "ss_hot": "tab:red", "ss_cold": "tab:purple", "ff_hot": "tab:orange"}
 RUN = re.compile(r"^(tt|ss_hot|ss_cold|ff_hot)_vin_fs_(-?[\d.]+)$")
+
+# the measured phi2 of residue_step, its read instant and its final value
+PHI2_RISE = 225.8e-9
+READ_AFTER = 22e-9
+FINAL_AT = 425e-9
+SETTLING_LIMIT_PCT = 0.5
 
 
 def spectrum(codes_path, caption):
@@ -74,11 +82,41 @@ def dc(runs_path, caption):
     return figure
 
 
+def settling(runs_path, caption):
+    records = {}
+    for run in sorted(Path(runs_path).iterdir()):
+        if run.name in CORNERS and (run / "residue_step.txt").is_file():
+            columns = np.loadtxt(run / "residue_step.txt", skiprows=1, ndmin=2)
+            records[run.name] = columns[:, 0], columns[:, 1]
+    if not records:
+        raise SystemExit(f"{runs_path} holds no residue_step waveform")
+    figure, (level, error) = plt.subplots(1, 2, figsize=(7, 3.0), dpi=90)
+    for corner, (t, r) in records.items():
+        final = np.interp(FINAL_AT, t, r)
+        shown = (t >= PHI2_RISE) & (t <= PHI2_RISE + 40e-9)
+        after = (t[shown] - PHI2_RISE) * 1e9
+        level.plot(after, r[shown], color=CORNERS[corner], linewidth=1, label=corner)
+        error.semilogy(after, 100 * np.abs(r[shown] - final) / abs(final), color=CORNERS[corner], linewidth=1,
+                       label=corner)
+    for axes in (level, error):
+        axes.axvline(READ_AFTER * 1e9, color="0.4", linewidth=0.8, linestyle=":")
+        axes.set_xlabel("time after phi2 rises (ns)")
+        axes.grid(alpha=0.3, which="both")
+    error.axhline(SETTLING_LIMIT_PCT, color="0.4", linewidth=0.8, linestyle="--")
+    error.set_ylim(1e-3, 200)
+    level.set_ylabel("residue (V)")
+    error.set_ylabel("|residue - final| / |final| (%)")
+    level.legend(fontsize=7)
+    figure.suptitle(f"{caption}; dotted: read at 22 ns, dashed: 0.5%", fontsize=9)
+    return figure
+
+
 def main(arguments):
-    if len(arguments) != 4 or arguments[0] not in ("spectrum", "dc"):
+    kinds = {"spectrum": spectrum, "dc": dc, "settling": settling}
+    if len(arguments) != 4 or arguments[0] not in kinds:
         raise SystemExit(__doc__)
     kind, source, picture, caption = arguments
-    figure = spectrum(source, caption) if kind == "spectrum" else dc(source, caption)
+    figure = kinds[kind](source, caption)
     figure.tight_layout()
     figure.savefig(picture)
 

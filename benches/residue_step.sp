@@ -145,6 +145,11 @@ save v(resp) v(resn) i(vdda)
 tran 0.05n 426n 0 0.2n
 let r = v(resp) - v(resn)
 
+* waveform for the datasheet's settling curve
+set wr_singlescale
+set wr_vecnames
+wrdata residue_step.txt r
+
 * phi2 of the measured cycle rises at 225.8 ns
 meas tran r_22 find r at=247.8n
 meas tran r_end find r at=425n

@@ -275,6 +275,12 @@ means to settling. The drawn output nodes carry about 94 fF of wiring each, agai
 the schematic estimated. The settling itself, which is the specification's row, is 0.151% at
 ss_hot against the 0.5% limit.
 
+.. image:: plots/residue_settling.png
+
+The settling curves come from the residue_step runs at both slow corners (`make settling-plot`,
+extracted residue amplifier). The residue is read 22 ns after phi2 rises (dotted) and compared
+with its value at the end of a phi2 held for 200 ns.
+
 Matching
 --------
 

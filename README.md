@@ -90,7 +90,7 @@ Two commands do all the set-up on a fresh machine:
 | `make typical` | the converter, its blocks, the model and the logic's testbench at the typical corner (signoff/typical/typical.toml), then the rows still open with their reasons (about 20 minutes, 75 minutes of CPU) |
 | `make test` | the unit tests, then `signoff run` on every configuration in signoff/: weyhybrid.toml (every row of the specification, with the model, the logic's testbench and the flow) and residue_amp.toml (the drawn amplifier's DRC, LVS and settling) |
 
-`make gds` draws the residue amplifier into build/gds/, extracts it and merges each transistor's parallel fingers into one device (build/extracted/residue_amp_merged.spice), which the benches of weyhybrid.toml, residue_amp.toml and typical/typical.toml simulate (the crossings and the op tables use the schematic). Longer runs are make targets whose results are recorded: `make crossed` (each block's shortest bench at six crossings of process, supply, temperature and passives), `make op` (each OTA's operating point in both phases at ss_cold and ff_hot, schematic), `make noise` (INT1's in-band noise, an estimate from .noise), `make tone CYCLES=N` (the whole circuit on a -6 dBFS tone), `make cal-sequence` (the whole circuit through the start of a calibration), `make model-plot` and `make model-record` (the model's spectrum at tt, and the model on the transistor tone's input), `make dc-plot` (mean code against DC input from the last signoff run), `make flow` (the logic through the flow alone) and `make layout-plot` (the picture of the drawn amplifier).
+`make gds` draws the residue amplifier into build/gds/, extracts it and merges each transistor's parallel fingers into one device (build/extracted/residue_amp_merged.spice), which the benches of weyhybrid.toml, residue_amp.toml and typical/typical.toml simulate (the crossings and the op tables use the schematic). Longer runs are make targets whose results are recorded: `make crossed` (each block's shortest bench at six crossings of process, supply, temperature and passives), `make op` (each OTA's operating point in both phases at ss_cold and ff_hot, schematic), `make noise` (INT1's in-band noise, an estimate from .noise), `make tone CYCLES=N` (the whole circuit on a -6 dBFS tone), `make cal-sequence` (the whole circuit through the start of a calibration), `make model-plot` and `make model-record` (the model's spectrum at tt, and the model on the transistor tone's input), `make dc-plot` (mean code against DC input from the last signoff run), `make settling-plot` (the residue settling curves at both slow corners), `make flow` (the logic through the flow alone) and `make layout-plot` (the picture of the drawn amplifier).
 
 ## Layout of the repository
 
