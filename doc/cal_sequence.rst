@@ -115,7 +115,7 @@ amplifier and every other block as schematic.
      - largest difference between the residue and its expected value in the calibration cycles
    * - cpu_s_per_cycle
      - 9.82 s
-     - CPU time a cycle on one core
+     - CPU time a cycle, counted over the two threads that ngspice then ran
 
 The residue step and the flash window move together in every calibration cycle. Every judged
 count equals the count that the moved window calls for, and no count is 0 or 7. Five calibration

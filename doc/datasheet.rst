@@ -247,7 +247,7 @@ schematic with estimated wire loads.
      - residue_ac, extracted
    * - Residue settling error 22 ns into phi2
      - worst step after the opposite code, decisions 3 ns late
-     - 0.151% (ss_hot), 0.0008% (ss_cold)
+     - 0.151% (ss_hot), 0.0014% (ss_cold)
      - residue_step, extracted
    * - Comparator offset sigma
      - 30 mismatch samples, every corner
@@ -262,8 +262,8 @@ schematic with estimated wire loads.
      - 0.50 ns at least (ff_hot)
      - clock_timing, schematic
    * - CPU time of the whole circuit
-     - one core
-     - 10.0 to 12.5 s a cycle, with the machine shared by another job
+     - one ngspice thread, eight benches at once
+     - 5.2 to 7.2 s a cycle (CI run at 22feed8)
      - adc_dc
 
 .. image:: plots/dc_codes.png
@@ -297,32 +297,32 @@ corner where its margin is least, and its figure is the mean plus or minus three
      - Limit
    * - Sub-ADC +0.667 V threshold error, referred to W
      - tt
-     - -5.7 mV, 9.6 mV
+     - -5.7 mV, 9.7 mV
      - within ±67 mV at 3 sigma
    * - The same
      - ss_hot
-     - -0.5 mV, 9.4 mV
+     - -0.5 mV, 9.6 mV
      - within ±67 mV at 3 sigma
    * - Flash +0.400 V threshold error, referred to the residue
      - tt
-     - -12.7 mV, 3.8 mV
+     - -12.7 mV, 3.9 mV
      - within ±67 mV at 3 sigma
    * - The same
      - ss_hot
-     - -19.0 mV, 3.8 mV
+     - -19.0 mV, 3.9 mV
      - within ±67 mV at 3 sigma
    * - Residue gain, two-point DC transfer (extracted)
      - tt
-     - 1.970, 0.0065
+     - 1.970, 0.0066
      - every sample within 1.8 to 2.2
    * - The same (extracted)
      - ff_hot
-     - 1.955, 0.0080
+     - 1.955, 0.0082
      - every sample within 1.8 to 2.2, sigma at most 0.01
 
 The model draws its own offsets from the comparator's mismatch run at each corner, referred to W by
 the adders' 4.3 and to the residue by review case DR-4's 1.83 (about 11 mV and 4.7 to 5.0 mV), which
-is more than the 9.4 to 9.6 mV and 3.8 mV measured here. The residue gain sits 1.5 to 2.5% under the capacitor ratio
+is more than the 9.6 to 9.7 mV and 3.9 mV measured here. The residue gain sits 1.5 to 2.5% under the capacitor ratio
 of 2 because of the OTA's finite loop gain and the summing node's parasitic capacitance, and the
 calibration measures it.
 
@@ -724,7 +724,7 @@ The whole circuit at tt converted 16 + 1024 cycles of a -6 dBFS tone at 195.3 kH
 CYCLES=1024, extracted residue amplifier and every other block as schematic). Over the 625 kHz band
 its SNDR is 69.72 dB, with a four-term Blackman-Harris window and G kept at its nominal 2. Transient
 devices are silent, so the record holds no thermal or flicker noise, and the calibration is not in
-it. The run took 8.94 s of CPU a cycle on one core. It was made on the drawing whose dummy
+it. The run took 8.94 s of CPU a cycle, counted over the two threads that ngspice then ran. It was made on the drawing whose dummy
 capacitor ring floated, one commit before the ring was tied to vss.
 
 The record reads 1.6 dB under the 71.3 dB that the first circuit's schematics gave with the same

@@ -73,7 +73,7 @@ it. A case marked open is on the pending list (signoff/pending) and is not yet c
      - serious
      - Unity-gain frequency at least 650 MHz and 65 to 75 degrees at both slow corners,
        with beta from the real capacitors.
-     - residue_ac and residue_step on the extracted amplifier: 0.151% at ss_hot and 0.0008% at
+     - residue_ac and residue_step on the extracted amplifier: 0.151% at ss_hot and 0.0014% at
        ss_cold. The drawn amplifier reaches 587 MHz at ss_hot, under the 650 MHz aimed for,
        because its outputs carry about 94 fF of wiring each. The settling row holds with that.
    * - DR-7

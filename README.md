@@ -28,7 +28,7 @@ Every block is a hand-written SPICE subcircuit under spice/, one block a file, w
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/weyhybrid.toml` that `make test` runs (commit 191da93, fresh clone, SIGNOFF PASS), at the four locked corners, unless the run named says otherwise. Benches that hold the residue amplifier simulate its drawn and extracted netlist, and every other block is simulated as its schematic with estimated wire loads. The model takes its parameters from block runs of those same netlists at each corner. Every row is met, and signoff/pending lists nothing.
+Every figure below comes from the whole `signoff run signoff/weyhybrid.toml` that `make test` runs (commit 22feed8, fresh clone, SIGNOFF PASS), at the four locked corners, unless the run named says otherwise. Benches that hold the residue amplifier simulate its drawn and extracted netlist, and every other block is simulated as its schematic with estimated wire loads. The model takes its parameters from block runs of those same netlists at each corner. Every row is met, and signoff/pending lists nothing.
 
 | Row (specification) | Limit | Result | Source and run |
 |---|---|---|---|
@@ -41,8 +41,8 @@ Every figure below comes from the whole `signoff run signoff/weyhybrid.toml` tha
 | INT1 OTA with its SC load: DC gain, phase margin, CMFB phase margin | at least 40 dB, 60 deg, 60 deg | 60.6 dB, 84.6 deg, 99.2 deg (worst corners) | ota_int1_ac, schematic |
 | INT2 OTA, the same | at least 40 dB, 60 deg, 60 deg | 58.8 dB, 87.0 deg, 97.0 deg | ota_int2_ac, schematic |
 | Residue amplifier OTA, the same | at least 40 dB, 60 deg, 60 deg | 51.1 dB, 93.4 deg, 81.7 deg | residue_ac, extracted |
-| Residue 22 ns into phi2 against its final value, slow corners | at most 0.5%, extracted | 0.151% (ss_hot), 0.0008% (ss_cold) | residue_step, extracted; also in `signoff run signoff/residue_amp.toml` with DRC and LVS |
-| Comparator offset sigma, 30 mismatch samples | at most 8 mV | 2.55 mV worst (ss_hot); 2.50 mV at tt | comparator_offset, schematic |
+| Residue 22 ns into phi2 against its final value, slow corners | at most 0.5%, extracted | 0.151% (ss_hot), 0.0014% (ss_cold) | residue_step, extracted; also in `signoff run signoff/residue_amp.toml` with DRC and LVS |
+| Comparator offset sigma, 30 mismatch samples | at most 8 mV | 2.55 mV worst (tt); 2.49 to 2.55 mV over the corners | comparator_offset, schematic |
 | Self-checking testbench of the logic around the model | 0 failures | 0 of 10 cases | logic bench, Icarus |
 | Outputs of the logic unknown after reset | 0 | 0 | logic bench, Icarus |
 | Worst setup and hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 ns | 12.49 ns (slow), 0.160 ns (fast) | flow bench, stock OpenROAD flow on sky130hd |
@@ -57,9 +57,9 @@ The project holds rows of its own, each met at the corners named:
 | calibration_window: flash counts that move with a toggling calibration step | 0 | 0 at every corner | cal_step, extracted residue amplifier |
 | bootstrap_stress: worst terminal voltage of any bootstrap_switch device | at most 1.95 V | 1.926 V (ff_hot) | schematic |
 | clock_nonoverlap: smaller non-overlap gap, 10% to 10% | at least 0.4 ns | 0.50 ns (ff_hot) | clock_timing, schematic |
-| subadc_threshold: sub-ADC threshold error in W, mean ± 3 sigma of 30 samples, tt and ss_hot | within ±67 mV | -35.0 mV worst (tt) | schematic |
-| flash_threshold: flash threshold error at the residue, the same | within ±67 mV | -30.7 mV worst (ss_hot) | schematic |
-| residue_gain_range and residue_gain_spread: residue gain of 30 samples, tt and ff_hot | 1.8 to 2.2, sigma at most 0.01 | 1.931 to 1.985, sigma 0.0080 | extracted |
+| subadc_threshold: sub-ADC threshold error in W, mean ± 3 sigma of 30 samples, tt and ss_hot | within ±67 mV | -34.9 mV worst (tt) | schematic |
+| flash_threshold: flash threshold error at the residue, the same | within ±67 mV | -30.6 mV worst (ss_hot) | schematic |
+| residue_gain_range and residue_gain_spread: residue gain of 30 samples, tt and ff_hot | 1.8 to 2.2, sigma at most 0.01 | 1.931 to 1.985, sigma 0.0082 (ff_hot) | extracted |
 
 The planted faults are all caught: a cascode bias resistor of ota_int1 drawn ten times too long (integrator1_gain), a wiring slip in residue_drive's calibration gate, which leaves the converter converting and only the model's calibration wrong (gain_calibration), and a wrong window-shift sign in calibration.sv (logic_bench).
 
@@ -72,9 +72,9 @@ Other recorded runs:
 | `make crossed` | every row met at the six crossings (schematic), table in doc/datasheet.rst |
 | `make noise` | INT1 in-band noise 1.75e-9 V^2 at tt, 2.28e-9 at ss_hot and 2.40e-9 at ff_hot against a budget of 2.6e-9, an estimate from .noise with in-band flicker counted directly (schematic) |
 | `make op` | smallest margin to saturation in either phase: 110, 100 and 25 mV at ss_cold and 84, 72 and 64 mV at ff_hot for the INT1, INT2 and residue OTAs (schematic) |
-| `make tone CYCLES=1024`, tt | SNDR 69.72 dB over 1024 samples of a -6 dBFS tone at 195.3 kHz, with the extracted residue amplifier and every other block as schematic, without device noise and with G = 2 (doc/plots/tone_spectrum_tt_1024.png); 8.94 s of CPU a cycle on one core |
+| `make tone CYCLES=1024`, tt | SNDR 69.72 dB over 1024 samples of a -6 dBFS tone at 195.3 kHz, with the extracted residue amplifier and every other block as schematic, without device noise and with G = 2 (doc/plots/tone_spectrum_tt_1024.png); 8.94 s of CPU a cycle, counted over the two threads that ngspice then ran |
 | `make tone CYCLES=128`, tt | the output follows a -6 dBFS tone at 156 kHz (doc/plots/tone_tt_128.png, schematic, before the repairs of the first review) |
-| `bash .ci/run` (`make test`) on a fresh clone, empty HOME | status 0, SIGNOFF PASS for both configurations; 40.8 minutes on 8 cores with the machine to itself and 3.83 hours of CPU (227.5 min user, 2.6 min sys, commit 316d0e2), over the 3.5 hours that keep a 2-core machine inside 120 minutes. An earlier run (191da93) took 46.7 minutes and 3.90 hours of CPU while `make typical` shared the machine |
+| `bash .ci/run` (`make test`) on a fresh clone, empty HOME | status 0, SIGNOFF PASS for both configurations; 24.4 minutes on 8 cores with the machine to itself and 2.24 hours of CPU (131.9 min user, 2.2 min sys, commit 22feed8), inside the 3.5 hours that keep a 2-core machine within 120 minutes. On the same machine the signoff run alone took 2.56 hours of CPU at 20dadf6, before the whole-converter deck was held to one ngspice thread and KLU went into the mismatch decks. Runs of 316d0e2 on an earlier machine took 40.8 minutes and 3.83 hours |
 | `make typical` on a fresh clone, empty HOME | SIGNOFF PASS, 24 of 24 items at tt; 21 minutes and 75 minutes of CPU with the machine shared by CI |
 | `make model-record`, tt | the model with its noise off on the input of the 1024-cycle transistor tone reads 72.46 dB, beside the transistor record's 69.72 dB (model) |
 | `make cal-sequence`, tt | the whole circuit through 24 calibration cycles driven by the logic's own sequence: no window error, no clipped count, D2 shifts by the step (doc/cal_sequence.rst; extracted residue amplifier) |
