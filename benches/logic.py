@@ -83,8 +83,11 @@ def main():
     missed = 0
     for case, codes, bound in LISTED_MISSES:
         value = sndr_db(np.loadtxt(folder / codes), RATE, BAND)
-        print(f"# {case}: listed miss, SNDR {value:.2f} dB against {bound} dB, not counted as a failure")
-        missed += value < bound
+        if value < bound:
+            print(f"# {case}: listed miss, SNDR {value:.2f} dB against {bound} dB, not counted as a failure")
+            missed += 1
+        else:
+            print(f"# {case}: SNDR {value:.2f} dB, at least {bound} dB, so its listed miss no longer stands")
     print(f"listed_misses = {missed}")
 
     print(f"cases = {len(CASES)}")

@@ -75,7 +75,7 @@ Other recorded runs:
 | `make tone CYCLES=1024`, tt | SNDR 69.72 dB over 1024 samples of a -6 dBFS tone at 195.3 kHz, with the extracted residue amplifier and every other block as schematic, without device noise and with G = 2 (doc/plots/tone_spectrum_tt_1024.png); 8.94 s of CPU a cycle, counted over the two threads that ngspice then ran |
 | `make tone CYCLES=128`, tt | the output follows a -6 dBFS tone at 156 kHz (doc/plots/tone_tt_128.png, schematic, before the repairs of the first review) |
 | `bash .ci/run` (`make test`) on a fresh clone, empty HOME | status 0, SIGNOFF PASS for both configurations; 24.4 minutes on 8 cores with the machine to itself and 2.24 hours of CPU (131.9 min user, 2.2 min sys, commit 22feed8), inside the 3.5 hours that keep a 2-core machine within 120 minutes. On the same machine the signoff run alone took 2.56 hours of CPU at 20dadf6, before the whole-converter deck was held to one ngspice thread and KLU went into the mismatch decks. Runs of 316d0e2 on an earlier machine took 40.8 minutes and 3.83 hours |
-| `make typical` on a fresh clone, empty HOME | SIGNOFF PASS, 24 of 24 items at tt; 21 minutes and 75 minutes of CPU with the machine shared by CI |
+| `make typical` on a fresh clone, empty HOME | SIGNOFF PASS, 24 of 24 items at tt; 7.9 minutes and 41.8 minutes of CPU with the machine to itself (commit f422d7b) |
 | `make model-record`, tt | the model with its noise off on the input of the 1024-cycle transistor tone reads 72.46 dB, beside the transistor record's 69.72 dB (model) |
 | `make cal-sequence`, tt | the whole circuit through 24 calibration cycles driven by the logic's own sequence: no window error, no clipped count, D2 shifts by the step (doc/cal_sequence.rst; extracted residue amplifier) |
 
@@ -87,7 +87,7 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make typical` | the converter, its blocks, the model and the logic's testbench at the typical corner (signoff/typical/typical.toml), then the rows still open with their reasons (about 20 minutes, 75 minutes of CPU) |
+| `make typical` | the converter, its blocks, the model and the logic's testbench at the typical corner (signoff/typical/typical.toml), then the rows still open with their reasons (about 8 minutes on 8 cores, 42 minutes of CPU) |
 | `make test` | the unit tests, then `signoff run` on every configuration in signoff/: weyhybrid.toml (every row of the specification, with the model, the logic's testbench and the flow) and residue_amp.toml (the drawn amplifier's DRC, LVS and settling) |
 
 `make gds` draws the residue amplifier into build/gds/, extracts it and merges each transistor's parallel fingers into one device (build/extracted/residue_amp_merged.spice), which the benches of weyhybrid.toml, residue_amp.toml and typical/typical.toml simulate (the crossings and the op tables use the schematic). Longer runs are make targets whose results are recorded: `make crossed` (each block's shortest bench at six crossings of process, supply, temperature and passives), `make op` (each OTA's operating point in both phases at ss_cold and ff_hot, schematic), `make noise` (INT1's in-band noise, an estimate from .noise), `make tone CYCLES=N` (the whole circuit on a -6 dBFS tone), `make cal-sequence` (the whole circuit through the start of a calibration), `make model-plot` and `make model-record` (the model's spectrum at tt, and the model on the transistor tone's input), `make dc-plot` (mean code against DC input from the last signoff run), `make settling-plot` (the residue settling curves at both slow corners), `make flow` (the logic through the flow alone) and `make layout-plot` (the picture of the drawn amplifier).
