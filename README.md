@@ -74,7 +74,7 @@ Other recorded runs:
 | `make op` | smallest margin to saturation in either phase: 110, 100 and 25 mV at ss_cold and 84, 72 and 64 mV at ff_hot for the INT1, INT2 and residue OTAs (schematic) |
 | `make tone CYCLES=1024`, tt | SNDR 69.72 dB over 1024 samples of a -6 dBFS tone at 195.3 kHz, with the extracted residue amplifier and every other block as schematic, without device noise and with G = 2 (doc/plots/tone_spectrum_tt_1024.png); 8.94 s of CPU a cycle, counted over the two threads that ngspice then ran |
 | `make tone CYCLES=128`, tt | the output follows a -6 dBFS tone at 156 kHz (doc/plots/tone_tt_128.png, schematic, before the repairs of the first review) |
-| `bash .ci/run` (`make test`) on a fresh clone, empty HOME | status 0, SIGNOFF PASS for both configurations; 24.4 minutes on 8 cores with the machine to itself and 2.24 hours of CPU (131.9 min user, 2.2 min sys, commit 22feed8), inside the 3.5 hours that keep a 2-core machine within 120 minutes. On the same machine the signoff run alone took 2.56 hours of CPU at 20dadf6, before the whole-converter deck was held to one ngspice thread and KLU went into the mismatch decks. Runs of 316d0e2 on an earlier machine took 40.8 minutes and 3.83 hours |
+| `bash .ci/run` (`make test`) on a fresh clone, empty HOME | status 0, SIGNOFF PASS for both configurations; 24.4 minutes on 8 cores with the machine to itself and 2.24 hours of CPU (131.9 min user, 2.2 min sys, commit 22feed8), inside the 3.5 hours that keep a 2-core machine within 120 minutes. A second run on the final code (639f430) gave the same figures in 26.1 minutes and 2.56 hours of CPU (151.3 min user, 2.2 min sys), with every adc_dc run taking about 15% more CPU a cycle, so the total varies by that much between runs. On the same machine the signoff run alone took 2.56 hours of CPU at 20dadf6, before the whole-converter deck was held to one ngspice thread and KLU went into the mismatch decks. Runs of 316d0e2 on an earlier machine took 40.8 minutes and 3.83 hours |
 | `make typical` on a fresh clone, empty HOME | SIGNOFF PASS, 24 of 24 items at tt; 7.9 minutes and 41.8 minutes of CPU with the machine to itself (commit f422d7b) |
 | `make model-record`, tt | the model with its noise off on the input of the 1024-cycle transistor tone reads 72.46 dB, beside the transistor record's 69.72 dB (model) |
 | `make cal-sequence`, tt | the whole circuit through 24 calibration cycles driven by the logic's own sequence: no window error, no clipped count, D2 shifts by the step (doc/cal_sequence.rst; extracted residue amplifier) |
