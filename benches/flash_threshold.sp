@@ -56,7 +56,7 @@ rresp resp_src resp 1k
 vresn resn_src 0 {0.7-threshold/2}
 rresn resn_src resn 1k
 
-* klu takes an ss_hot sample from 4.2 s to 3.7 s with the same decisions
+* klu takes an ss_hot sample from 4.2 s to 3.7 s, and it moved one trip point of 60 by one 0.59 mV bisection step
 .options klu
 
 .control

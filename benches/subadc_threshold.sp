@@ -52,6 +52,7 @@ vx2n x2n_src 0 {0.6-x2_in/2}
 rx2n x2n_src x2n 300
 
 * klu cuts each operating point, which needs gmin stepping at ss_hot, so a sample takes 4.2 s there instead of 7.1 s
+* and it moved two trip points of 60 by one 0.59 mV bisection step each
 .options klu
 
 .control

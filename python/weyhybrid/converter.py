@@ -75,7 +75,7 @@ xdut vinp vinn vrefp vrefn vcm ibias clk cal_en cal_up dither0 dither1 {" ".join
 .save {saved} i(vvdda) i(vvddd) i(vvrefp) i(vvrefn)
 .tran 0.1n {stop:.4g} 0 1n uic
 .control
-* one thread a run: ngspice's default second thread takes about a quarter more CPU for a fifth less wall time
+* one thread a run: ngspice's default second thread takes about a third more CPU for a fifth less wall time
 set num_threads=1
 run
 set wr_singlescale
