@@ -5,8 +5,11 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIM := signoff sim $(CONFIG)
 CORNERS_OP := ss_cold ff_hot
 CYCLES ?= 128
+DBFS ?= -6.02
+# records at another level keep their own plots
+TONE_SUFFIX := $(if $(filter -6.02,$(DBFS)),,_$(subst -,m,$(DBFS))dbfs)
 
-.PHONY: all setup rtl gds test unit signoff typical crossed op noise tone cal-sequence model-plot model-record dc-plot settling-plot flow layout-plot clean
+.PHONY: all setup rtl gds test unit signoff typical crossed op noise tone overload cal-sequence model-plot model-record dc-plot settling-plot flow layout-plot clean
 
 all: rtl
 
@@ -76,12 +79,16 @@ noise:
 	$(SIM) int1_noise --corner tt,ss_hot,ff_hot
 
 tone: rtl gds
-	WEYHYBRID_TONE_CYCLES=$(CYCLES) $(SIM) adc_tone --corner tt
+	WEYHYBRID_TONE_CYCLES=$(CYCLES) WEYHYBRID_TONE_DBFS=$(DBFS) $(SIM) adc_tone --corner tt
 	mkdir -p doc/plots
-	$(PYTHON) benches/plot_tone.py build/signoff/weyhybrid.sim.adc_tone/spec/adc_tone/tt/samples.txt doc/plots/tone_tt_$(CYCLES).png \
-	  "whole circuit, extracted residue amplifier, tt, -6 dBFS tone, $(CYCLES) cycles"
+	$(PYTHON) benches/plot_tone.py build/signoff/weyhybrid.sim.adc_tone/spec/adc_tone/tt/samples.txt doc/plots/tone_tt_$(CYCLES)$(TONE_SUFFIX).png \
+	  "whole circuit, extracted residue amplifier, tt, $(DBFS) dBFS tone, $(CYCLES) cycles"
 	if [ $(CYCLES) -ge 512 ]; then $(PYTHON) benches/plot_tone.py build/signoff/weyhybrid.sim.adc_tone/spec/adc_tone/tt/samples.txt \
-	  doc/plots/tone_spectrum_tt_$(CYCLES).png "whole circuit, extracted residue amplifier, tt, $(CYCLES) samples" --spectrum; fi
+	  doc/plots/tone_spectrum_tt_$(CYCLES)$(TONE_SUFFIX).png "whole circuit, extracted residue amplifier, tt, $(DBFS) dBFS, $(CYCLES) samples" --spectrum; fi
+
+# the whole circuit with the logic in the loop through overload and back, at the four locked corners
+overload: rtl gds
+	$(SIM) overload --corner tt,ss_hot,ss_cold,ff_hot
 
 # the whole circuit through the start of a calibration, with the controls that the logic's RTL drives in Icarus
 cal-sequence: rtl gds

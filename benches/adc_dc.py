@@ -19,7 +19,8 @@ def main():
     vdd, vddd = float(converter.setting("VDD")), float(converter.setting("VDDD", converter.setting("VDD")))
     vin_fs = float(converter.setting("VIN_FS"))
     inputs = f"vvinp vinp_source 0 pwl(0 0 100n {0.9 + 0.4 * vin_fs})\nvvinn vinn_source 0 pwl(0 0 100n {0.9 - 0.4 * vin_fs})"
-    measures = [converter.average(f"i{name}", f"i(vv{name})", SETTLING, SAMPLES) for name in ("dda", "ddd", "refp", "refn")]
+    measures = [converter.average(f"i{name}", f"i(vv{name})", SETTLING, SAMPLES) for name in ("dda", "ddd", "refp", "refn", "cm")]
+    measures.append(converter.average("vibias", "v(ibias)", SETTLING, SAMPLES))
     text, cpu = converter.simulate(folder, converter.deck(f"adc_dc at vin_fs = {vin_fs}", vdd, vddd, inputs, SAMPLES, measures))
     record = converter.Record(folder, SAMPLES, vddd)
 
@@ -36,6 +37,20 @@ def main():
     print(f"power_vddd_mw = {-converter.measured(text, 'iddd') * vddd * 1e3:.5f}")
     print(f"iref_p_ua = {-converter.measured(text, 'irefp') * 1e6:.4f}")
     print(f"iref_n_ua = {-converter.measured(text, 'irefn') * 1e6:.4f}")
+    print(f"icm_ua = {-converter.measured(text, 'icm') * 1e6:.4f}")
+
+    # every source's delivered power: the supplies, the references at the bench's 1.3, 0.5 and 0.9 V, and ibias
+    # at the voltage of its pin; vrefn takes the ladder current back, so its share is negative
+    delivered = {
+        "vdda": -converter.measured(text, "idda") * vdd,
+        "vddd": -converter.measured(text, "iddd") * vddd,
+        "vrefp": -converter.measured(text, "irefp") * 1.3,
+        "vrefn": -converter.measured(text, "irefn") * 0.5,
+        "vcm": -converter.measured(text, "icm") * 0.9,
+        "ibias": 10e-6 * converter.measured(text, "vibias"),
+    }
+    print(f"power_references_mw = {(delivered['vrefp'] + delivered['vrefn'] + delivered['vcm'] + delivered['ibias']) * 1e3:.5f}")
+    print(f"power_total_mw = {sum(delivered.values()) * 1e3:.5f}")
     print(f"d2_mismatches = {misses}")
     print(f"d2_judged = {judged}")
     print(f"residue_error_mv = {1e3 * np.max(np.abs(residue_error)):.3f}")

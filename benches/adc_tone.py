@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Whole converter on a -6 dBFS tone near 200 kHz, for a recorded run; its samples go to samples.txt."""
+"""Whole converter on a tone near 200 kHz, -6 dBFS unless WEYHYBRID_TONE_DBFS says otherwise, for a recorded run; its samples go to samples.txt."""
 
 import os
 import sys
@@ -20,20 +20,26 @@ def main():
     cycles = int(os.environ.get("WEYHYBRID_TONE_CYCLES", "128"))
     if cycles < 64:
         raise SystemExit("WEYHYBRID_TONE_CYCLES must be 64 or more")
+    level_dbfs = float(os.environ.get("WEYHYBRID_TONE_DBFS", "-6.02"))
+    if not -60 <= level_dbfs <= 0:
+        raise SystemExit("WEYHYBRID_TONE_DBFS must lie between -60 and 0")
+    # peak of each side, 0.4 V at full scale
+    amplitude = 0.4 * 10 ** (level_dbfs / 20)
     periods = max(1, round(cycles * 200e3 / RATE))
     frequency = periods * RATE / cycles
     start = converter.CLOCK_START + SETTLING * converter.PERIOD
     inputs = "\n".join([
         "vvinp vinp_mid 0 pwl(0 0 100n 0.9)",
-        f"vtonep vinp_source vinp_mid sin(0 0.2 {frequency:.6g} {start:.6g})",
+        f"vtonep vinp_source vinp_mid sin(0 {amplitude:.6g} {frequency:.6g} {start:.6g})",
         "vvinn vinn_mid 0 pwl(0 0 100n 0.9)",
-        f"vtonen vinn_source vinn_mid sin(0 -0.2 {frequency:.6g} {start:.6g})",
+        f"vtonen vinn_source vinn_mid sin(0 {-amplitude:.6g} {frequency:.6g} {start:.6g})",
     ])
     samples = SETTLING + cycles
-    _, cpu = converter.simulate(folder, converter.deck(f"adc_tone, {cycles} cycles at {frequency:.6g} Hz", vdd, vddd, inputs, samples))
+    _, cpu = converter.simulate(folder, converter.deck(f"adc_tone, {cycles} cycles at {frequency:.6g} Hz, {level_dbfs:g} dBFS", vdd, vddd, inputs, samples))
     record = converter.Record(folder, samples, vddd)
     print(f"tone_hz = {frequency:.6g}")
     print(f"record_cycles = {cycles}")
+    print(f"tone_dbfs = {level_dbfs:.2f}")
     # below 512 samples the band holds too few bins for an SNDR, and the run shows tracking only
     if cycles >= 512:
         print(f"sndr_db = {sndr_db(record.codes[SETTLING:], RATE, BAND):.3f}")

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Worst terminal voltage of bootstrap_switch from the node record of bootstrap_stress.sp."""
+"""Worst terminal voltage of bootstrap_switch and of the sampling units it drives, from the node record of bootstrap_stress.sp."""
 
 import os
 import sys
@@ -22,12 +22,27 @@ def main():
         if device not in seen:
             seen.add(device)
             print(f"device {device} worst {limit} {value:.4f} V at {time * 1e9:.2f} ns")
+    pairs = {}
+    for value, device, _, limit, time in rows:
+        pairs.setdefault(limit, (value, device, time))
+    for limit, (value, device, time) in sorted(pairs.items()):
+        print(f"pair {limit} worst {value:.4f} V in {device} at {time * 1e9:.2f} ns")
     value, device, index, limit, time = rows[0]
+    forward, forward_device, forward_time = stress.worst_forward(record, cells, deck, "bootstrap_switch")
     gate_bulk, main_switch = stress.gate_bulk_on(record, cells, deck, "bootstrap_switch")
 
+    # the plates that the switches drive see the same input range through their lvt switches
+    integrator = (Path(__file__).resolve().parents[1] / "spice" / "integrator1.spice").read_text()
+    unit_value, unit_device, _, unit_limit, unit_time = stress.worst(record, integrator, deck, "integrator1_unit")[0]
+    print(f"worst sampling-unit device {unit_device} {unit_limit} {unit_value:.4f} V at {unit_time * 1e9:.2f} ns")
+
     print(f"worst device {device} {limit} at {time * 1e9:.2f} ns")
-    print(f"worst_terminal_v = {value:.4f}")
+    print(f"worst forward bias in {forward_device} at {forward_time * 1e9:.2f} ns")
+    print(f"switch_worst_terminal_v = {value:.4f}")
+    print(f"unit_worst_terminal_v = {unit_value:.4f}")
+    print(f"worst_terminal_v = {max(value, unit_value):.4f}")
     print(f"worst_device_index = {index}")
+    print(f"worst_forward_bias_v = {forward:.4f}")
     print(f"main_gate_bulk_on_v = {gate_bulk:.4f}")
 
 

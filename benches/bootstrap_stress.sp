@@ -15,10 +15,11 @@ vclk clk_source 0 pulse(0 {vddd} 2n 0.1n 0.1n 24.9n 50n)
 rclk clk_source clk 50
 xclk clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db strobe1 strobe2 vddd 0 clock_gen
 
-* differential input, three cycles each at +0.8, 0 and -0.8 V, so each side sits at 1.3, 0.9 and 0.5 V
-vup up_source 0 pwl(0 1.3 157n 1.3 158n 0.9 307n 0.9 308n 0.5)
+* each side over the whole absolute range, three cycles each at +2, -2, +1.25, -1.25, +1, -1 and 0 of full scale
+* each step takes 1 ns in the middle of phi2, while both switches are off and the plates sit on the references
+vup up_source 0 pwl(0 1.7 190n 1.7 191n 0.1 340n 0.1 341n 1.4 490n 1.4 491n 0.4 640n 0.4 641n 1.3 790n 1.3 791n 0.5 940n 0.5 941n 0.9)
 rup up_source up 50
-vun un_source 0 pwl(0 0.5 157n 0.5 158n 0.9 307n 0.9 308n 1.3)
+vun un_source 0 pwl(0 0.1 190n 0.1 191n 1.7 340n 1.7 341n 0.4 490n 0.4 491n 1.4 640n 1.4 641n 0.5 790n 0.5 791n 1.3 940n 1.3 941n 0.9)
 run un_source un 50
 
 xbp up bp phi1db vdda 0 bootstrap_switch
@@ -42,30 +43,38 @@ xm4 sn phi2 vcmi 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps
 
 .control
 set num_threads=1
-tran 0.05n 452n 0 0.05n
+tran 0.05n 1092n 0 0.05n
 
-* every node of both switches, for the terminal voltages of each device
+* every node of both switches and of the sampling units they drive, for the terminal voltages of each device
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata bootstrap_nodes.txt up un bp bn phi1d phi1db vdda xbp.top xbp.bottom xbp.gate xbp.lift xbp.discharge xbp.hold xbp.late xbn.top xbn.bottom xbn.gate xbn.lift xbn.discharge xbn.hold xbn.late
+wrdata bootstrap_nodes.txt up un bp bn phi1d phi1db phi2 sp sn vrefp vrefn xu0.platep xu0.platen xu0.dpb xu0.dnb xu1.platep xu1.platen xu1.dpb xu1.dnb xu2.platep xu2.platen xu2.dpb xu2.dnb xu3.platep xu3.platen xu3.dpb xu3.dnb xu4.platep xu4.platen xu4.dpb xu4.dnb xu5.platep xu5.platen xu5.dpb xu5.dnb vdda xbp.top xbp.bottom xbp.gate xbp.lift xbp.hold xbp.late xbp.discharge xbp.phif xbn.top xbn.bottom xbn.gate xbn.lift xbn.hold xbn.late xbn.discharge xbn.phif
 
-* sampled plates at the end of phi1 (clk falls at 27 ns and every 50 ns after)
-let plate_p = v(xu0.platep)
-let plate_n = v(xu0.platen)
-meas tran up_1 find v(up) at=127n
-meas tran plate_p_1 find plate_p at=127n
-meas tran un_1 find v(un) at=127n
-meas tran plate_n_1 find plate_n at=127n
-meas tran up_3 find v(up) at=427n
-meas tran plate_p_3 find plate_p at=427n
-meas tran un_3 find v(un) at=427n
-meas tran plate_n_3 find plate_n at=427n
-let error_p_1_mv = 1000 * (plate_p_1 - up_1)
-let error_n_1_mv = 1000 * (plate_n_1 - un_1)
-let error_p_3_mv = 1000 * (plate_p_3 - up_3)
-let error_n_3_mv = 1000 * (plate_n_3 - un_3)
-let tracking_error_mv = max(max(abs(error_p_1_mv), abs(error_n_1_mv)), max(abs(error_p_3_mv), abs(error_n_3_mv)))
-print error_p_1_mv error_n_1_mv error_p_3_mv error_n_3_mv tracking_error_mv
+* plates against the input at the end of every phi1 (clk falls at 27 ns and every 50 ns after)
+* cycles 13 to 21 hold each side inside 0.5 to 1.3 V, the earlier ones take it out to 0.1 and 1.7 V
+let tracking_error_mv = 0
+let overload_tracking_error_mv = 0
+let cycle = 0
+while cycle < 22
+  let instant = 27e-9 + 50e-9 * cycle
+  * a failed measure keeps its old value, so every read starts from one that no node can hold
+  let input_p = 1e6
+  let input_n = 1e6
+  let sampled_p = -1e6
+  let sampled_n = -1e6
+  meas tran input_p find v(up) at=$&instant
+  meas tran sampled_p find v(xu0.platep) at=$&instant
+  meas tran input_n find v(un) at=$&instant
+  meas tran sampled_n find v(xu0.platen) at=$&instant
+  let error = 1000 * max(abs(sampled_p - input_p), abs(sampled_n - input_n))
+  if cycle > 12
+    let tracking_error_mv = max(tracking_error_mv, error)
+  else
+    let overload_tracking_error_mv = max(overload_tracking_error_mv, error)
+  end
+  let cycle = cycle + 1
+end
+print tracking_error_mv overload_tracking_error_mv
 .endc
 .end

@@ -10,7 +10,7 @@ cal_step flash window against the calibration step, cal_up toggling every cycle
 xclk clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db strobe1 strobe2 vddd 0 clock_gen
 xbias ibias vcm ib_spare ib_spare ib_res vcmi vcmo_int vcmo_res vdda 0 bias_gen
 xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 0 ref_ladder
-xsync cal_en cal_up dither0 dither1 phi1 phi1b cal_en_s cal_up_s dither0_s dither1_s vddd 0 cal_sync
+xsync cal_en cal_up dither0 dither1 0 phi1 phi1b cal_en_s cal_up_s dither0_s dither1_s int_reset_s vddd 0 cal_sync
 xdrive dp0 dp1 dp2 dp3 dp4 dp5 dn0 dn1 dn2 dn3 dn4 dn5 cal_en_s cal_up_s dither0_s dither1_s phi2d
 + dpb0 dpb1 dpb2 dpb3 dpb4 dpb5 dnb0 dnb1 dnb2 dnb3 dnb4 dnb5 cal_hi cal_hi_b cal_lo cal_lo_b d0_hi_b d0_lo d1_hi_b d1_lo vdda 0 residue_drive
 xres up un x1p x1n x2p x2n dp0 dp1 dp2 dp3 dp4 dp5 dn0 dn1 dn2 dn3 dn4 dn5

@@ -17,16 +17,21 @@ module codes_tb;
     logic              g_load = 1'b0;
     logic signed [15:0] y;
     logic              y_valid;
+    logic              unused_high, unused_low, unused_ovr;
 
     string decisions_path, codes_path;
     int    decisions, codes, status, count;
     logic [5:0] d1_read;
     logic [6:0] d2_read;
 
-    capture capture_0 (.clk, .rst_n, .d1, .d2, .d1_code, .d2_code, .valid(pair_valid));
+    // overload detection lives in the top, so the replay never holds or clamps
+    capture capture_0 (.clk, .rst_n, .d1, .d2, .d1_code, .d2_code, .valid(pair_valid),
+                       .overflow_high(unused_high), .overflow_low(unused_low));
     recombine recombine_0 (.clk, .rst_n, .valid_in(pair_valid), .d1_code, .d2_code,
                            .step_en(1'b0), .step_up(1'b0), .dither(2'b00),
-                           .g_load, .g_in(18'd131072), .g_inv_in, .g, .g_inv, .y, .valid_out(y_valid));
+                           .g_load, .g_in(18'd131072), .g_inv_in,
+                           .hold_in(1'b0), .overload_in(1'b0), .overload_high(1'b0),
+                           .g, .g_inv, .y, .valid_out(y_valid), .ovr(unused_ovr));
 
     task automatic cycle(input logic [5:0] next_d1, input logic [6:0] next_d2);
         d1 = next_d1;

@@ -14,6 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
+from weyhybrid import model  # noqa: E402
 from weyhybrid.spectrum import sndr_db  # noqa: E402
 
 SOURCES = ["rtl/capture.sv", "rtl/recombine.sv", "rtl/divider.sv", "rtl/calibration.sv", "rtl/weyhybrid_logic.sv",
@@ -37,7 +38,14 @@ CASES = [
     ("dc_minus_half", ["+case=dc", "+vin_fs=-0.5"]),
     ("reset_mid", ["+case=reset_mid"]),
     ("exit", ["+case=exit"]),
+    ("range_plus", ["+case=range", "+vin_fs=0.9"]),
+    ("range_minus", ["+case=range", "+vin_fs=-0.9"]),
+    ("overload_plus", ["+case=overload", "+from=2", "+to=0.1", "+codes=overload_plus.txt"]),
+    ("overload_minus", ["+case=overload", "+from=-2", "+to=-0.1", "+codes=overload_minus.txt"]),
 ]
+# recovery of the trailing 8-code mean after a return from overload, and no code of the wrong sign
+OVERLOAD_CASES = [("overload_plus", "overload_plus.txt"), ("overload_minus", "overload_minus.txt")]
+RECOVERY_BOUND = 10
 
 
 def figure(text, name, case):
@@ -71,7 +79,7 @@ def main():
         failures += figure(text, "failures", case)
         unknown += figure(text, "unknown_outputs", case)
         for line in text.splitlines():
-            if line.startswith(("FAIL", "g =", "exit_worst")):
+            if line.startswith(("FAIL", "g =", "exit_worst", "range")):
                 print(f"# {case}: {line}")
 
     sndr = sndr_db(np.loadtxt(folder / "codes_ideal.txt"), RATE, BAND)
@@ -79,6 +87,18 @@ def main():
     if sndr < KNOWN_ANSWER_DB:
         print(f"# known_answer: FAIL SNDR {sndr:.2f} dB below the known answer of {KNOWN_ANSWER_DB} dB")
         failures += 1
+
+    for case, codes in OVERLOAD_CASES:
+        lines = np.loadtxt(folder / codes, ndmin=2)
+        if lines.shape[1] != 2 or lines.shape[0] == 0:
+            raise SystemExit(f"case {case} wrote no 'level code' lines")
+        levels, values = lines[:, 0], lines[:, 1]
+        figures = model.overload_figures(values, levels, model.overload_returns(levels))
+        recovery, wrong = max(figures["recovery_cycles"]), sum(figures["wrong_sign"])
+        print(f"# {case}: recovery {recovery} cycles, {wrong} codes of the wrong sign")
+        if recovery > RECOVERY_BOUND or wrong:
+            print(f"# {case}: FAIL recovery above {RECOVERY_BOUND} cycles or a code of the wrong sign")
+            failures += 1
 
     missed = 0
     for case, codes, bound in LISTED_MISSES:

@@ -1,14 +1,21 @@
 #!/usr/bin/env python3
-"""Real-number model under the logic, with parameters from this corner's block runs: calibration, then a tone."""
+"""Real-number model under the logic, with parameters from this corner's block runs: calibration, a tone, and overload."""
 
 import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from weyhybrid import blocks, model  # noqa: E402
 from weyhybrid.spectrum import sndr_db  # noqa: E402
+
+# ovr must stay low on a -1 dBFS tone and on DC anywhere inside 0.9 of full scale
+LOUD_TONE_V = model.FULL_SCALE_V * 10 ** (-1 / 20)
+DC_LEVELS = np.linspace(-0.9, 0.9, 19)
+DC_SAMPLES = 300
 
 
 def main():
@@ -22,7 +29,19 @@ def main():
         "dac_unit_sigma": model.dac_unit_sigma(),
         "seed": int(os.environ.get("SIGNOFF_SEED") or 1),
     })
-    printed, codes = model.run(folder, values, model.tone_options())
+    image = model.compile_model(folder)
+    printed, codes = model.run(folder, values, model.tone_options(), image=image)
+
+    loud, _ = model.run(folder, values, model.tone_options(calibrate=False, amplitude=LOUD_TONE_V), "loud_tone", image=image)
+    dc_ovr = sum(model.run(folder, values, model.dc_options(level, settling=0, samples=DC_SAMPLES), "dc", image=image)[0]["ovr_samples"]
+                 for level in DC_LEVELS)
+
+    overload = {}
+    for steps in model.OVERLOAD_STEPS:
+        levels, returns = model.overload_levels(steps)
+        _, overload_codes = model.run_listed(folder, values, levels * model.FULL_SCALE_V, "overload", image=image)
+        overload[steps] = model.overload_figures(overload_codes, levels, returns)
+    sequence = overload[model.OVERLOAD_SEQUENCE]
 
     g = printed["g_q16"] / 65536
     for name, value in measured.items():
@@ -32,6 +51,15 @@ def main():
     print(f"g_error_pct = {abs(g - values['residue_gain']) / values['residue_gain'] * 100:.4f}")
     print(f"cal_fail = {printed['cal_fail']}")
     print(f"dac_unit_sigma_pct = {values['dac_unit_sigma'] * 100:.4f}")
+    print(f"ovr_tone_samples = {loud['ovr_samples']}")
+    print(f"ovr_dc_samples = {dc_ovr}")
+    print(f"overload_recovery_cycles = {max(sequence['recovery_cycles'])}")
+    print(f"overload_wrong_sign = {sum(sequence['wrong_sign'])}")
+    print(f"overload_recovery_all_cycles = {max(max(figures['recovery_cycles']) for figures in overload.values())}")
+    print(f"overload_wrong_sign_all = {sum(sum(figures['wrong_sign']) for figures in overload.values())}")
+    for (first, second), figures in overload.items():
+        print(f"# {first[0]:+g} to {first[1]:+g} and {second[0]:+g} to {second[1]:+g} of full scale: recovery "
+              f"{figures['recovery_cycles']} cycles, wrong-sign codes {figures['wrong_sign']}")
 
 
 if __name__ == "__main__":

@@ -224,3 +224,90 @@ recorded run, and the crossings are held by signoff/crossed.toml.
        (doc/failures/int1-noise-flicker-folding.md).
      - make noise (schematic, .noise estimate): 1.75e-9 V^2 at tt, 2.28e-9 at ss_hot and
        2.40e-9 at ff_hot against the 2.6e-9 V^2 budget.
+
+Review of the built converter
+-----------------------------
+
+The built converter was run where no row looked: the model on inputs outside its benches, the
+whole circuit through ±1.25 of full scale at tt and ss_hot, and single blocks at tt. The cases
+below are its faults. Their rows are the project's own, in signoff/weyhybrid.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4-1
+     - The model's integrators had no limit. After 200 samples at 1.1 of full scale its X2 stood
+       at 1480 V, and it settled 1261 samples after the input returned, where the transistors
+       settled in 16.
+     - serious
+     - X1, X2 and the residue are limited at the swing that a block run of each OTA and of the
+       residue amplifier gives at the corner (benches/block_ota_swing.sp), and the model takes
+       int_reset and ovr from the logic.
+     - overload_model_agreement (the model on the overload bench's own input, within 2
+       cycles of the transistors at tt); model_overload_recovery at every corner.
+   * - R4-2
+     - No overload mode. After +1.25 of full scale the reading came back 16 to 19 cycles after
+       the return, and after −1.25 the loop fell into another idle pattern.
+     - serious
+     - The overload mode: ovr, int_reset through a phase latch to reset switches on both
+       integrators, the D2 history cleared for held samples and y clamped while ovr is high.
+       The reset ties the summing nodes to vcmi and shorts the outputs through a transmission
+       gate (doc/failures/int-reset-common-mode.md).
+     - overload_recovery and overload_sign (overload bench, transistors with the logic in the
+       loop, tt and ss_cold); int_reset_hold and int_release (int_reset bench, every corner,
+       open at ss_cold); the planted faults int_reset_stuck and overload_release.
+   * - R4-3
+     - The absolute input range was unstated, and at ±2 of full scale the boosted gate reached
+       about 3.6 V against a bulk at vss.
+     - serious
+     - The range is 0.1 to 1.7 V per side. The main switch and the devices that lift its gate sit
+       in an isolated p-well tied to the boot capacitor's bottom plate, and the stress check
+       judges all six terminal pairs (doc/failures/bootstrap-input-range.md).
+     - bootstrap_stress over 0.1 to 1.7 V at every corner and crossing, which also judges INT1's
+       sampling-unit switches.
+   * - R4-6
+     - The power row counted vdda alone, so no figure of merit could be formed.
+     - minor
+     - adc_dc prints the power delivered by vdda, vddd, vrefp, vrefn, vcm and ibias, and their
+       total.
+     - adc_dc (power_total_mw), and the figure of merit in the datasheet.
+
+Review of the modes plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M-1
+     - An overload rule on D1 at ±3 alone fired on inputs inside the range.
+     - serious
+     - ovr needs D1 = +3 with flash count 7 or D1 = −3 with count 0 on six consecutive samples.
+       The longest such run on a −1 dBFS tone of 2^14 samples was 5 over 300 seeds with the
+       offsets that the model bench draws, and 6 in 4 of 300 seeds with the plan's full offset
+       budget.
+     - ovr_tone and ovr_dc (model, every corner); logic bench case at ±0.9 of full scale.
+   * - M-2
+     - The (1 − z⁻¹)² memory of clipped D2 gave y = −4096 on a step from +2 to +0.1 of full scale.
+     - serious
+     - Both D2 history terms are cleared for every held sample, and y is clamped to ±24576
+       while ovr is high.
+     - logic bench cases +2 → +0.1 and −2 → −0.1; overload_sign and model_overload_sign.
+   * - M-6
+     - Four-corner transistor runs of overload did not fit CI, and a tolerance of 256 codes sat
+       at the floor of an 8-sample mean.
+     - minor
+     - One whole-circuit bench of 60 samples at tt and ss_cold in CI, every corner on the model,
+       the four-corner transistor run a make target (make overload), and a tolerance of 512 codes.
+     - overload bench, model bench, make overload.

@@ -23,6 +23,9 @@ export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.50
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+# no pins on the right edge: at this die width the last met4 strap sits on the core edge, and the met3
+# pins there came within spacing of its via pads (four met3 spacing violations the router could not clear)
+export PLACE_PINS_ARGS = -exclude right:*
 
 # repair after the tree
 # the port delays count from the built tree, so the SDC is read again before timing repair

@@ -1,8 +1,9 @@
 `timescale 1ns / 1ps
 
 // Self-checking testbench of the logic around the model. +case= picks one of
-// gain (with +ga=), ideal, dc (with +vin_fs=), reset_mid, exit and reset. Every check that fails
-// prints a line starting with FAIL, and the run ends by printing failures and unknown_outputs.
+// gain (with +ga=), ideal, dc (with +vin_fs=), range (with +vin_fs=), overload (with +from=, +to=
+// and +codes=), reset_mid, exit and reset. Every check that fails prints a line starting with FAIL,
+// and the run ends by printing failures and unknown_outputs.
 module logic_tb;
 
     localparam real PI = 3.14159265358979;
@@ -10,6 +11,13 @@ module logic_tb;
     localparam int  TONE_BINS = 163;
     localparam int  CALIBRATION_LIMIT = 140000;
     localparam int  EXIT_BOUND = 4 * 2048 + 8;
+    localparam int  PIPELINE = 3;
+    localparam int  RANGE_SAMPLES = 2000;
+    // overload case: 12 samples at 0, 10 at +from=, then 30 at +to=
+    localparam int  OVERLOAD_START = 12;
+    localparam int  OVERLOAD_RETURN = 22;
+    localparam int  OVERLOAD_END = 52;
+    localparam int  RELEASE_BOUND = 10;
     parameter  bit  WITH_REFERENCE = 1'b0;
 
     logic        clk = 1'b0;
@@ -19,23 +27,27 @@ module logic_tb;
     logic [6:0]  d2;
     logic        cal_en, cal_up;
     logic [1:0]  dither;
+    logic        int_reset, ovr;
     logic signed [15:0] y;
     logic        y_valid;
     logic [17:0] g;
     logic        cal_done, cal_fail;
     real         vin = 0.0;
     real         vin_fs = 0.0;
+    real         from_fs, to_fs;
     bit          dc_input = 1'b0;
+    bit          overload_input = 1'b0;
+    int          overload_sample = 0;
     longint      cycle = 0;
     int          failures = 0;
     int          unknown_outputs = 0;
     string       test_case, codes_path;
 
-    weyhybrid_model model_0 (.clk, .vin, .cal_en, .cal_up, .dither, .d1, .d2);
+    weyhybrid_model model_0 (.clk, .vin, .cal_en, .cal_up, .dither, .int_reset, .d1, .d2);
 
     weyhybrid_logic dut (
-        .clk, .rst_n, .cal_start, .d1, .d2, .cal_en, .cal_up, .dither,
-        .y, .y_valid, .g, .cal_done, .cal_fail
+        .clk, .rst_n, .cal_start, .d1, .d2, .cal_en, .cal_up, .dither, .int_reset,
+        .y, .y_valid, .ovr, .g, .cal_done, .cal_fail
     );
 
     // a second converter that is never calibrated, for the exit case
@@ -44,25 +56,33 @@ module logic_tb;
     logic signed [15:0] y_reference;
     generate
         if (WITH_REFERENCE) begin : reference
-            logic       unused_en, unused_up, unused_valid, unused_done, unused_fail;
+            logic       unused_en, unused_up, unused_valid, unused_done, unused_fail, unused_ovr;
+            logic       reset_reference;
             logic [1:0] unused_dither;
             logic [17:0] unused_g;
             weyhybrid_model model_1 (.clk, .vin, .cal_en(1'b0), .cal_up(1'b0), .dither(2'b00),
-                                     .d1(d1_reference), .d2(d2_reference));
+                                     .int_reset(reset_reference), .d1(d1_reference), .d2(d2_reference));
             weyhybrid_logic logic_1 (
                 .clk, .rst_n, .cal_start(1'b0), .d1(d1_reference), .d2(d2_reference),
-                .cal_en(unused_en), .cal_up(unused_up), .dither(unused_dither), .y(y_reference),
-                .y_valid(unused_valid), .g(unused_g), .cal_done(unused_done), .cal_fail(unused_fail)
+                .cal_en(unused_en), .cal_up(unused_up), .dither(unused_dither), .int_reset(reset_reference),
+                .y(y_reference), .y_valid(unused_valid), .ovr(unused_ovr), .g(unused_g),
+                .cal_done(unused_done), .cal_fail(unused_fail)
             );
         end
     endgenerate
 
     always #25 clk = ~clk;
 
+    // input of the sample taken at the next rise
     always @(negedge clk) begin
         cycle++;
-        vin = dc_input ? 0.8 * vin_fs : 0.4 * $sin(2.0 * PI * TONE_BINS * cycle / RECORD);
+        if (overload_input) vin = 0.8 * overload_level(overload_sample);
+        else vin = dc_input ? 0.8 * vin_fs : 0.4 * $sin(2.0 * PI * TONE_BINS * cycle / RECORD);
     end
+
+    function automatic real overload_level(input int sample);
+        return sample < OVERLOAD_START ? 0.0 : sample < OVERLOAD_RETURN ? from_fs : to_fs;
+    endfunction
 
     task automatic check(input bit condition, input string what);
         if (!condition) begin
@@ -72,9 +92,9 @@ module logic_tb;
     endtask
 
     task automatic count_unknown(input string when);
-        logic [41:0] outputs;
+        logic [43:0] outputs;
         int unknown;
-        outputs = {cal_en, cal_up, dither, y, y_valid, g, cal_done, cal_fail};
+        outputs = {cal_en, cal_up, dither, int_reset, y, y_valid, ovr, g, cal_done, cal_fail};
         unknown = 0;
         foreach (outputs[i]) unknown += int'($isunknown(outputs[i]));
         unknown_outputs += unknown;
@@ -118,6 +138,16 @@ module logic_tb;
         model_0.draw();
     endtask
 
+    // output limits of the tt block runs (model bench), rounded
+    task automatic tt_limits();
+        model_0.x1_high      = 1.29;
+        model_0.x1_low       = -1.29;
+        model_0.x2_high      = 1.28;
+        model_0.x2_low       = -1.28;
+        model_0.residue_high = 1.34;
+        model_0.residue_low  = -1.32;
+    endtask
+
     initial begin
         int codes, exit_misses, worst;
         if (!$value$plusargs("case=%s", test_case)) begin
@@ -134,6 +164,27 @@ module logic_tb;
             dc_input = 1'b1;
             vin = 0.8 * vin_fs;
             budget_offsets(1.97);
+        end
+
+        if (test_case == "range") begin
+            if (!$value$plusargs("vin_fs=%f", vin_fs)) begin
+                $display("ERROR: the range case needs +vin_fs=");
+                $finish(1);
+            end
+            dc_input = 1'b1;
+            vin = 0.8 * vin_fs;
+            budget_offsets(1.97);
+            tt_limits();
+        end
+
+        if (test_case == "overload") begin
+            if (!$value$plusargs("from=%f", from_fs) || !$value$plusargs("to=%f", to_fs)
+                || !$value$plusargs("codes=%s", codes_path)) begin
+                $display("ERROR: the overload case needs +from=, +to= and +codes=");
+                $finish(1);
+            end
+            budget_offsets(1.97);
+            tt_limits();
         end
 
         // reset: outputs known with rst_n low, before and after a clock, and after release
@@ -216,6 +267,49 @@ module logic_tb;
             end
             $display("exit_worst_lsb = %0d", worst);
             check(exit_misses == 0, $sformatf("%0d codes more than %0d LSB from the uncalibrated twin", exit_misses, EXIT_BOUND));
+
+        // DC inside the range from power-up: ovr and int_reset stay low and the mean code follows
+        end else if (test_case == "range") begin
+            int raised;
+            real mean;
+            raised = 0;
+            mean = 0.0;
+            repeat (32) @(posedge clk);
+            repeat (RANGE_SAMPLES) begin
+                @(posedge clk) #1;
+                raised += int'(ovr || int_reset);
+                mean += y / real'(RANGE_SAMPLES);
+            end
+            $display("range mean code %.1f against %.1f, %0d clocks with ovr or int_reset high", mean, 24576.0 * vin_fs, raised);
+            check(raised == 0, "ovr or int_reset rose on a DC input inside the range");
+            check(mean - 24576.0 * vin_fs < 0.005 * 24576.0 && 24576.0 * vin_fs - mean < 0.005 * 24576.0,
+                  "mean code more than 0.5% of full scale from the input");
+
+        // a step out of the range and back, from rest: "level code" a sample for the recovery, and the
+        // overload must raise ovr and int_reset and release both once the input is back
+        end else if (test_case == "overload") begin
+            real levels [$];
+            bit  seen_ovr, seen_reset, held_late;
+            seen_ovr = 1'b0;
+            seen_reset = 1'b0;
+            held_late = 1'b0;
+            codes = $fopen(codes_path, "w");
+            repeat (16) @(posedge clk);
+            overload_input = 1'b1;
+            @(negedge clk);
+            while (overload_sample < OVERLOAD_END + PIPELINE) begin
+                @(posedge clk);
+                levels.push_back(overload_level(overload_sample));
+                overload_sample++;
+                #1;
+                if (levels.size() > PIPELINE) $fdisplay(codes, "%.4f %0d", levels[levels.size() - 1 - PIPELINE], y);
+                seen_ovr |= ovr;
+                seen_reset |= int_reset;
+                if (overload_sample > OVERLOAD_RETURN + RELEASE_BOUND) held_late |= ovr || int_reset;
+            end
+            $fclose(codes);
+            check(seen_ovr && seen_reset, "the overload raised no ovr or no int_reset");
+            check(!held_late, $sformatf("ovr or int_reset high %0d samples after the return", RELEASE_BOUND));
 
         end else if (test_case != "reset") begin
             $display("ERROR: unknown case %s", test_case);

@@ -4,7 +4,7 @@
 // +tone_bins=K +record=N for a sine of amplitude +amplitude=V (default 0.4 V, -6 dBFS) with K
 // cycles in N samples, or +input=FILE for one input a sample (0 after its end), +calibrate to run a
 // calibration first, +settling=M and +samples=N for the codes that are written. y at the clock k
-// after release belongs to sample k - 3.
+// after release belongs to sample k - 3. ovr_samples counts the written codes with ovr high.
 module model_tb;
 
     localparam real PI = 3.14159265358979;
@@ -17,6 +17,7 @@ module model_tb;
     logic [6:0]  d2;
     logic        cal_en, cal_up;
     logic [1:0]  dither;
+    logic        int_reset, ovr;
     logic signed [15:0] y;
     logic        y_valid;
     logic [17:0] g;
@@ -25,17 +26,18 @@ module model_tb;
 
     real    vin_fs, amplitude;
     int     tone_bins, record, settling, samples, codes, waited;
+    int     ovr_samples = 0;
     longint cycle = 0;
     string  codes_path, input_path;
     bit     dc_input, listed_input = 1'b0;
     real    listed[$];
     int     listed_next = 0;
 
-    weyhybrid_model model_0 (.clk, .vin, .cal_en, .cal_up, .dither, .d1, .d2);
+    weyhybrid_model model_0 (.clk, .vin, .cal_en, .cal_up, .dither, .int_reset, .d1, .d2);
 
     weyhybrid_logic logic_0 (
-        .clk, .rst_n, .cal_start, .d1, .d2, .cal_en, .cal_up, .dither,
-        .y, .y_valid, .g, .cal_done, .cal_fail
+        .clk, .rst_n, .cal_start, .d1, .d2, .cal_en, .cal_up, .dither, .int_reset,
+        .y, .y_valid, .ovr, .g, .cal_done, .cal_fail
     );
 
     always #25 clk = ~clk;
@@ -112,13 +114,15 @@ module model_tb;
         repeat (settling) @(posedge clk);
         repeat (samples) begin
             @(posedge clk) #1;
-            if (!y_valid || $isunknown(y)) begin
+            if (!y_valid || $isunknown(y) || $isunknown(ovr)) begin
                 $display("ERROR: no valid code at clock %0d", cycle);
                 $finish(1);
             end
             $fdisplay(codes, "%0d", y);
+            ovr_samples += int'(ovr);
         end
         $fclose(codes);
+        $display("ovr_samples = %0d", ovr_samples);
         $finish(0);
     end
 

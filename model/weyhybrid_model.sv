@@ -12,6 +12,8 @@
 //
 // with p = 1 - 1/A for an integrator whose sampling and integrating capacitors are equal, k the
 // calibration unit's step over the one that Ga implies, and d0, d1 the dither units' steps at the residue.
+// r, X1 and X2 stop at the output limits of their amplifiers. With int_reset taken high, X1 and
+// X2 are zero for the sample and stay zero after it, since its integrating phase is held too.
 // d1 appears 6 ns after the following fall of clk and d2 6 ns after the next rise, as the
 // circuit's decision latches hold them.
 module weyhybrid_model (
@@ -20,6 +22,7 @@ module weyhybrid_model (
     input  logic       cal_en,
     input  logic       cal_up,
     input  logic [1:0] dither,
+    input  logic       int_reset,
     output logic [5:0] d1,
     output logic [6:0] d2
 );
@@ -42,6 +45,12 @@ module weyhybrid_model (
     real subadc_sigma      = 0.0;
     real flash_sigma       = 0.0;
     real dac_unit_sigma    = 0.0;
+    real x1_high           = 1.0e6;
+    real x1_low            = -1.0e6;
+    real x2_high           = 1.0e6;
+    real x2_low            = -1.0e6;
+    real residue_high      = 1.0e6;
+    real residue_low       = -1.0e6;
     longint unsigned state = 64'h2545f4914f6cdd1d;
 
     real subadc_offset [6];
@@ -57,6 +66,10 @@ module weyhybrid_model (
         state ^= state << 25;
         state ^= state >> 27;
         return (real'((state * 64'h2545f4914f6cdd1d) >> 11) + 0.5) / 9007199254740992.0;
+    endfunction
+
+    function automatic real limited(input real value, input real low, input real high);
+        return value > high ? high : value < low ? low : value;
     endfunction
 
     function automatic real normal();
@@ -95,6 +108,12 @@ module weyhybrid_model (
             else if (name == "subadc_sigma_v") subadc_sigma = value;
             else if (name == "flash_sigma_v") flash_sigma = value;
             else if (name == "dac_unit_sigma") dac_unit_sigma = value;
+            else if (name == "x1_high_v") x1_high = value;
+            else if (name == "x1_low_v") x1_low = value;
+            else if (name == "x2_high_v") x2_high = value;
+            else if (name == "x2_low_v") x2_low = value;
+            else if (name == "residue_high_v") residue_high = value;
+            else if (name == "residue_low_v") residue_low = value;
             else if (name == "seed") begin
                 seed  = longint'(value);
                 state = 64'h2545f4914f6cdd1d ^ (64'(seed) * 64'h9e3779b97f4a7c15);
@@ -127,11 +146,17 @@ module weyhybrid_model (
     always @(posedge clk) begin : sample
         real u, w, residue, dac1, step, dither_volts;
         int fired;
+        logic held;
         logic [5:0] sub_bits;
         logic [6:0] flash_bits;
 
         // phi1 opens the control latches about 1 ns after the rise, after the logic has moved them
         #1;
+        held = int_reset;
+        if (held) begin
+            x1 = 0.0;
+            x2 = 0.0;
+        end
         u = vin + noise_sigma * normal();
         w = u + 2.0 * x1 + x2;
 
@@ -145,8 +170,9 @@ module weyhybrid_model (
 
         step         = !cal_en ? 0.0 : cal_up ? 1.0 : -1.0;
         dither_volts = !cal_en ? 0.0 : (dither[0] ? 1.0 : -1.0) * dither0_volts + (dither[1] ? 1.0 : -1.0) * dither1_volts;
-        residue = (1.0 - settle_error)
-                * (gain_residue * (w - (fired - 3) * DELTA1 - step_ratio * step * DELTA1 / 2.0) - dither_volts);
+        residue = limited((1.0 - settle_error)
+                          * (gain_residue * (w - (fired - 3) * DELTA1 - step_ratio * step * DELTA1 / 2.0) - dither_volts),
+                          residue_low, residue_high);
 
         for (int j = 0; j < 7; j++)
             flash_bits[j] = residue > (j - 3 - 2.0 * step) * LSB2 + flash_offset[j];
@@ -156,8 +182,10 @@ module weyhybrid_model (
         d2_next = flash_bits;
         d1 <= #30 sub_bits;
 
-        x2 = (1.0 - 1.0 / ota2_gain) * x2 + step_gain2 * x1;
-        x1 = (1.0 - 1.0 / ota1_gain) * x1 + step_gain1 * (u - dac1);
+        if (!held) begin
+            x2 = limited((1.0 - 1.0 / ota2_gain) * x2 + step_gain2 * x1, x2_low, x2_high);
+            x1 = limited((1.0 - 1.0 / ota1_gain) * x1 + step_gain1 * (u - dac1), x1_low, x1_high);
+        end
     end
 
 endmodule

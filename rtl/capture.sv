@@ -2,6 +2,7 @@
 
 // The converter holds d1 from about 6 ns after the fall of clk and d2 from about
 // 6 ns after its rise, so d1 is taken on the rise and d2 on the following fall.
+// The overflow flags come straight from the held words, a clock ahead of the codes.
 module capture (
     input  logic              clk,
     input  logic              rst_n,
@@ -9,7 +10,9 @@ module capture (
     input  logic [6:0]        d2,
     output logic signed [2:0] d1_code,
     output logic signed [3:0] d2_code,
-    output logic              valid
+    output logic              valid,
+    output logic              overflow_high,
+    output logic              overflow_low
 );
 
     logic [5:0] d1_held;
@@ -36,6 +39,10 @@ module capture (
         if (!rst_n) d2_held <= 7'b0001111;
         else        d2_held <= d2;
     end
+
+    // D1 = +3 with flash count 7, or D1 = -3 with count 0
+    assign overflow_high = &d1_held && &d2_held;
+    assign overflow_low  = ~|d1_held && ~|d2_held;
 
     // d1 = ones - 3, d2_code = 2 * (ones - 3.5)
     always_ff @(posedge clk or negedge rst_n) begin

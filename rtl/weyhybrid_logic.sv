@@ -1,6 +1,10 @@
 `timescale 1ns / 1ps
 
-module weyhybrid_logic (
+module weyhybrid_logic #(
+    // the longest run of overflowing samples on a -1 dBFS tone is 5 in the model with the model
+    // bench's comparator offsets, over 300 draws
+    parameter int OVERLOAD_RUN = 6
+) (
     input  logic               clk,
     input  logic               rst_n,
     input  logic               cal_start,
@@ -9,12 +13,16 @@ module weyhybrid_logic (
     output logic               cal_en,
     output logic               cal_up,
     output logic [1:0]         dither,
+    output logic               int_reset,
     output logic signed [15:0] y,
     output logic               y_valid,
+    output logic               ovr,
     output logic [17:0]        g,
     output logic               cal_done,
     output logic               cal_fail
 );
+
+    localparam int RUN_WIDTH = $clog2(OVERLOAD_RUN + 1);
 
     logic signed [2:0] d1_code;
     logic signed [3:0] d2_code;
@@ -26,6 +34,12 @@ module weyhybrid_logic (
     logic [1:0]        reset_sync;
     logic              reset_n;
 
+    logic                 overflow_high, overflow_low, overflow, same_sign;
+    logic [RUN_WIDTH-1:0] run, run_next;
+    logic                 run_high;
+    logic                 overload, overload_high;
+    logic                 hold_delay, hold_aligned;
+
     // rst_n may fall at any time and clears every register at once; its release is taken
     // through two registers so that every register leaves reset on the same rise of clk
     always_ff @(posedge clk or negedge rst_n) begin
@@ -35,7 +49,46 @@ module weyhybrid_logic (
 
     assign reset_n = reset_sync[1];
 
-    capture capture_0 (.clk, .rst_n(reset_n), .d1, .d2, .d1_code, .d2_code, .valid(pair_valid));
+    capture capture_0 (
+        .clk, .rst_n(reset_n), .d1, .d2, .d1_code, .d2_code, .valid(pair_valid),
+        .overflow_high, .overflow_low
+    );
+
+    // overload: a run of samples that overflow both stages with one sign
+    // The flags of sample n are read on rise n + 2, so int_reset holds sample n + 2 and later.
+    assign overflow  = overflow_high || overflow_low;
+    assign same_sign = run != '0 && run_high == overflow_high;
+    assign run_next  = !same_sign ? RUN_WIDTH'(1) : run == RUN_WIDTH'(OVERLOAD_RUN) ? run : run + 1'b1;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            run           <= '0;
+            run_high      <= 1'b0;
+            overload      <= 1'b0;
+            overload_high <= 1'b0;
+        end else if (overflow) begin
+            run           <= run_next;
+            run_high      <= overflow_high;
+            overload      <= overload || run_next == RUN_WIDTH'(OVERLOAD_RUN);
+            overload_high <= overflow_high;
+        end else begin
+            run           <= '0;
+            overload      <= 1'b0;
+        end
+    end
+
+    assign int_reset = overload;
+
+    // the hold of each sample, delayed to meet its codes at the output of capture
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            hold_delay   <= 1'b0;
+            hold_aligned <= 1'b0;
+        end else begin
+            hold_delay   <= int_reset;
+            hold_aligned <= hold_delay;
+        end
+    end
 
     calibration calibration_0 (
         .clk, .rst_n(reset_n), .cal_start, .valid_in(pair_valid), .d1_code, .d2_code,
@@ -43,11 +96,13 @@ module weyhybrid_logic (
         .g_load, .g_out(g_new), .g_inv_out(g_inv_new), .cal_done, .cal_fail
     );
 
+    // ovr marks the codes of y that are clamped, a clock after int_reset has changed
     recombine recombine_0 (
         .clk, .rst_n(reset_n), .valid_in(pair_valid), .d1_code, .d2_code,
         .step_en, .step_up, .dither(step_dither),
-        .g_load, .g_in(g_new), .g_inv_in(g_inv_new), .g, .g_inv,
-        .y, .valid_out(y_valid)
+        .g_load, .g_in(g_new), .g_inv_in(g_inv_new),
+        .hold_in(hold_aligned), .overload_in(overload), .overload_high,
+        .g, .g_inv, .y, .valid_out(y_valid), .ovr
     );
 
 endmodule

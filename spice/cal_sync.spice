@@ -1,11 +1,14 @@
-.subckt cal_sync cal_en cal_up dither0 dither1 phi1 phi1b cal_en_s cal_up_s dither0_s dither1_s vddd vss
+.subckt cal_sync cal_en cal_up dither0 dither1 int_reset phi1 phi1b cal_en_s cal_up_s dither0_s dither1_s int_reset_s vddd vss
 
 * the logic changes these on the rise of clk, while phi2 of the previous sample may still be high,
 * so they are taken in phi1 and held through the phi2 that forms the residue
+* int_reset is taken the same way, so a reset covers whole samples, from the state that the adders take
+* in phi1 to the integration in phi2
 xl0 cal_en phi1 phi1b cal_en_s vddd vss cal_sync_latch
 xl1 cal_up phi1 phi1b cal_up_s vddd vss cal_sync_latch
 xl2 dither0 phi1 phi1b dither0_s vddd vss cal_sync_latch
 xl3 dither1 phi1 phi1b dither1_s vddd vss cal_sync_latch
+xl4 int_reset phi1 phi1b int_reset_s vddd vss cal_sync_latch
 .ends cal_sync
 
 .subckt cal_sync_latch d clock clockb q vdd vss

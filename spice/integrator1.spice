@@ -1,4 +1,4 @@
-.subckt integrator1 up un dp0 dp1 dp2 dp3 dp4 dp5 dn0 dn1 dn2 dn3 dn4 dn5 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vrefp vrefn vcmi vcmo_int ib x1p x1n vdda vss
+.subckt integrator1 up un dp0 dp1 dp2 dp3 dp4 dp5 dn0 dn1 dn2 dn3 dn4 dn5 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vrefp vrefn vcmi vcmo_int ib rst x1p x1n vdda vss
 
 * input sampling, bootstrapped
 xbp up bp phi1db vdda vss bootstrap_switch
@@ -26,6 +26,17 @@ xci4 gn x1n sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 
 * ci1 closes from gp to outn, so x1p = outn
 xota gp gn x1n x1p phi1 phi2 vcmo_int ib vdda vss ota_int1
+
+* overload reset, held through whole phases by the phase latch
+* the summing nodes go to vcmi and the outputs are shorted, so ci1 keeps only its common-mode charge
+* and the summing nodes come out of reset at their working level
+xmr1 gp rst vcmi vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmr2 gn rst vcmi vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the outputs' common mode is lost at the rails, up to 1.0 V at ss_cold, so the short is a gate with an lvt pfet
+xmr3 x1p rst x1n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmr4 x1p rstb x1n vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmr5 rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmr6 rstb rst vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 cw1 sp vss 30f
 cw2 sn vss 30f

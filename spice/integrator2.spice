@@ -1,4 +1,4 @@
-.subckt integrator2 x1p x1n phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vcmi vcmo_int ib x2p x2n vdda vss
+.subckt integrator2 x1p x1n phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vcmi vcmo_int ib rst x2p x2n vdda vss
 
 * cs2, 0.25 pF per side
 xcsp platep sp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
@@ -24,6 +24,14 @@ xci1 gp x2p sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xci2 gn x2n sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 xota gp gn x2n x2p phi1 phi2 vcmo_int ib vdda vss ota_int2
+
+* overload reset, as in integrator1
+xmr1 gp rst vcmi vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmr2 gn rst vcmi vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmr3 x2p rst x2n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmr4 x2p rstb x2n vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmr5 rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmr6 rstb rst vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 cw1 sp vss 10f
 cw2 sn vss 10f

@@ -57,6 +57,20 @@ def test_check_log_catches_failures():
         blocks.check_log("Circuit: residue\n", 1)
 
 
+def test_check_log_takes_an_operating_point_that_a_later_method_found():
+    start, recovered = "Note: Starting dynamic gmin stepping\n", "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+    blocks.check_log(f"Circuit: int1\n{start}{recovered}Note: True gmin stepping completed\nNo. of Data Rows : 1\n", 0)
+    blocks.check_log(f"{start}{recovered}Warning: True gmin stepping failed\nNote: Starting source stepping\nNote: Source stepping completed\n", 0)
+    unresolved = f"{start}{recovered}Warning: True gmin stepping failed\n"
+    with pytest.raises(RuntimeError, match="True gmin stepping failed"):
+        blocks.check_log(unresolved, 0)
+    # a later operating point that converges does not excuse an earlier one that did not
+    with pytest.raises(RuntimeError, match="True gmin stepping failed"):
+        blocks.check_log(f"{unresolved}{start}Note: Dynamic gmin stepping completed\n", 0)
+    with pytest.raises(RuntimeError, match="source stepping failed"):
+        blocks.check_log("Warning: source stepping failed\n", 0)
+
+
 def test_two_point_gain_known_answer_and_sign():
     assert blocks.two_point_gain(-0.1, -0.1971, 0.1, 0.1971) == pytest.approx(1.971)
     assert blocks.two_point_gain(0.1, 0.1971, -0.1, -0.1971) == pytest.approx(1.971)
@@ -136,6 +150,19 @@ def test_worst_gain_in_either_order():
     assert blocks.worst_gain_db(66.07, 67.07) == 66.07
     with pytest.raises(ValueError):
         blocks.worst_gain_db()
+
+
+def test_output_limits_known_answer_and_sign():
+    values = {"x1_high_v": 1.29, "x1_low_v": -1.28, "residue_high_v": 1.27, "residue_low_v": -1.25}
+    assert blocks.output_limits(values, ("x1", "residue")) == values
+    with pytest.raises(ValueError, match="either side"):
+        blocks.output_limits({"x1_high_v": -1.28, "x1_low_v": 1.29}, ("x1",))
+    with pytest.raises(ValueError, match="either side"):
+        blocks.output_limits({"x1_high_v": 1.29, "x1_low_v": 0.2}, ("x1",))
+    with pytest.raises(ValueError, match="either side"):
+        blocks.output_limits({"x1_high_v": float("nan"), "x1_low_v": -1.0}, ("x1",))
+    with pytest.raises(ValueError, match="no limits for x2"):
+        blocks.output_limits(values, ("x1", "x2"))
 
 
 def test_offset_sigma_known_answer():
@@ -318,6 +345,31 @@ def test_residue_deck_sources_run_forward_in_time():
     phi2 = dict(sources)["vphi2"].split()[::2]
     assert "425.75n" in phi2 and "625.75n" in phi2 and "651.95n" in phi2 and "825.75n" in phi2
     assert "vcal_en cal_en 0 0" not in deck
+
+
+def test_range_deck_drives_each_sign_before_its_read():
+    times = blocks.range_timing()
+    assert times["residue_high_v"] == pytest.approx(199.4) and times["residue_low_v"] == pytest.approx(399.4)
+    assert times["stop"] == pytest.approx(400.0)
+    deck = blocks.residue_range_deck("header.spice", "cells.spice")
+    sources = dict(re.findall(r"^(v\S+) .*pwl\((.*)\)$", deck, re.M))
+    # u is +0.8 from the phi2 of cycle 0 and -0.8 from the phi2 of cycle 4, after the positive read
+    assert sources["vup"] == "0n 0.9 30n 0.9 31n 1.3 230n 1.3 231n 0.5"
+    assert sources["vun"] == "0n 0.9 30n 0.9 31n 0.5 230n 0.5 231n 1.3"
+    assert not any(times[name] - 25 < 230 < times[name] for name in ("residue_high_v", "residue_low_v"))
+    for name, body in sources.items():
+        instants = [float(point[:-1]) for point in body.split()[::2]]
+        assert all(later > earlier for earlier, later in zip(instants, instants[1:])), name
+    # d1 = 0: three positive units and three negative ones switched, the others tied low
+    assert "rdp0 dpa_source dp0 100" in deck and "rdp3 dp3 0 100" in deck
+    assert "rdn0 dn0 0 100" in deck and "rdn5 dnb_source dn5 100" in deck
+    assert "vcal_en cal_en 0 0" in deck
+
+
+def test_swing_deck_is_a_plain_bench():
+    circuit = blocks.bench_circuit("block_ota_swing")
+    assert "xota1 g1p g1n x1n x1p off on" in circuit and "xota2 g2p g2n x2n x2p off on" in circuit
+    assert "vdrive drive 0 0" in circuit
 
 
 def test_entry_points_outside_a_command_bench_fail(monkeypatch, tmp_path):

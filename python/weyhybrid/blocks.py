@@ -37,6 +37,15 @@ STEP_INPUTS = ({"u": 0.8, "x1": 0.1, "x2": 0.0667}, {"u": -0.8, "x1": -0.1, "x2"
 SETTLE_AFTER = 22.0
 HOLD = 200.0
 
+# output limits: the otas' dc sweep of drive at the summing nodes, then the residue at d1 = 0 with w at
+# twice a flash range in each sign, read in the third cycle of each sign
+# A step from rest to the positive limit takes the residue amplifier's output common mode to 1.75 V at
+# ff_hot, and the differential output reaches its limit only in the third cycle.
+SWING_DRIVE = 0.3
+SWING_STEP = 0.01
+RANGE_INPUT = 0.8
+RANGE_CYCLES = 3
+
 # calibration cycles after the held phi2, at w = 0 and d1 = 0 with cal_en high, and the controls high in each
 # They follow the held phi2 with the gaps that follow a normal one, so the first starts 0.45 ns after it ends.
 # The step is taken with dither0 high and dither1 low, as in a calibration, which leaves it centered near zero.
@@ -68,6 +77,8 @@ FAILURE = re.compile(
     re.I,
 )
 VALUE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+# ngspice tries dynamic gmin, true gmin, spice3 gmin and source stepping in turn when an operating point does not converge
+STEPPING = re.compile(r"(?:(starting) )?(dynamic gmin|true gmin|spice3 gmin|source) stepping(?: (failed|completed))?", re.I)
 
 
 def read_values(text, names=None):
@@ -96,7 +107,20 @@ def read_values(text, names=None):
 
 
 def check_log(text, returncode):
-    errors = [line.strip() for line in text.splitlines() if FAILURE.search(line)]
+    """Failure lines of an ngspice log; an operating point found by a later stepping method, after an earlier one failed, passes."""
+    errors, unresolved = [], None
+    for line in text.splitlines():
+        stepping = STEPPING.search(line)
+        if stepping and stepping.group(1) and stepping.group(2).lower() == "dynamic gmin":
+            if unresolved:
+                errors.append(unresolved)
+            unresolved = None
+        elif stepping and stepping.group(3):
+            unresolved = line.strip() if stepping.group(3).lower() == "failed" else None
+        elif FAILURE.search(line):
+            errors.append(line.strip())
+    if unresolved:
+        errors.append(unresolved)
     if returncode != 0 or errors:
         raise RuntimeError(f"ngspice failed (exit {returncode}): {' | '.join(errors[:3]) or 'no message'}")
 
@@ -133,6 +157,19 @@ def settle_error(early, final):
     if final == 0:
         raise ValueError("the final value is zero")
     return abs(early - final) / abs(final)
+
+
+def output_limits(values, names):
+    """High and low limit of each name from 'NAME_high_v' and 'NAME_low_v', which must lie on either side of zero."""
+    limits = {}
+    for name in names:
+        high, low = values.get(f"{name}_high_v"), values.get(f"{name}_low_v")
+        if high is None or low is None:
+            raise ValueError(f"no limits for {name}")
+        if not (math.isfinite(high) and math.isfinite(low)) or not high > 0 > low:
+            raise ValueError(f"{name} limits {high} and {low} do not lie on either side of zero")
+        limits[f"{name}_high_v"], limits[f"{name}_low_v"] = high, low
+    return limits
 
 
 def worst_gain_db(*gains):
@@ -332,7 +369,7 @@ rdn3 decision dn3 100
 rdn4 decision dn4 100
 rdn5 decision dn5 100
 xint1 up un dp0 dp1 dp2 dp3 dp4 dp5 dn0 dn1 dn2 dn3 dn4 dn5 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db
-+ vrefp vrefn vcmi vcmo_int ib_int1 x1p x1n vdda 0 integrator1
++ vrefp vrefn vcmi vcmo_int ib_int1 0 x1p x1n vdda 0 integrator1
 
 * next stages on x1, sampling in phi1
 cw1 x1p 0 60f
@@ -351,7 +388,7 @@ xsres1n x1n phi1d res1n 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 xcres1n res1n vcmi sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
 
 * int2 from a driven x1
-xint2 x1dp x1dn phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vcmi vcmo_int ib_int2 x2p x2n vdda 0 integrator2
+xint2 x1dp x1dn phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vcmi vcmo_int ib_int2 0 x2p x2n vdda 0 integrator2
 
 * next stages on x2, sampling in phi1
 cw3 x2p 0 40f
@@ -496,6 +533,42 @@ def residue_deck(header, netlist):
             + ".end\n")
 
 
+def range_timing():
+    """Read instants (ns) after RANGE_CYCLES cycles of each sign, each in a phase in which u stays still, and the stop."""
+    return {
+        "residue_high_v": PERIOD * RANGE_CYCLES + PHASE_END,
+        "residue_low_v": PERIOD * (2 * RANGE_CYCLES + 1) + PHASE_END,
+        "stop": PERIOD * (2 * RANGE_CYCLES + 2),
+    }
+
+
+def residue_range_deck(header, netlist):
+    cycles = range(2 * RANGE_CYCLES + 2)
+    spans = cycle_windows(DECISION, cycles)
+    decision_lines = [pwl("vdpa", "dpa_source", pulses(spans)), pwl("vdnb", "dnb_source", pulses(spans))]
+    decision_lines += [f"rdp{index} dpa_source dp{index} 100" for index in range(3)]
+    decision_lines += [f"rdp{index} dp{index} 0 100" for index in range(3, 6)]
+    decision_lines += [f"rdn{index} dn{index} 0 100" for index in range(3)]
+    decision_lines += [f"rdn{index} dnb_source dn{index} 100" for index in range(3, 6)]
+    switch_at = [SWITCH, PERIOD * (RANGE_CYCLES + 1) + SWITCH]
+    inputs = (differential("u", 0.9, [0.0, RANGE_INPUT, -RANGE_INPUT], switch_at, 100)
+              + differential("x1", 0.6, [0.0, 0.0, 0.0], switch_at, 100)
+              + differential("x2", 0.6, [0.0, 0.0, 0.0], switch_at, 100))
+    return ("residue amplifier driven past its output range in each sign at d1 = 0\n"
+            + includes(header, netlist)
+            + RESIDUE
+            + "\n* calibration controls low\n"
+            + "\n".join(f"v{control} {control} 0 0" for control in ("cal_en", *CONTROLS)) + "\n"
+            + f"\n* u moves 4.25 ns into a phi2, positive from cycle 1 and negative from cycle {RANGE_CYCLES + 2}\n"
+            + inputs
+            + "\n* phases\n"
+            + clock(cycles)
+            + "\n* decisions: d1 = 0 in every cycle\n"
+            + "\n".join(decision_lines) + "\n\n"
+            + flash_load()
+            + ".end\n")
+
+
 def comparator_ramp(span=SPAN, step=RAMP_STEP):
     """Differential input at each strobe, from -span to +span in steps of step."""
     strobes = int(round(2 * span / step)) + 1
@@ -580,7 +653,7 @@ def reads(signal, names, times):
 
 
 def deterministic(folder=None, header=None, netlist=None):
-    """OTA gains, integrator steps, residue gain, settling, calibration and dither steps at the corner of the header, without mismatch."""
+    """OTA gains, integrator steps, residue gain, settling, calibration and dither steps and the output limits at the corner of the header, without mismatch."""
     folder, header_text, netlist = corner_files(folder, header, netlist)
     nominal = folder / "header_nominal.spice"
     nominal.write_text(corner_header(header_text, mismatch=False))
@@ -589,6 +662,8 @@ def deterministic(folder=None, header=None, netlist=None):
                 for number in (1, 2)}
     circuits["integrators.cir"] = integrator_deck(nominal, netlist)
     circuits["residue.cir"] = residue_deck(nominal, netlist)
+    circuits["ota_swing.cir"] = f"ota swing\n{includes(nominal, netlist)}{bench_circuit('block_ota_swing')}.end\n"
+    circuits["residue_range.cir"] = residue_range_deck(nominal, netlist)
 
     step_times = {}
     for cycle, label in ((BASELINE_CYCLE, "base"), (STEP_CYCLE, "step")):
@@ -597,6 +672,8 @@ def deterministic(folder=None, header=None, netlist=None):
             step_times[f"{signal}_{label}_end"] = PERIOD * cycle + PHASE_END
     residue_times = residue_timing()
     residue_names = ["r1", "r2", "r_early", "r_final", *CAL_CYCLES]
+    range_times = range_timing()
+    range_names = ["residue_high_v", "residue_low_v"]
 
     control = "\n\n".join([
         ota_control(1),
@@ -616,12 +693,30 @@ tran 0.05n {residue_times['stop']:g}n 0 0.2n
 let r = v(resp)-v(resn)
 {reads('r', residue_names, residue_times)}
 print {' '.join(residue_names)} > residue.txt""",
+        f"""source ota_swing.cir
+dc vdrive -{SWING_DRIVE:g} {SWING_DRIVE:g} {SWING_STEP:g}
+let x1 = v(x1p)-v(x1n)
+let x2 = v(x2p)-v(x2n)
+meas dc x1_high_v max x1
+meas dc x1_low_v min x1
+meas dc x2_high_v max x2
+meas dc x2_low_v min x2
+print x1_high_v x1_low_v x2_high_v x2_low_v > swing.txt""",
+        f"""source residue_range.cir
+save v(resp) v(resn)
+tran 0.05n {range_times['stop']:g}n 0 0.2n
+let r = v(resp)-v(resn)
+{reads('r', range_names, range_times)}
+print {' '.join(range_names)} > residue_range.txt""",
     ])
-    results = simulate(folder, "deterministic", circuits, control, ["ota.txt", "integrators.txt", "residue.txt"])
+    results = simulate(folder, "deterministic", circuits, control,
+                       ["ota.txt", "integrators.txt", "residue.txt", "swing.txt", "residue_range.txt"])
 
     ota = read_values(results["ota.txt"], ["ota1_phi2_db", "ota1_phi1_db", "ota2_phi2_db", "ota2_phi1_db"])
     steps = read_values(results["integrators.txt"], list(step_times))
     residue = read_values(results["residue.txt"], residue_names)
+    swing = read_values(results["swing.txt"], ["x1_high_v", "x1_low_v", "x2_high_v", "x2_low_v"])
+    residue_range = read_values(results["residue_range.txt"], range_names)
 
     def change(signal, label):
         return steps[f"{signal}_{label}_end"] - steps[f"{signal}_{label}_start"]
@@ -635,6 +730,7 @@ print {' '.join(residue_names)} > residue.txt""",
         "residue_gain": residue_gain,
         "residue_settle_error": settle_error(residue["r_early"], residue["r_final"]),
         **calibration_steps(residue, residue_gain),
+        **output_limits({**swing, **residue_range}, ("x1", "x2", "residue")),
     }
 
 

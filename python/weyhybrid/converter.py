@@ -20,6 +20,8 @@ vcal cal_en 0 0
 vup cal_up 0 0
 vd0 dither0 0 0
 vd1 dither1 0 0"""
+RESET_OFF = """* overload reset held off
+vrst int_reset 0 0"""
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|singular matrix", re.I)
 
 
@@ -30,13 +32,14 @@ def setting(name, default=None):
     return value
 
 
-def deck(title, vdd, vddd, inputs, samples, measures=(), controls=CALIBRATION_OFF):
+def deck(title, vdd, vddd, inputs, samples, measures=(), controls=CALIBRATION_OFF, reset=RESET_OFF, saved_extra=()):
     """The whole converter from a supply ramp, with inputs as the lines of vvinp and vvinn.
 
-    controls holds the lines that drive cal_en, cal_up, dither0 and dither1.
+    controls holds the lines that drive cal_en, cal_up, dither0 and dither1, and reset those that drive
+    int_reset; saved_extra names further vectors to keep in waves.txt.
     """
     levels = "\n".join(f'.include "{ROOT / "spice" / name}.spice"' for name in UPPER_LEVELS)
-    saved = " ".join(f"v({node})" for node in D1_NODES + D2_NODES + ANALOG_NODES)
+    saved = " ".join([f"v({node})" for node in D1_NODES + D2_NODES + ANALOG_NODES] + list(saved_extra))
     stop = CLOCK_START + (samples + 1) * PERIOD + 30e-9
     return f"""{title}
 .include "{setting("HEADER")}"
@@ -65,14 +68,16 @@ rclk clk_source clk 50
 
 {controls}
 
-xdut vinp vinn vrefp vrefn vcm ibias clk cal_en cal_up dither0 dither1 {" ".join(D1_NODES)} {" ".join(D2_NODES)} vdda vddd 0 weyhybrid
+{reset}
+
+xdut vinp vinn vrefp vrefn vcm ibias clk cal_en cal_up dither0 dither1 int_reset {" ".join(D1_NODES)} {" ".join(D2_NODES)} vdda vddd 0 weyhybrid
 
 * each held decision drives the logic's input pin
 {chr(10).join(f"cload{node} {node} 0 5f" for node in D1_NODES + D2_NODES)}
 
 * klu and the default reltol take the whole circuit from about 40 s to about 10 s a cycle
 .options klu reltol=1e-3
-.save {saved} i(vvdda) i(vvddd) i(vvrefp) i(vvrefn)
+.save {saved} i(vvdda) i(vvddd) i(vvrefp) i(vvrefn) i(vvcm) v(ibias)
 .tran 0.1n {stop:.4g} 0 1n uic
 .control
 * one thread a run: ngspice's default second thread takes about a third more CPU for a fifth less wall time

@@ -7,8 +7,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 SOURCES = ["rtl/capture.sv", "rtl/recombine.sv", "rtl/divider.sv", "rtl/calibration.sv", "rtl/weyhybrid_logic.sv",
            "model/weyhybrid_model.sv", "model/model_tb.sv"]
+LIMITS = ["x1_high_v", "x1_low_v", "x2_high_v", "x2_low_v", "residue_high_v", "residue_low_v"]
 PARAMETERS = ["residue_gain", "calibration_step_ratio", "dither0_v", "dither1_v", "residue_settle_error", "ota1_gain_db", "ota2_gain_db", "int1_step_gain", "int2_step_gain",
-              "noise_inband_v2", "subadc_sigma_v", "flash_sigma_v", "dac_unit_sigma", "seed"]
+              "noise_inband_v2", "subadc_sigma_v", "flash_sigma_v", "dac_unit_sigma", "seed", *LIMITS]
 
 # a tone of 163 cycles in 2^14 samples at 20 MS/s, 199.0 kHz, coherent and prime to the record
 TONE_BINS, RECORD = 163, 16384
@@ -48,12 +49,12 @@ def compile_model(folder, root=ROOT):
     return image
 
 
-def run(folder, values, options, name="model", root=ROOT):
-    """Runs the model under the logic, from the sources under root; returns its printed figures and codes."""
+def run(folder, values, options, name="model", root=ROOT, image=None):
+    """Runs the model under the logic, from the sources under root or a compiled image; returns its printed figures and codes."""
     folder = Path(folder)
     parameters, codes = folder / f"{name}_parameters.txt", folder / f"{name}_codes.txt"
     write_parameters(parameters, values)
-    image = compile_model(folder, root)
+    image = image or compile_model(folder, root)
     done = subprocess.run(["vvp", "-n", str(image), f"+params={parameters}", f"+codes={codes}", *options],
                           capture_output=True, text=True)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
@@ -66,9 +67,9 @@ def run(folder, values, options, name="model", root=ROOT):
     return {key: int(value) for key, value in printed.items()}, np.array([int(word) for word in words])
 
 
-# the residue amplifier's deterministic block run, which the model takes whole
+# the deterministic block runs, which the model takes whole
 RESIDUE_KEYS = ["residue_gain", "calibration_step_ratio", "dither0_v", "dither1_v", "residue_settle_error", "ota1_gain_db",
-                "ota2_gain_db", "int1_step_gain", "int2_step_gain"]
+                "ota2_gain_db", "int1_step_gain", "int2_step_gain", *LIMITS]
 
 
 def quiet(measured):
@@ -89,3 +90,91 @@ PIPELINE = 3
 
 def dc_options(vin_fs, settling=16, samples=32):
     return [f"+vin_fs={vin_fs}", f"+settling={settling + PIPELINE}", f"+samples={samples}"]
+
+
+# the first listed input is sampled two rises before the first code that +settling=3 writes
+LISTED_LEAD = 2
+
+
+def run_listed(folder, values, volts, name="listed", image=None):
+    """The model on one differential input (V) a sample from rest; the printed figures, and y of each sample in order."""
+    volts = np.asarray(volts, dtype=float)
+    if volts.ndim != 1 or volts.size == 0 or not np.all(np.isfinite(volts)):
+        raise ValueError("the input must be a non-empty list of finite volts")
+    path = Path(folder) / f"{name}_input.txt"
+    path.write_text("".join(f"{value:.9f}\n" for value in np.concatenate([np.zeros(LISTED_LEAD), volts])))
+    printed, codes = run(folder, values, [f"+input={path}", f"+settling={LISTED_LEAD + 1}", f"+samples={volts.size}"], name, image=image)
+    if codes.size != volts.size:
+        raise RuntimeError(f"the model wrote {codes.size} codes for {volts.size} inputs")
+    return printed, codes
+
+
+FULL_SCALE_V = 0.8
+FULL_SCALE_CODE = 24576
+RECOVERY_WINDOW = 8
+RECOVERY_TOLERANCE = 512
+
+# the overload bench's input: 12 samples at 0, then two overloads of 10 samples, each followed by 14
+# samples inside the range; returns at samples 22 and 46
+OVERLOAD_SEGMENTS = (12, 10, 14, 10, 14)
+OVERLOAD_SEQUENCE = ((1.25, 0.5), (-2.0, -0.1))
+OVERLOAD_STEPS = (OVERLOAD_SEQUENCE, ((2.0, 0.1), (-2.0, -0.1)), ((1.25, 0.9), (-1.25, -0.9)), ((1.25, 0.0), (-1.25, 0.0)),
+                  ((2.0, -0.9), (-2.0, 0.9)))
+
+
+def overload_levels(steps=OVERLOAD_SEQUENCE):
+    """Input level of each sample (full-scale units) for two steps (overload, return) in the overload bench's timing, and the returns."""
+    (first, first_return), (second, second_return) = steps
+    levels = np.repeat([0.0, first, first_return, second, second_return], OVERLOAD_SEGMENTS)
+    starts = np.cumsum(OVERLOAD_SEGMENTS)
+    return levels, [int(starts[1]), int(starts[3])]
+
+
+def overload_returns(levels):
+    """Samples at which the input comes back inside full scale from beyond it."""
+    levels = np.asarray(levels, dtype=float)
+    return [index for index in range(1, levels.size) if abs(levels[index - 1]) > 1 and abs(levels[index]) <= 1]
+
+
+def overload_figures(codes, levels, returns):
+    """Recovery and wrong-sign codes of y around each return from overload.
+
+    codes[i] is y of sample i and levels[i] the input of sample i in full-scale units (24576 codes).
+    For each return r (a sample inside full scale after one beyond it), the input holds one level
+    from r to the next change or the end of the record, the segment after the return. Its recovery
+    is the number of cycles from r until the trailing mean of RECOVERY_WINDOW codes stays within
+    RECOVERY_TOLERANCE codes of 24576 times that level to the segment's end; a segment that has not
+    settled by its end gives its own length, so segments must be longer than any bound checked.
+    Wrong-sign codes are those of the opposite sign to the input, from the start of the overload
+    through the segment after the return; samples at level 0 have no wrong sign.
+    Returns {"recovery_cycles": [...], "wrong_sign": [...]}, one entry a return, in the given order.
+    """
+    codes = np.asarray(codes, dtype=float)
+    levels = np.asarray(levels, dtype=float)
+    if codes.ndim != 1 or codes.size == 0 or codes.shape != levels.shape:
+        raise ValueError(f"need as many codes as levels, and at least one ({codes.size} and {levels.size})")
+    if not (np.all(np.isfinite(codes)) and np.all(np.isfinite(levels))):
+        raise ValueError("a code or level is not a finite number")
+    if len(returns) == 0:
+        raise ValueError("no return from overload given")
+    recovery, wrong = [], []
+    for sample in returns:
+        if int(sample) != sample or not RECOVERY_WINDOW - 1 <= sample < codes.size:
+            raise ValueError(f"return {sample} is outside the record or too near its start")
+        sample = int(sample)
+        if not abs(levels[sample - 1]) > 1 >= abs(levels[sample]):
+            raise ValueError(f"sample {sample} is no return from overload ({levels[sample - 1]} to {levels[sample]})")
+        end = sample + 1
+        while end < levels.size and levels[end] == levels[sample]:
+            end += 1
+        start = sample - 1
+        while start > 0 and levels[start - 1] == levels[sample - 1]:
+            start -= 1
+
+        means = np.array([codes[index - RECOVERY_WINDOW + 1:index + 1].mean() for index in range(sample, end)])
+        outside = np.flatnonzero(np.abs(means - FULL_SCALE_CODE * levels[sample]) > RECOVERY_TOLERANCE)
+        recovery.append(int(outside[-1]) + 1 if outside.size else 0)
+
+        signs = np.sign(levels[start:end])
+        wrong.append(int(np.sum(signs * np.sign(codes[start:end]) < 0)))
+    return {"recovery_cycles": recovery, "wrong_sign": wrong}

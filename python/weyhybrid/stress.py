@@ -48,12 +48,17 @@ def subcircuit(text, name):
 
 
 def instances(text, name):
-    """Instances of a subcircuit in a deck, each as its name and the nodes on its ports."""
-    found = {}
+    """Top-level instances of a subcircuit in a deck, each as its name and the nodes on its ports."""
+    found, depth = {}, 0
     for line in lines_of(text):
         words = line.split()
-        if words[0].lower().startswith("x") and words[-1].lower() == name.lower():
-            found[words[0].lower()] = [word.lower() for word in words[1:-1]]
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            depth += 1
+        elif keyword == ".ends":
+            depth -= 1
+        elif depth == 0 and keyword.startswith("x") and words[-1].lower() == name.lower():
+            found[keyword] = [word.lower() for word in words[1:-1]]
     if not found:
         raise ValueError(f"the deck holds no {name}")
     return found
@@ -68,26 +73,33 @@ def node_voltages(columns, instance, ports, nodes, net):
 
 
 def device_stress(kind, drain, gate, source, bulk):
-    """Worst over time of each limit: |vgs|, |vgd|, |vds| and the reverse bias of the body junction.
+    """Worst over time of each terminal pair: the four oxide and channel pairs and both body junctions.
 
-    The source is the lower of the two channel terminals of an nfet and the higher of a pfet's.
+    The junctions count in either direction, since a forward bias is limited by the diode long before 1.95 V.
     """
-    if kind == "n":
-        body = np.minimum(drain, source) - bulk
-    elif kind == "p":
-        body = bulk - np.maximum(drain, source)
-    else:
+    if kind not in ("n", "p"):
         raise ValueError(f"unknown device type {kind}")
     return {
         "vgs": np.abs(gate - source),
         "vgd": np.abs(gate - drain),
         "vds": np.abs(drain - source),
-        "vbs": body,
+        "vgb": np.abs(gate - bulk),
+        "vdb": np.abs(drain - bulk),
+        "vsb": np.abs(source - bulk),
     }
 
 
-def worst(path, cells_text, deck_text, cell):
-    """Every device of every instance of cell in the record, ordered from the worst."""
+def junction_forward(kind, drain, gate, source, bulk):
+    """Highest forward bias of either body junction: bulk over drain or source for an nfet, under them for a pfet."""
+    if kind == "n":
+        return np.maximum(bulk - drain, bulk - source)
+    if kind == "p":
+        return np.maximum(drain - bulk, source - bulk)
+    raise ValueError(f"unknown device type {kind}")
+
+
+def terminal_voltages(path, cells_text, deck_text, cell):
+    """Record time, then each device of every instance of cell as (instance.device, index, type, [vd, vg, vs, vb])."""
     ports, devices = subcircuit(cells_text, cell)
     placed = instances(deck_text, cell)
     needed = set()
@@ -101,14 +113,34 @@ def worst(path, cells_text, deck_text, cell):
                     needed.add(outer)
     columns = read_columns(path, sorted(needed))
     columns = {name.lower(): values for name, values in columns.items()}
-    rows = []
+    found = []
     for instance, nodes in placed.items():
         for index, (name, kind, *nets) in enumerate(devices, start=1):
             voltages = [node_voltages(columns, instance, ports, nodes, net) for net in nets]
-            for limit, values in device_stress(kind, *voltages).items():
-                at = int(np.argmax(values))
-                rows.append((float(values[at]), f"{instance}.{name}", index, limit, float(columns["time"][at])))
+            found.append((f"{instance}.{name}", index, kind, voltages))
+    return columns["time"], found
+
+
+def worst(path, cells_text, deck_text, cell):
+    """Every terminal pair of every device of every instance of cell in the record, ordered from the worst."""
+    time, found = terminal_voltages(path, cells_text, deck_text, cell)
+    rows = []
+    for device, index, kind, voltages in found:
+        for limit, values in device_stress(kind, *voltages).items():
+            at = int(np.argmax(values))
+            rows.append((float(values[at]), device, index, limit, float(time[at])))
     return sorted(rows, key=lambda row: -row[0])
+
+
+def worst_forward(path, cells_text, deck_text, cell):
+    """Highest forward bias of any body junction as (volts, device, time)."""
+    time, found = terminal_voltages(path, cells_text, deck_text, cell)
+    rows = []
+    for device, _, kind, voltages in found:
+        values = junction_forward(kind, *voltages)
+        at = int(np.argmax(values))
+        rows.append((float(values[at]), device, float(time[at])))
+    return max(rows, key=lambda row: row[0])
 
 
 def gate_bulk_on(path, cells_text, deck_text, cell, switch_ports=("in", "out"), phase="phib", supply="vdda", active_low=True):
@@ -125,7 +157,8 @@ def gate_bulk_on(path, cells_text, deck_text, cell, switch_ports=("in", "out"), 
     highest = []
     for instance, nodes in placed.items():
         outer = [nodes[ports.index(net)] for net in (phase, supply)]
-        wanted = [nodes[ports.index(gate)] if gate in ports else f"{instance}.{gate}", *outer]
+        inner = [nodes[ports.index(net)] if net in ports else f"{instance}.{net}" for net in (gate, bulk)]
+        wanted = sorted(set(inner + outer))
         columns = read_columns(path, [name_ for name_ in wanted if name_ not in ("0", "gnd")])
         columns = {key.lower(): values for key, values in columns.items()}
         level = node_voltages(columns, instance, ports, nodes, phase) - 0.5 * node_voltages(columns, instance, ports, nodes, supply)
