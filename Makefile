@@ -9,7 +9,7 @@ DBFS ?= -6.02
 # records at another level keep their own plots
 TONE_SUFFIX := $(if $(filter -6.02,$(DBFS)),,_$(subst -,m,$(DBFS))dbfs)
 
-.PHONY: all setup rtl gds test unit signoff typical crossed op noise tone overload cal-sequence model-plot model-record dc-plot settling-plot flow layout-plot clean
+.PHONY: all setup rtl gds test unit signoff typical crossed op noise tone tone-split overload cal-sequence model-plot model-record dc-plot settling-plot flow layout-plot clean
 
 all: rtl
 
@@ -86,6 +86,11 @@ tone: rtl gds
 	if [ $(CYCLES) -ge 512 ]; then $(PYTHON) benches/plot_tone.py build/signoff/weyhybrid.sim.adc_tone/spec/adc_tone/tt/samples.txt \
 	  doc/plots/tone_spectrum_tt_$(CYCLES)$(TONE_SUFFIX).png "whole circuit, extracted residue amplifier, tt, $(DBFS) dBFS, $(CYCLES) samples" --spectrum; fi
 
+# the last tone record split by the loop's equations, with G = 2 and each G given in GAINS
+GAINS ?=
+tone-split:
+	$(PYTHON) benches/record_split.py build/signoff/weyhybrid.sim.adc_tone/spec/adc_tone/tt/samples.txt 2 $(GAINS)
+
 # the whole circuit with the logic in the loop through overload and back, at the four locked corners
 overload: rtl gds
 	$(SIM) overload --corner tt,ss_hot,ss_cold,ff_hot
@@ -106,7 +111,7 @@ model-plot: rtl gds
 
 # the model with its noise off on the input of the 1024-cycle transistor tone, for the two SNDRs side by side
 model-record: rtl gds
-	$(SIM) model_record --corner tt
+	WEYHYBRID_TONE_DBFS=$(DBFS) $(SIM) model_record --corner tt
 
 # mean code against DC input, transistors and model, from the adc_dc runs of the last make signoff
 dc-plot:

@@ -1,4 +1,4 @@
-flash_threshold one flash slice at its +0.400 V threshold, trip point in the residue by bisection
+flash_threshold the whole flash on the ladder, +0.400 V threshold after residues of either sign
 
 .include spice/flash.spice
 
@@ -10,26 +10,13 @@ flash_threshold one flash slice at its +0.400 V threshold, trip point in the res
 xclk clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db strobe1 strobe2 vddd 0 clock_gen
 xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 0 ref_ladder
 
-* window gates in normal mode
-xlen cal_en phi2 phi2b en enb vdda 0 flash_latch
-xlup cal_up phi2 phi2b up upb vdda 0 flash_latch
-xgm phi1 enb gmidb vdda 0 flash_nand2
-xgu phi1 en upb gupb vdda 0 flash_nand3
-xgd phi1 en up gdnb vdda 0 flash_nand3
-xim gmidb gmid vdda 0 flash_inv
-xiu gupb gup vdda 0 flash_inv
-xid gdnb gdn vdda 0 flash_inv
-cw1 gmid 0 20f
-cw2 gup 0 20f
-cw3 gdn 0 20f
-
-xslice resp resn t9 t3 t11 t1 t7 t5 vcmo_res phi2 phi2b phi2d phi2db gmid gmidb gup gupb gdn gdnb strobe2 dp dn vdda vddd 0 flash_slice
-
-* held decision and the other six samplers on the residue
-xlatch dp dn q vddd 0 decision_latch
-cq q 0 5f
-xcresp resp 0 sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
-xcresn resn 0 sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
+* all seven slices, because their plates and kickback share the taps with the slice under test
+xflash resp resn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 vcmo_res cal_en cal_up phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db
++ strobe2 d2p0 d2p1 d2p2 d2p3 d2p4 d2p5 d2p6 d2n0 d2n1 d2n2 d2n3 d2n4 d2n5 d2n6 vdda vddd 0 flash
+xlatch d2p6 d2n6 q6 vddd 0 decision_latch
+cq6 q6 0 5f
+cwres_p resp 0 40f
+cwres_n resn 0 40f
 
 * supplies, references and controls
 vvdda vdda 0 {vdd}
@@ -45,37 +32,39 @@ rcal_en cal_en_src cal_en 200
 vcal_up cal_up_src 0 0
 rcal_up cal_up_src cal_up 200
 
-* clock, held low for a whole phi2 that samples the residue, then the deciding phi1
-* the operating point then has the comparator in reset, which takes half the time of one met mid-decision
+* clock from a phi2, three samples
 vclk clk_src 0 pulse(0 {vddd} 25n 0.1n 0.1n 24.9n 50n)
 rclk clk_src clk 50
 
-* residue at vcmo_res through about the amplifier's output resistance
-vresp resp_src 0 {0.7+threshold/2}
+* residue as the amplifier gives it: formed in phi2, reset in phi1, through about its output resistance
+* +0.30 and -0.40 V, then the trial; each side carries half
+vhist_p hist_p vcmo_src pwl(0 0 0.5n 0 3n 0.15 26.2n 0.15 27n 0 50.5n 0 53n -0.2 76.2n -0.2 77n 0)
+vhist_n hist_n vcmo_src pwl(0 0 0.5n 0 3n -0.15 26.2n -0.15 27n 0 50.5n 0 53n 0.2 76.2n 0.2 77n 0)
+vtrial_p resp_src hist_p pulse(0 0 100.5n 2.5n 0.8n 23.2n 200n)
+vtrial_n resn_src hist_n pulse(0 0 100.5n 2.5n 0.8n 23.2n 200n)
 rresp resp_src resp 1k
-vresn resn_src 0 {0.7-threshold/2}
 rresn resn_src resn 1k
 
-* klu takes an ss_hot sample from 4.2 s to 3.7 s, and it moved one trip point of 60 by one 0.59 mV bisection step
-.options klu
+* reltol 1e-3 reads the same trip point as 1e-4 at tt and takes 40% less time
+.options klu reltol=1e-3
 
 .control
 set num_threads=1
-save v(dp) v(dn)
+save v(d2p6) v(d2n6)
 
-* bisection in the residue, sampled as phi2 ends at 25 ns and decided by strobe2 in the next phi1
+* bisection in the third residue, decided by strobe2 in the phi1 that follows it
 * alter keeps the sample's mismatch and saves parsing the deck again
-let low = -0.15
-let high = 0.15
-repeat 9
+let low = -0.075
+let high = 0.075
+repeat 8
   let middle = (low + high)/2
-  let resp_value = 0.7 + (threshold + middle)/2
-  let resn_value = 0.7 - (threshold + middle)/2
-  alter vresp dc = $&resp_value
-  alter vresn dc = $&resn_value
-  tran 0.1n 40n 0 0.5n
-  meas tran level_p find v(dp) at=40n
-  meas tran level_n find v(dn) at=40n
+  let half = (threshold + middle)/2
+  let minus_half = -half
+  alter @vtrial_p[pulse] = [ 0 $&half 100.5n 2.5n 0.8n 23.2n 200n ]
+  alter @vtrial_n[pulse] = [ 0 $&minus_half 100.5n 2.5n 0.8n 23.2n 200n ]
+  tran 0.1n 140n 0 0.5n
+  meas tran level_p find v(d2p6) at=140n
+  meas tran level_n find v(d2n6) at=140n
   echo decision $&middle $&level_p $&level_n $&supply
   if level_p gt half_vddd
     let high = middle

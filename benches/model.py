@@ -20,8 +20,8 @@ DC_SAMPLES = 300
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    measured = {**blocks.deterministic(folder), **blocks.noise_and_mismatch(folder)}
-    values = {name: measured[name] for name in model.RESIDUE_KEYS}
+    measured = {**blocks.deterministic(folder), **blocks.noise_and_mismatch(folder), **blocks.flash_thresholds(folder)}
+    values = {name: measured[name] for name in model.RESIDUE_KEYS + model.FLASH_SHIFTS}
     values.update({
         "noise_inband_v2": measured["noise_inband_v2"],
         "subadc_sigma_v": model.SUBADC_REFERRAL * measured["comparator_sigma_v"],

@@ -56,9 +56,9 @@ it. A case marked open is on the pending list (signoff/pending) and is not yet c
      - The moving window cancels flash offsets to first order, and the model draws them
        from the measured sigma.
      - gain_calibration row: the model draws flash offsets with a fixed seed from the
-       comparator's mismatch run at each corner, referred to the residue by the review's 1.83
-       (4.7 to 5.0 mV, against the 3.8 mV that flash_threshold measures). The logic testbench's
-       gain cases draw them at the review's 5.5 mV.
+       comparator's mismatch run at each corner, referred to the residue by 2.5, the ratio that
+       flash_threshold measures with the flash's joined plates (6.3 to 6.4 mV of sigma). The
+       logic testbench's gain cases draw them at the review's 5.5 mV.
    * - DR-5
      - The DACs would close on the previous decision for up to 3 ns of phi2, since D1
        arrives late, and kick the residue amplifier and INT1 by up to a volt.
@@ -143,9 +143,10 @@ it. A case marked open is on the pending list (signoff/pending) and is not yet c
        residue formed with its old value, so half the calibration cycles clip.
      - serious
      - The calibration controls are taken in phi1 by cal_sync and held through the phi2 that forms
-       the residue, and the flash keeps its own copy, taken in phi2, for the next phi1. The logic
-       changes them on the rise of clk. A copy taken in phi2 alone was not enough, because phi2
-       ends about 1 ns after that edge (doc/failures/flash-window-timing.md).
+       the residue. The logic changes them on the rise of clk. A copy taken in phi2 alone was not
+       enough, because phi2 ends about 1 ns after that edge (doc/failures/flash-window-timing.md).
+       Since the flash takes its taps in that same phi2 (doc/failures/flash-thresholds-in-operation.md),
+       its window follows cal_sync's copy directly.
      - calibration_window row: cal_step toggles cal_up on the clock edge through the residue
        amplifier and the flash, and no cycle's flash count moves with the step. The whole circuit
        through a calibration is open with the calibration logic.

@@ -6,7 +6,7 @@
 //   W  = U + 2 X1 + X2
 //   D1 = (number of sub-ADC comparators with W above t_i + o_i) - 3
 //   r  = (1 - e_r) (Ga (W - D1 delta1 - k c delta1/2) - d),   c = +-1 and d = +-d0 +- d1 in calibration
-//   D2 = number of flash comparators with r above (m_j - 2c) LSB2 + f_j, m_j = -3 ... 3
+//   D2 = number of flash comparators with r above (m_j - 2c) LSB2 + s_j + f_j, m_j = -3 ... 3
 //   X1 <- p1 X1 + g1 (U - sum_i s_i (delta1/2)(1 + e_i)),   s_i = +-1 as comparator i fired
 //   X2 <- p2 X2 + g2 X1
 //
@@ -55,6 +55,8 @@ module weyhybrid_model (
 
     real subadc_offset [6];
     real flash_offset  [7];
+    // thresholds in operation against their places, from the flash's block run
+    real flash_shift   [7];
     real dac_error     [6];
     real noise_sigma;
     real x1 = 0.0, x2 = 0.0;
@@ -108,6 +110,13 @@ module weyhybrid_model (
             else if (name == "subadc_sigma_v") subadc_sigma = value;
             else if (name == "flash_sigma_v") flash_sigma = value;
             else if (name == "dac_unit_sigma") dac_unit_sigma = value;
+            else if (name == "flash_shift0_v") flash_shift[0] = value;
+            else if (name == "flash_shift1_v") flash_shift[1] = value;
+            else if (name == "flash_shift2_v") flash_shift[2] = value;
+            else if (name == "flash_shift3_v") flash_shift[3] = value;
+            else if (name == "flash_shift4_v") flash_shift[4] = value;
+            else if (name == "flash_shift5_v") flash_shift[5] = value;
+            else if (name == "flash_shift6_v") flash_shift[6] = value;
             else if (name == "x1_high_v") x1_high = value;
             else if (name == "x1_low_v") x1_low = value;
             else if (name == "x2_high_v") x2_high = value;
@@ -175,7 +184,7 @@ module weyhybrid_model (
                           residue_low, residue_high);
 
         for (int j = 0; j < 7; j++)
-            flash_bits[j] = residue > (j - 3 - 2.0 * step) * LSB2 + flash_offset[j];
+            flash_bits[j] = residue > (j - 3 - 2.0 * step) * LSB2 + flash_shift[j] + flash_offset[j];
 
         // thermometer order as the comparators are wired, lowest threshold first
         d2 <= #5 d2_next;

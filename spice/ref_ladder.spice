@@ -15,7 +15,7 @@ xr11 t10 t11 vss sky130_fd_pr__res_high_po w=1 l=2
 xr12 t11 vrefp vss sky130_fd_pr__res_high_po w=1 l=2
 
 * tap decoupling, 1 pF each
-* the flash plates take about 20 fC from a tap as phi1 starts, and a tap of about 2 k with 1 pF is back within 3 mV before strobe2
+* the flash's reference plates draw their charge from the taps as phi2 starts, and the taps have the rest of phi2 to recover
 xc1 t1 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xc2 t2 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xc3 t3 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2

@@ -381,3 +381,18 @@ def test_entry_points_outside_a_command_bench_fail(monkeypatch, tmp_path):
         blocks.noise_and_mismatch(folder=tmp_path)
     with pytest.raises(OSError):
         blocks.deterministic(folder=tmp_path, header=tmp_path / "absent.spice", netlist=tmp_path / "cells.spice")
+
+
+def test_flash_deck_takes_its_own_bisection(tmp_path):
+    deck = blocks.flash_deck(tmp_path / "header.spice", tmp_path / "cells.spice", bracket=0.004, steps=4)
+    assert ".param bracket=0.004 steps=4" in deck
+    assert deck.count('flash.spice"') == 1 and "\n.include spice/flash.spice" not in deck
+
+
+def test_flash_deck_needs_its_bracket_line(tmp_path, monkeypatch):
+    bench = tmp_path / "benches"
+    bench.mkdir()
+    (bench / "flash_operation.sp").write_text("title\n.include spice/flash.spice\nr1 a 0 1k\n.control\n.endc\n.end\n")
+    monkeypatch.setattr(blocks, "ROOT", tmp_path)
+    with pytest.raises(ValueError):
+        blocks.flash_deck(tmp_path / "header.spice", tmp_path / "cells.spice")

@@ -13,7 +13,8 @@ IDEAL = {"residue_gain": 2.0, "calibration_step_ratio": 1.0, "dither0_v": 0.8 / 
          "residue_settle_error": 0.0, "ota1_gain_db": 200.0, "ota2_gain_db": 200.0,
          "int1_step_gain": 1.0, "int2_step_gain": 1.0, "noise_inband_v2": 0.0, "subadc_sigma_v": 0.0,
          "flash_sigma_v": 0.0, "dac_unit_sigma": 0.0, "seed": 1,
-         "x1_high_v": 1.3, "x1_low_v": -1.3, "x2_high_v": 1.3, "x2_low_v": -1.3, "residue_high_v": 1.25, "residue_low_v": -1.25}
+         "x1_high_v": 1.3, "x1_low_v": -1.3, "x2_high_v": 1.3, "x2_low_v": -1.3, "residue_high_v": 1.25, "residue_low_v": -1.25,
+         **{f"flash_shift{index}_v": 0.0 for index in range(7)}}
 # (LSB2 / Ga)^2 / 12 * pi^4 / (5 OSR^5) against a -6 dBFS tone: 70.7 dB, the plan's quantization budget
 KNOWN_SQNR_DB = 10 * np.log10(0.4 ** 2 / 2 / ((0.8 / 6 / 2) ** 2 / 12 * np.pi ** 4 / (5 * 16 ** 5)))
 

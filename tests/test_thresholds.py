@@ -82,3 +82,61 @@ def test_garbled_or_missing_log_fails(tmp_path):
         thresholds.read_decisions(empty)
     with pytest.raises(OSError):
         thresholds.read_decisions(tmp_path / "absent.log")
+
+
+def slice_lines(records, supply=1.8):
+    return "".join(f"slice_decision {k} {w:g} {supply * d:g} {supply * (1 - d):g} {supply:g}\n" for k, w, d in records)
+
+
+def test_slice_decisions_from_a_log(tmp_path):
+    # slice k trips at (k - 3) mV from its nominal threshold, slices logged in turn
+    records = []
+    for k in range(7):
+        for w in (-0.004, 0.0, 0.004):
+            records.append((k, w, int(w > (k - 3) * 0.001)))
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: run\n" + slice_lines(records))
+    found = thresholds.read_slice_decisions(log)
+    assert sorted(found) == list(range(7))
+    assert list(found[6][0]) == [-0.004, 0.0, 0.004]
+    assert list(found[6][1]) == [0, 0, 1]
+    assert list(found[0][1]) == [0, 1, 1]
+    assert thresholds.trip_point(*found[0])[0] == pytest.approx(-0.002)
+
+
+def test_slice_decisions_missing_or_garbled_fail(tmp_path):
+    partial = tmp_path / "partial.log"
+    partial.write_text(slice_lines([(k, 0.0, 1) for k in range(6)]))
+    with pytest.raises(ValueError, match="slice 6"):
+        thresholds.read_slice_decisions(partial)
+    beyond = tmp_path / "beyond.log"
+    beyond.write_text(slice_lines([(k, 0.0, 1) for k in range(8)]))
+    with pytest.raises(ValueError, match="beyond"):
+        thresholds.read_slice_decisions(beyond)
+    garbled = tmp_path / "garbled.log"
+    garbled.write_text(slice_lines([(k, 0.0, 1) for k in range(7)]) + "slice_decision 2.5 0.0 1.8 0 1.8\n")
+    with pytest.raises(ValueError, match="garbled"):
+        thresholds.read_slice_decisions(garbled)
+    short = tmp_path / "short.log"
+    short.write_text(slice_lines([(k, 0.0, 1) for k in range(7)]) + "slice_decision 3 0.0 1.8\n")
+    with pytest.raises(ValueError, match="garbled"):
+        thresholds.read_slice_decisions(short)
+    undecided = tmp_path / "undecided.log"
+    undecided.write_text(slice_lines([(k, 0.0, 1) for k in range(7)]) + "slice_decision 3 0.0 0 0 1.8\n")
+    with pytest.raises(ValueError, match="not one decision"):
+        thresholds.read_slice_decisions(undecided)
+    with pytest.raises(OSError):
+        thresholds.read_slice_decisions(tmp_path / "absent.log")
+
+
+def test_threshold_gain_known_slope_and_sign():
+    nominal = np.arange(-3, 4) * 0.8 / 6
+    assert thresholds.threshold_gain(nominal, 0.95 * nominal + 0.002) == pytest.approx(0.95)
+    assert thresholds.threshold_gain(nominal, 1.05 * nominal) == pytest.approx(1.05)
+    assert thresholds.threshold_gain(nominal, -nominal) == pytest.approx(-1.0)
+    with pytest.raises(ValueError):
+        thresholds.threshold_gain([0.1], [0.1])
+    with pytest.raises(ValueError):
+        thresholds.threshold_gain([0.1, 0.1], [0.1, 0.2])
+    with pytest.raises(ValueError):
+        thresholds.threshold_gain([0.1, 0.2], [0.1])

@@ -777,3 +777,36 @@ wrdata comparators.txt {outputs}"""
     columns = decisions.read_columns(folder / "comparators.txt", names)
     trips = comparator_trips(columns, count, inputs, header_param(header_text, "vdd"))
     return {"noise_inband_v2": noise["total_v2"], "comparator_sigma_v": offset_sigma(trips)}
+
+
+# the thresholds in operation lie within 1.5 mV of their places at every corner (flash_operation), so the
+# model's block run bisects 4 mV either side in four steps, a quarter of a millivolt, in half the time
+FLASH_BRACKET = 0.004
+FLASH_STEPS = 4
+
+
+def flash_deck(header, netlist, bracket=FLASH_BRACKET, steps=FLASH_STEPS):
+    """The flash_operation testbench whole, on this corner's header and netlist, with its own bisection."""
+    lines = (ROOT / "benches" / "flash_operation.sp").read_text().splitlines()
+    body = [line for line in lines[1:] if not re.match(r"\s*\.include\s+\S*spice/flash\.spice\s*$", line, re.I)]
+    if len(body) != len(lines) - 2:
+        raise ValueError("the flash_operation testbench must include spice/flash.spice once")
+    settings = [index for index, line in enumerate(body) if re.match(r"\s*\.param\s+bracket\s*=", line, re.I)]
+    if len(settings) != 1:
+        raise ValueError("the flash_operation testbench must set its bracket and steps on one .param line")
+    body[settings[0]] = f".param bracket={bracket:g} steps={int(steps)}"
+    return lines[0] + "\n" + includes(header, netlist, ("flash",)) + "\n".join(body) + "\n"
+
+
+def flash_thresholds(folder=None, header=None, netlist=None):
+    """Each flash threshold in operation against its place (V at the residue), without mismatch, as flash_shiftK_v."""
+    folder, header_text, netlist = corner_files(folder, header, netlist)
+    nominal = folder / "header_nominal.spice"
+    nominal.write_text(corner_header(header_text, mismatch=False))
+    (folder / "flash_operation.sp").write_text(flash_deck(nominal, netlist))
+    done = subprocess.run(["ngspice", "-b", "flash_operation.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "flash_operation.log").write_text(log)
+    check_log(log, done.returncode)
+    found = thresholds.read_slice_decisions(folder / "flash_operation.log")
+    return {f"flash_shift{index}_v": thresholds.trip_point(*found[index])[0] for index in sorted(found)}

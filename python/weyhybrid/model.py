@@ -8,8 +8,9 @@ ROOT = Path(__file__).resolve().parents[2]
 SOURCES = ["rtl/capture.sv", "rtl/recombine.sv", "rtl/divider.sv", "rtl/calibration.sv", "rtl/weyhybrid_logic.sv",
            "model/weyhybrid_model.sv", "model/model_tb.sv"]
 LIMITS = ["x1_high_v", "x1_low_v", "x2_high_v", "x2_low_v", "residue_high_v", "residue_low_v"]
+FLASH_SHIFTS = [f"flash_shift{index}_v" for index in range(7)]
 PARAMETERS = ["residue_gain", "calibration_step_ratio", "dither0_v", "dither1_v", "residue_settle_error", "ota1_gain_db", "ota2_gain_db", "int1_step_gain", "int2_step_gain",
-              "noise_inband_v2", "subadc_sigma_v", "flash_sigma_v", "dac_unit_sigma", "seed", *LIMITS]
+              "noise_inband_v2", "subadc_sigma_v", "flash_sigma_v", "dac_unit_sigma", "seed", *LIMITS, *FLASH_SHIFTS]
 
 # a tone of 163 cycles in 2^14 samples at 20 MS/s, 199.0 kHz, coherent and prime to the record
 TONE_BINS, RECORD = 163, 16384
@@ -18,9 +19,10 @@ RATE, BAND = 20e6, 625e3
 # the kit's MIM matching coefficient, 0.47% um (design review of the architecture plan, DR-7)
 MIM_MATCHING_UM = 0.0047
 # a comparator offset reaches W through the adder's charge sharing, about 4.3 times larger (the plan's
-# sub-ADC adder), and the residue through the flash input network, about 1.83 times (review case DR-4)
+# sub-ADC adder), and the residue through the flash's joined plates, about 2.5 times (flash_threshold with 30
+# mismatch samples reads 6.4 mV of sigma at tt against the comparator's 2.55 mV)
 SUBADC_REFERRAL = 4.3
-FLASH_REFERRAL = 1.83
+FLASH_REFERRAL = 2.5
 
 
 def dac_unit_sigma(netlist=ROOT / "spice" / "integrator1.spice"):
@@ -72,10 +74,14 @@ RESIDUE_KEYS = ["residue_gain", "calibration_step_ratio", "dither0_v", "dither1_
                 "ota2_gain_db", "int1_step_gain", "int2_step_gain", *LIMITS]
 
 
-def quiet(measured):
-    """Parameters of the deterministic block runs with no mismatch and no noise, as the transistor runs are."""
+def quiet(measured, flash_shifts=None):
+    """Parameters of the deterministic block runs with no mismatch and no noise, as the transistor runs are.
+
+    The flash thresholds sit at their places unless the shifts of the flash's block run are given.
+    """
     values = {name: measured[name] for name in RESIDUE_KEYS}
     values.update({"noise_inband_v2": 0, "subadc_sigma_v": 0, "flash_sigma_v": 0, "dac_unit_sigma": 0, "seed": 1})
+    values.update(flash_shifts if flash_shifts is not None else {name: 0.0 for name in FLASH_SHIFTS})
     return values
 
 
