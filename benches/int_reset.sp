@@ -79,9 +79,12 @@ let hold_residual_mv = 1000 * hold
 let release = max(abs(x1_13 - u_in), abs(x1_14 - 2 * u_in))
 let release = max(release, max(abs(x2_13), abs(x2_14 - u_in)))
 let release_error_mv = 1000 * release
+
+* one whole integration step after the release, which a reset that never lets go leaves at zero
+let release_step_mv = 1000 * (x1_14 - x1_13)
 let x1_limit_mv = 1000 * x1_09
 let x2_limit_mv = 1000 * x2_09
 let vcmo_int_shift_mv = 1000 * (vcmo_release - vcmo_settled)
-print hold_residual_mv release_error_mv x1_limit_mv x2_limit_mv vcmo_int_shift_mv
+print hold_residual_mv release_error_mv release_step_mv x1_limit_mv x2_limit_mv vcmo_int_shift_mv
 .endc
 .end

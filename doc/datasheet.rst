@@ -21,7 +21,7 @@ Ports
      - Function
    * - vinp, vinn
      - in
-     - 0.5 to 1.3 V
+     - 0.1 to 1.7 V (0.5 to 1.3 V at full scale)
      - input, 0.9 V common mode
    * - vrefp, vrefn, vcm
      - in
@@ -39,6 +39,11 @@ Ports
      - in
      - vddd
      - calibration step and dither, changed on the rise of clk and taken in phi1
+   * - int_reset
+     - in
+     - vddd
+     - overload reset, changed on the rise of clk and taken in phi1. While it is high both
+       integrators are held at zero for whole samples
    * - d1_0 to d1_5
      - out
      - vddd
@@ -87,6 +92,16 @@ The logic runs on the same clk.
      - out
      - 1, 1, 2
      - calibration controls to the converter, changed on the rise of clk
+   * - int_reset
+     - out
+     - 1
+     - overload reset to the converter, changed on the rise of clk. It rises two clocks after the
+       sixth sample in a row with D1 = +3 and flash count 7 (or D1 = −3 and count 0), and falls on
+       the rise that reads the first sample without the pair
+   * - ovr
+     - out
+     - 1
+     - overload, aligned with y. High for every y that is clamped to ±24576 with the overload's sign
    * - y
      - out
      - 16
@@ -117,12 +132,12 @@ for the summing-node switches and a delayed copy (phi1d, phi2d) for the bottom p
      - Action
    * - phi1
      - INT1 samples U through bootstrapped switches, INT2 samples X1, the adders and the residue
-       amplifier sample U, X1 and X2. The sub-ADC outputs are low. The flash plates move to their
-       taps and strobe2 decides the previous residue.
+       amplifier sample U, X1 and X2. The sub-ADC outputs are low. The flash's residue and
+       reference plates join on one node per slice and strobe2 decides the previous residue.
    * - phi2
      - The adders' U plates take their taps and strobe1 decides D1. Each DAC switch closes on its
        own comparator output. INT1 integrates U − D1·delta1, INT2 integrates X1, the residue
-       amplifier forms r = 2·(W − D1·delta1), and the flash samples r as phi2 ends.
+       amplifier forms r = 2·(W − D1·delta1), and the flash samples r and its taps as phi2 ends.
 
 The delays below are measured on clock_gen alone with its estimated loads (clock_timing,
 schematic). The gap is taken between the 10% points of the falling and the rising phase, which is
@@ -184,7 +199,7 @@ inverters, so it tracks the MOS tap gates that it waits for.
 Performance
 -----------
 
-Every figure below comes from `signoff run signoff/weyhybrid.toml` (the run that `make test`
+Every figure below comes from `signoff run signoff/weyhybrid.toml` in the CI run of 50f7c3f (the run that `make test`
 makes), at the four locked corners: tt (1.8 V, 27 C), ss_hot and ss_cold (ss, 1.71 V, 125 C and
 -40 C, res and cap high) and ff_hot (ff, 1.89 V, 125 C, res and cap low). Benches that hold the
 residue amplifier simulate its extracted netlist (capacitance only) and every other block as its
@@ -207,19 +222,19 @@ schematic with estimated wire loads.
      - adc_dc, model and extracted residue amplifier
    * - SNDR after calibration, -6 dBFS at 199.0 kHz, 625 kHz band
      - every corner
-     - 69.00 dB at least (ff_hot), 69.73 dB at tt
+     - 67.60 dB at least (ss_hot), 69.23 dB at tt
      - model bench, model
    * - Calibrated G against the extracted residue gain
      - every corner
-     - 0.54% at most (ss_hot)
+     - 0.56% at most (ss_cold)
      - model bench, model
    * - Logic testbench failures, unknown outputs after reset
-     - ten cases in Icarus
+     - fourteen cases in Icarus, one listed miss
      - 0, 0
      - logic bench, RTL and model
    * - Routed logic: setup slack, hold slack, violations
      - slow and fast corners, 5% derate
-     - 12.49 ns, 0.160 ns, 0
+     - 10.70 ns, 0.1535 ns, 0
      - flow bench, stock OpenROAD flow on sky130hd
    * - D2 against the flash code of the residue that U, X1, X2 and D1 call for
      - the same runs
@@ -227,7 +242,7 @@ schematic with estimated wire loads.
      - adc_dc
    * - Analog supply power
      - tt, converting at 0 V
-     - 2.50 mW (vddd and the reference currents are apart)
+     - 2.51 mW on vdda, 2.80 mW with vddd, the references and ibias
      - adc_dc
    * - INT1 OTA gain, phase margin, CMFB phase margin
      - every corner, with its switched-capacitor load
@@ -247,7 +262,7 @@ schematic with estimated wire loads.
      - residue_ac, extracted
    * - Residue settling error 22 ns into phi2
      - worst step after the opposite code, decisions 3 ns late
-     - 0.151% (ss_hot), 0.0014% (ss_cold)
+     - 0.150% (ss_hot), 0.0014% (ss_cold)
      - residue_step, extracted
    * - Comparator offset sigma
      - 30 mismatch samples, every corner
@@ -255,7 +270,7 @@ schematic with estimated wire loads.
      - comparator_offset, schematic
    * - Bootstrap switch, worst terminal voltage
      - inputs 0.5 to 1.3 V, every corner
-     - 1.926 V (ff_hot), within the 1.95 V of the kit's 1.8 V models
+     - 1.938 V (ff_hot, a sampling-unit pfet), inputs 0.1 to 1.7 V, within the 1.95 V of the kit's 1.8 V models
      - bootstrap_stress, schematic
    * - Non-overlap gap
      - every corner
@@ -266,13 +281,31 @@ schematic with estimated wire loads.
      - 5.2 to 7.2 s a cycle (CI run at 22feed8)
      - adc_dc
 
+Every source's delivered power at tt, converting at 0 V (adc_dc, CI run at 50f7c3f), is below. vrefn
+takes the ladder current back, so its share is negative.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Power at tt
+   * - vdda
+     - 2.515 mW
+   * - vddd, vrefp, vrefn, vcm and ibias together
+     - 0.288 mW (the references and ibias 0.121 mW)
+   * - Total
+     - 2.802 mW (2.565 to 3.167 mW over the four corners)
+
+The figure of merit SNDR + 10·log10(band/power) is 152.7 dB with the model's SNDR at tt (69.23 dB)
+and the total power from transistors.
+
 .. image:: plots/dc_codes.png
 
 The mean codes against DC input come from the adc_dc runs of the signoff run (`make dc-plot`).
 
 The residue amplifier's unity-gain frequency at ss_hot is below the 650 MHz that the plan set as a
 means to settling. The drawn output nodes carry about 94 fF of wiring each, against the 15 fF that
-the schematic estimated. The settling itself, which is the specification's row, is 0.151% at
+the schematic estimated. The settling itself, which is the specification's row, is 0.150% at
 ss_hot against the 0.5% limit.
 
 .. image:: plots/residue_settling.png
@@ -305,11 +338,11 @@ corner where its margin is least, and its figure is the mean plus or minus three
      - within ±67 mV at 3 sigma
    * - Flash +0.400 V threshold error, referred to the residue
      - tt
-     - -12.7 mV, 3.9 mV
+     - 2.5 mV, 6.4 mV
      - within ±67 mV at 3 sigma
    * - The same
      - ss_hot
-     - -19.0 mV, 3.9 mV
+     - 1.4 mV, 6.3 mV
      - within ±67 mV at 3 sigma
    * - Residue gain, two-point DC transfer (extracted)
      - tt
@@ -321,8 +354,9 @@ corner where its margin is least, and its figure is the mean plus or minus three
      - every sample within 1.8 to 2.2, sigma at most 0.01
 
 The model draws its own offsets from the comparator's mismatch run at each corner, referred to W by
-the adders' 4.3 and to the residue by review case DR-4's 1.83 (about 11 mV and 4.7 to 5.0 mV), which
-is more than the 9.6 to 9.7 mV and 3.9 mV measured here. The residue gain sits 1.5 to 2.5% under the capacitor ratio
+the adders' 4.3 and to the residue by 2.5 (about 11 mV and 6.4 to 6.6 mV). The sub-ADC figure is
+above the 9.6 to 9.7 mV measured here, and the flash figure is the ratio that the flash's joined
+plates give (6.3 to 6.4 mV here against the comparator's 2.55 mV). The residue gain sits 1.5 to 2.5% under the capacitor ratio
 of 2 because of the OTA's finite loop gain and the summing node's parasitic capacitance, and the
 calibration measures it.
 
@@ -424,6 +458,82 @@ with no offsets at all) is the estimator's own over 2^17 samples, above the plan
      - outputs with rst_n low before and after a clock, and after release
      - no unknown output bit
 
+Overload
+--------
+
+The error voltage of a buck controller leaves the converter's range in every load step. D1 at ±3
+alone is an ordinary level (|W| above 0.667 V). The logic counts samples in which the back end
+overflows together with the first stage, D1 = +3 with flash count 7 or D1 = −3 with count 0, and
+after six in a row it raises int_reset. The converter takes int_reset in phi1 through the same
+phase latch as the calibration controls. While it is high both integrators are held at zero (their
+summing nodes at vcmi and their outputs shorted), so W = U and the stage converts as a plain
+two-stage pipeline. For every held sample the recombination drops both D2 history terms, so the
+(1 − z⁻¹)² memory of clipped codes is gone when the loop restarts, and y is clamped to ±24576 with
+the overload's sign while ovr is high. int_reset and ovr clear on the first sample without the
+pair, which with the integrators held means |U| below about 1.0 V (1.25 of full scale).
+
+The longest run of such samples on a -1 dBFS tone of 2^14 samples was 5 over 300 seeds with the
+offsets that the model bench draws, and 6 in 4 of 300 seeds with the plan's full offset budget
+(sub-ADC 22.3 mV and flash 5.5 mV of sigma), so six is the shortest count that a loud tone does
+not reach. The model rows hold ovr low on that tone and on DC at 19 levels from -0.9 to +0.9 of
+full scale at every corner.
+
+The overload bench runs the whole circuit with the logic's RTL in the loop (ngspice with Icarus
+through d_cosim): 12 samples at 0, 10 at +1.25 of full scale, 14 at +0.5, 10 at -2 and 14 at -0.1.
+Recovery is the number of cycles from the input's return until the trailing 8-sample mean of y stays
+within 512 codes of its ideal value. The model runs the same input with the block runs of the corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Recovery from +1.25 to +0.5, cycles
+     - Recovery from -2 to -0.1, cycles
+     - Codes of the wrong sign
+     - Samples with ovr high
+     - X1, X2 peak before the reset (differential)
+     - Model's recovery, both returns
+   * - tt
+     - 7
+     - 7
+     - 0
+     - 10
+     - 1.13 V, 1.52 V
+     - 7, 7
+   * - ss_hot
+     - 7
+     - 7
+     - 0
+     - 9
+     - 1.01 V, 1.37 V
+     - 7, 7
+   * - ss_cold
+     - 7
+     - 7
+     - 0
+     - 10
+     - 1.17 V, 1.49 V
+     - 7, 7
+   * - ff_hot
+     - 7
+     - 7
+     - 0
+     - 10
+     - 0.96 V, 1.28 V
+     - 7, 7
+
+Figures from `make overload` (transistors with the extracted residue amplifier, the logic in the loop,
+tree of commit 50f7c3f). CI runs the same bench at tt and ss_cold. It takes 15 to 20 s of CPU a cycle,
+because any XSPICE bridge in the deck about doubles ngspice's time points (12 cycles of the same deck
+at tt took 145 s of CPU without the bridges and 255 s with the bridges and no logic behind them).
+
+At ss_cold the integrators' switched-capacitor common-mode loops wind up while the outputs clip, and
+the reset clears INT1 only in its second held phase. The int_reset bench, which holds both
+integrators for two samples after ten at their limits and then integrates a known input, reads
+21.2 mV of hold residue and 35.0 mV of release error there against 10 mV (CI run at 50f7c3f), and these two rows stand
+open (doc/failures/int-reset-common-mode.md). The whole converter still recovers within the
+overload_recovery row at ss_cold, as the table shows.
+
 Model
 -----
 
@@ -434,9 +544,11 @@ fired:
 
 * W = U + 2·X1 + X2, and D1 counts the sub-ADC thresholds (odd multiples of delta1/2, each with a
   drawn offset) that W exceeds, less 3.
-* r = (1 − e_r)·(Ga·(W − D1·delta1 − k·c·delta1/2) − d), and D2 counts the flash thresholds
-  ((m − 2c)·LSB2 for m = −3 to 3, each with a drawn offset) that r exceeds.
-* X1 ← (1 − 1/A1)·X1 + g1·(U − Σ s_i·(delta1/2)·(1 + e_i)) and X2 ← (1 − 1/A2)·X2 + g2·X1.
+* r = (1 − e_r)·(Ga·(W − D1·delta1 − k·c·delta1/2) − d), limited at the residue amplifier's
+  swing, and D2 counts the flash thresholds ((m − 2c)·LSB2 + s_m for m = −3 to 3, s_m the threshold's
+  place in operation from the flash block run, each with a drawn offset) that r exceeds.
+* X1 ← (1 − 1/A1)·X1 + g1·(U − Σ s_i·(delta1/2)·(1 + e_i)) and X2 ← (1 − 1/A2)·X2 + g2·X1, each
+  limited at its OTA's measured swing, and both held at zero for a sample that int_reset holds.
 
 The model takes the controls 1 ns after the rise of clk, as cal_sync does in phi1, and hands d1 and
 d2 to the logic with the converter's own delays. Its parameters come from block runs that the model
@@ -464,6 +576,12 @@ amplifier extracted (python/weyhybrid/blocks.py).
    * - d0, d1
      - residue amplifier, each dither unit's step with cal_en high
      - 22.8 mV, 26.2 mV
+   * - X1, X2 and residue limits
+     - each OTA driven to its differential limits with its own load (benches/block_ota_swing.sp), and the residue amplifier's output range
+     - ±1.29 V, ±1.28 V, +1.23 to −1.21 V (ss_hot figures of the residue; tt for the OTAs)
+   * - s_0 to s_6
+     - the flash_operation deck, each slice bisected after residues of either sign, 4 mV either side in four steps
+     - −0.75 to +0.75 mV at tt, −1.25 to +1.25 mV at ff_hot (CI run at 50f7c3f)
    * - comparator offsets
      - 16 comparators with mismatch in one run (seed 1), sigma of their trip points, referred to W
        by 4.3 and to the residue by 1.83, then drawn with a fixed seed
@@ -553,11 +671,44 @@ used, and no DRC or LVS of the routed logic is run outside the router's own chec
 Input sampling switch
 ---------------------
 
-INT1 samples its input through bootstrapped nfets whose gate rises to the input plus vdda while
-phib is low. No device of the switch sees more than 1.95 V between two terminals over inputs from
-0.5 to 1.3 V: the worst is 1.926 V at ff_hot and 1.929 V at ff, 1.89 V, -40 C (bootstrap_stress,
-schematic). The main switch's gate stands 2.71 to 2.88 V above its grounded bulk while its channel
-is on, by design, and its plates settle to within 0.07 mV of the input by the end of phi1.
+INT1 samples each input side through a bootstrapped nfet whose gate rises to the input plus 1.4 to
+1.6 V while phib is low. The main switch and the two devices that lift its gate sit in an isolated
+p-well tied to the boot capacitor's bottom plate, which follows the input while the switch is on and
+rests at vss while it is off, so no gate stands more than the boost above its own bulk. The layout
+must place the isolated p-wells in a deep n-well held at vdda.
+
+The absolute input range is 0.1 to 1.7 V per side (±2 of full scale). Over it no device of the
+switch or of INT1's sampling units sees more than 1.95 V between any two terminals, gate to bulk and
+both body junctions included. The worst values are listed below (bootstrap_stress, CI run at 50f7c3f, schematic, each
+side stepped through 0.1, 0.4, 0.5, 0.9, 1.3, 1.4 and 1.7 V). The sampling units' pfets come within
+12 mV of the limit at ff_hot, where phi1db undershoots ground by about 48 mV against a bulk at
+1.89 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - bootstrap_switch
+     - INT1 sampling units
+   * - tt
+     - 1.851 V
+     - 1.850 V
+   * - ss_hot
+     - 1.761 V
+     - 1.804 V
+   * - ss_cold
+     - 1.859 V
+     - 1.782 V
+   * - ff_hot
+     - 1.920 V
+     - 1.938 V
+
+Outside 0.5 to 1.3 V the converter is in overload and the switch need not be linear, but it still
+tracks: at the four locked corners the plates settle within 0.17 mV of the input by the end of phi1,
+and within 0.085 mV inside 0.5 to 1.3 V. At tt the main switch measures 117, 119 and 121 ohm at 0.5,
+0.9 and 1.3 V. HD3 of the sampled charge at -6 dBFS is -95.2 dBc at 156.25 kHz and -85.7 dBc at
+468.75 kHz, the same as the switch that it replaced (bootstrap_distortion, schematic, run outside
+signoff with its tt header).
 
 Crossed corners
 ---------------

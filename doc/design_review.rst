@@ -272,6 +272,26 @@ below are its faults. Their rows are the project's own, in signoff/weyhybrid.tom
        judges all six terminal pairs (doc/failures/bootstrap-input-range.md).
      - bootstrap_stress over 0.1 to 1.7 V at every corner and crossing, which also judges INT1's
        sampling-unit switches.
+   * - R4-4
+     - The whole-circuit tone at tt read 69.72 dB with its third harmonic at -68.7 dBc, where the
+       first circuit read 71.3 dB. The flash's thresholds in operation sat 4.8 to 5.7% inside their
+       places while its one-slice bench read 3%, and the error was more than a gain that G absorbs.
+     - serious
+     - Measured: the plates took charge from the shared taps as phi1 began and the ladder had not
+       replaced it by strobe2, and the strobe's kickback reached the two taps of a slice through
+       unequal gates. Each slice now samples the residue and its crossed taps together in phi2 on
+       separate plates that join in phi1, so no tap is loaded while the comparator decides. The
+       threshold bench runs the whole flash after residues of either sign, and the model takes the
+       thresholds in operation from that deck (doc/failures/flash-thresholds-in-operation.md).
+     - flash_threshold_nominal (within 5 mV without mismatch at every corner) and flash_threshold;
+       the model's flash block run at every corner; make tone CYCLES=1024 and make tone-split
+       (XXX_R44).
+   * - R4-5
+     - The transistors' largest stable input was unmeasured, and the model's peak SNDR assumes INT2
+       linear at -1 dBFS.
+     - minor
+     - A transistor record at -1 dBFS.
+     - make tone CYCLES=1024 DBFS=-1 (XXX_R45).
    * - R4-6
      - The power row counted vdda alone, so no figure of merit could be formed.
      - minor

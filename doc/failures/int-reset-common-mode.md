@@ -4,4 +4,4 @@ The overload reset first shorted each integrator's outputs with one nfet and tie
 
 Pinning both outputs at vcmo_int and the cmfb node at its reference during the reset was tried next, to put the working charge back on the sense capacitors at once. The OTA then drove 12 to 40 uA into the vcmo_int divider, which moved by 41 to 136 mV, and X1 read 285 mV in the held sample at ss_cold. It was not kept.
 
-The common mode still returns at about 60 mV a sample after the reset, so at ss_cold INT2's nfet sampling switches barely conduct for the first samples after a short hold, and the release error is 34 mV there against 0.9 mV at tt, 5.3 mV at ss_hot and 2.9 mV at ff_hot (int_reset bench, schematic). The int_reset_hold and int_release rows stand open at ss_cold on the pending list with these three attempts.
+The common mode still returns at about 60 mV a sample after the reset, so at ss_cold INT2's nfet sampling switches barely conduct for the first samples after a short hold, and the release error is 35 mV there against 0.9 mV at tt, 5.3 mV at ss_hot and 2.9 mV at ff_hot (int_reset bench, schematic, CI run at 50f7c3f). The integration step itself is right at every corner (98.4 to 100.1 mV against 100 mV). The int_reset_hold and int_release rows stand open at ss_cold on the pending list with these three attempts.
