@@ -871,35 +871,91 @@ Tone record
 
 .. image:: plots/tone_spectrum_tt_1024.png
 
-The whole circuit at tt converted 16 + 1024 cycles of a -6 dBFS tone at 195.3 kHz (make tone
-CYCLES=1024, extracted residue amplifier and every other block as schematic). Over the 625 kHz band
-its SNDR is 69.72 dB, with a four-term Blackman-Harris window and G kept at its nominal 2. Transient
-devices are silent, so the record holds no thermal or flicker noise, and the calibration is not in
-it. The run took 8.94 s of CPU a cycle, counted over the two threads that ngspice then ran. It was made on the drawing whose dummy
-capacitor ring floated, one commit before the ring was tied to vss.
+The whole circuit at tt converted 16 + 1024 cycles of a tone at 195.3 kHz, at -6.02 and at -1 dBFS
+(make tone CYCLES=1024 and DBFS=-1, extracted residue amplifier and every other block as schematic,
+tree of commit 50f7c3f). SNDR is taken over the 625 kHz band with a four-term Blackman-Harris
+window and G kept at 2. Transient devices are silent, so the records hold no thermal or flicker
+noise, and the calibration is not in them. Each took 6.8 to 6.9 s of CPU a cycle on one ngspice
+thread.
 
-The record reads 1.6 dB under the 71.3 dB that the first circuit's schematics gave with the same
-bench. Its third harmonic is at -68.7 dBc. The recorded D1 and D2 were recombined again outside the
-project with fixed values of G from 1.88 to 2.5, and the SNDR rose to 71.7 dB near G = 2.3, with the
-third harmonic at -72.8 dBc, so a fixed G partly offsets the distortion.
-
-The model with its noise off, its offsets and unit errors at zero and G at 2, on the same input
-sampled at the same instants and with the block runs of tt, reads 72.46 dB (make model-record,
-model). The two SNDRs stand side by side below.
+Each record is also split by the loop's equations (make tone-split, benches/record_split.py). Every
+part is the in-band error, outside the tone's own bins, against the tone. The loop part replaces D2/G
+by the first stage's exact error W − D1·delta1. The quantization part is the ideal flash on the
+residue that U, X1, X2 and D1 call for, against that exact error. The residue part is the ideal flash
+on the recorded residue against the ideal flash on the called-for one. The flash part is the flash's
+own decisions against the ideal flash on the recorded residue. The third harmonic is read over its
+centre bin and one either side. The ideal loop is run on the record's own sampled input.
 
 .. list-table::
    :header-rows: 1
 
-   * - Record, tt, -6 dBFS at 195.3 kHz, 1024 samples, G = 2
-     - SNDR
-   * - Whole circuit, extracted residue amplifier (make tone CYCLES=1024)
-     - 69.72 dB
-   * - Whole circuit, first circuit's schematics (the same bench)
-     - 71.3 dB
-   * - Model, noise off (make model-record)
-     - 72.46 dB
+   * - Figure, tt, 1024 samples
+     - -6.02 dBFS, G = 2
+     - -6.02 dBFS, G = 1.9797
+     - -1 dBFS, G = 2
+   * - SNDR, whole circuit
+     - 68.70 dB
+     - 68.61 dB
+     - 73.55 dB
+   * - SNDR, ideal loop on the same input
+     - 70.18 dB
+     -
+     - 75.01 dB
+   * - SNDR, model with its noise off on the same input (make model-record)
+     - 70.24 dB
+     -
+     - 75.65 dB
+   * - Loop part
+     - -89.2 dB
+     - -89.2 dB
+     - -88.5 dB
+   * - Quantization part
+     - -67.5 dB
+     - -67.4 dB
+     - -77.7 dB
+   * - Residue part
+     - -73.0 dB
+     - -73.0 dB
+     - -72.5 dB
+   * - Flash part
+     - -88.2 dB
+     - -88.1 dB
+     - -98.0 dB
+   * - Third harmonic of y
+     - -72.3 dBc
+     - -72.1 dBc
+     - -81.1 dBc
+   * - The same on the ideal loop
+     - -72.9 dBc
+     -
+     - -80.8 dBc
+   * - Third harmonic of y less the quantization part
+     - -82.9 dBc
+     - -83.2 dBc
+     - -85.6 dBc
 
-The model is linear in its blocks, so it holds no harmonic, while the extracted record's third
-harmonic (585.9 kHz, inside the band) is at -68.7 dBc. The split of the 2.7 dB between distortion
-and other causes was not measured. The model spectrum at tt after
-calibration, with noise, offsets and unit errors, is in the Model section (69.73 dB).
+G = 1.9797 is the model's calibration at tt with the block runs of the same netlists (model bench,
+CI run at 50f7c3f). The thresholds read from the -6.02 dBFS record, midway between the largest
+residue read below each and the smallest read above it, are -266.7, -133.8, -0.2, +133.3 and
++267.7 mV against ±266.7, ±133.3 and 0 (brackets of 0.3 to 0.9 mV), and those of the -1 dBFS record
+lie within 0.7 mV of their places. Before the flash repair the same reading gave 4.8 to 5.7% inside
+(doc/failures/flash-thresholds-in-operation.md), the review's split of such a record gave -66.6 dB for the flash, and that record read
+68.68 dB with its third harmonic at -72 dBc on the old flash, beside 71.0 dB for the ideal loop on
+its input.
+
+At -6.02 dBFS a 1024-sample record cannot show a third harmonic below about -73 dBc, because the
+shaped quantization noise at 586 kHz reaches that level in the harmonic's three bins, as the ideal
+loop on the same input shows. Less the quantization part, which the split computes from the record,
+the third harmonic is at -82.9 dBc, and at -1 dBFS it is at -81.1 dBc in y itself. The flash part
+no longer limits the record, and the residue part (-73.0 dB) is now the largest beside quantization.
+It includes the residue amplifier's gain of 1.97 against the 2 that the split assumes, and no value of G moves it.
+
+.. image:: plots/tone_spectrum_tt_1024_m1dbfs.png
+
+The transistors convert a -1 dBFS tone stably at 73.55 dB, so the largest stable input read from
+transistors is at least -1 dBFS. No larger level was run. Against the model's 75.65 dB on the same
+input, the record is 2.1 dB lower. With the total power of 2.80 mW at tt (adc_dc) the figure of merit
+SNDR + 10·log10(band/power) of the -6.02 dBFS record is 152.2 dB, transistors.
+
+The earlier record before the flash repair (f6493f9 and earlier, 69.72 dB at -6 dBFS on an older
+drawing, third harmonic -68.7 dBc) is superseded by these.

@@ -285,13 +285,13 @@ below are its faults. Their rows are the project's own, in signoff/weyhybrid.tom
        thresholds in operation from that deck (doc/failures/flash-thresholds-in-operation.md).
      - flash_threshold_nominal (within 5 mV without mismatch at every corner) and flash_threshold;
        the model's flash block run at every corner; make tone CYCLES=1024 and make tone-split
-       (XXX_R44).
+       (tt, 1024 samples, tree of 50f7c3f: thresholds within 1 mV of their places, flash part -88.2 dB, 68.70 dB against 70.18 dB for the ideal loop, third harmonic -72.3 dBc at the ideal loop's own -72.9 dBc and -82.9 dBc less the quantization part).
    * - R4-5
      - The transistors' largest stable input was unmeasured, and the model's peak SNDR assumes INT2
        linear at -1 dBFS.
      - minor
      - A transistor record at -1 dBFS.
-     - make tone CYCLES=1024 DBFS=-1 (XXX_R45).
+     - make tone CYCLES=1024 DBFS=-1: 73.55 dB, third harmonic -81.1 dBc, stable, against 75.65 dB for the model on the same input (tt, tree of 50f7c3f). Larger levels were not run.
    * - R4-6
      - The power row counted vdda alone, so no figure of merit could be formed.
      - minor

@@ -71,10 +71,14 @@ def record_thresholds(residue, counts):
     return np.array(places), np.array(widths)
 
 
-def in_band_power(values, count, last):
-    """Windowed power of a sequence in bins LOBE_BINS to last."""
+def in_band_power(values, count, last, tone_bin=None):
+    """Windowed power of a sequence in bins LOBE_BINS to last, less the tone's own bins when tone_bin is given,
+    where a part's gain error against the tone counts for nothing in the SNDR."""
     spectrum = np.abs(np.fft.rfft((np.asarray(values, dtype=float) - np.mean(values)) * blackman_harris(count))) ** 2
-    return spectrum[LOBE_BINS:last + 1].sum()
+    total = spectrum[LOBE_BINS:last + 1].sum()
+    if tone_bin is not None:
+        total -= spectrum[max(LOBE_BINS, tone_bin - LOBE_BINS):min(last, tone_bin + LOBE_BINS) + 1].sum()
+    return total
 
 
 def tone_power(values, last):
@@ -105,7 +109,7 @@ def harmonic_dbc(values, rate, band, order):
 
 
 def split(table, rate, band, g=RESIDUE_GAIN):
-    """In-band error of y against the tone, dB, split by the loop's equations.
+    """In-band error of y against the tone, dB, split by the loop's equations, each part outside the tone's bins.
 
     loop: y with D2/G replaced by the first stage's own error W - D1 delta1, against U
     quantization: the ideal flash on the residue that U, X1, X2 and D1 call for, recombined with g, against
@@ -125,9 +129,9 @@ def split(table, rate, band, g=RESIDUE_GAIN):
     y = recombine(d1, d2_volts(table["d2_count"]), g)
     count = len(y)
     last = int(np.floor(band / rate * count))
-    signal, _ = tone_power(y, last)
+    signal, peak = tone_power(y, last)
     # a part that is exactly zero (an ideal block) has no level at all
-    return {name: 10 * np.log10(max(in_band_power(values, count, last), 1e-300) / signal) for name, values in parts.items()}
+    return {name: 10 * np.log10(max(in_band_power(values, count, last, peak), 1e-300) / signal) for name, values in parts.items()}
 
 
 def without_quantization(table, g=RESIDUE_GAIN):

@@ -84,12 +84,14 @@ Other recorded runs:
 | `make noise` | INT1 in-band noise 1.75e-9 V^2 at tt, 2.28e-9 at ss_hot and 2.40e-9 at ff_hot against a budget of 2.6e-9, an estimate from .noise with in-band flicker counted directly (schematic) |
 | `make op` | smallest margin to saturation in either phase: 110, 100 and 25 mV at ss_cold and 84, 72 and 64 mV at ff_hot for the INT1, INT2 and residue OTAs (schematic) |
 | `make overload`, four corners (tree of 50f7c3f) | recovery 7 cycles from +1.25 → +0.5 and from -2 → -0.1 of full scale at tt, ss_hot, ss_cold and ff_hot, no code of the wrong sign, the model's recovery equal at every corner; 15.4 to 19.5 s of CPU a cycle (transistors, logic in the loop) |
+| `make tone CYCLES=1024`, tt (tree of 50f7c3f) | -6.02 dBFS: SNDR 68.70 dB with G = 2 and 68.61 dB with the model's calibrated G of 1.9797, against 70.18 dB for the ideal loop on the same input; thresholds read from the record within 1 mV of their places; third harmonic -72.3 dBc (the ideal loop's own -72.9 dBc) and -82.9 dBc less the quantization part (doc/plots/tone_spectrum_tt_1024.png). -1 dBFS: 73.55 dB, third harmonic -81.1 dBc (doc/plots/tone_spectrum_tt_1024_m1dbfs.png). Split and method in the datasheet; extracted residue amplifier, every other block schematic, 6.8 to 6.9 s of CPU a cycle |
+| `make model-record`, tt | the model with its noise off on the records' inputs: 70.24 dB at -6.02 dBFS and 75.65 dB at -1 dBFS (model) |
 | `make tone CYCLES=1024`, tt, before the flash repair (f6493f9 and earlier) | SNDR 69.72 dB over 1024 samples of a -6 dBFS tone at 195.3 kHz, with the extracted residue amplifier and every other block as schematic, without device noise and with G = 2 (doc/plots/tone_spectrum_tt_1024.png); 8.94 s of CPU a cycle, counted over the two threads that ngspice then ran |
 | `make tone CYCLES=128`, tt | the output follows a -6 dBFS tone at 156 kHz (doc/plots/tone_tt_128.png, schematic, before the repairs of the first review) |
 | `bash .ci/run` on a fresh clone of 50f7c3f, empty HOME | status 2: SIGNOFF PASS for residue_amp.toml, SIGNOFF FAIL for weyhybrid.toml on the int_reset_stuck fault alone (spec OPEN on the two pending rows). 69.1 minutes on 8 cores and 4.83 hours of CPU (286.5 min user, 3.1 min sys), with two 1024-cycle tone records and, for its first half hour, four overload runs sharing the machine. That is over the 3.5 hours that keep a 2-core machine within 120 minutes. The additions of this version are the overload bench at two corners (17 to 22 min of CPU each), the whole-flash threshold bench (about 50 s a sample against 10 s, 64 runs) and the model bench's flash block run and overload steps, which the gain_calibration fault runs again at every corner |
 | `bash .ci/run` (`make test`) on a fresh clone, empty HOME, earlier versions | status 0, SIGNOFF PASS for both configurations; 24.4 minutes on 8 cores with the machine to itself and 2.24 hours of CPU (131.9 min user, 2.2 min sys, commit 22feed8), inside the 3.5 hours that keep a 2-core machine within 120 minutes. A second run on the final code (639f430) gave the same figures in 26.1 minutes and 2.56 hours of CPU (151.3 min user, 2.2 min sys), with every adc_dc run taking about 15% more CPU a cycle, so the total varies by that much between runs. On the same machine the signoff run alone took 2.56 hours of CPU at 20dadf6, before the whole-converter deck was held to one ngspice thread and KLU went into the mismatch decks. Runs of 316d0e2 on an earlier machine took 40.8 minutes and 3.83 hours |
 | `make typical` on a fresh clone, empty HOME | SIGNOFF PASS, 24 of 24 items at tt; 7.9 minutes and 41.8 minutes of CPU with the machine to itself (commit f422d7b) |
-| `make model-record`, tt | the model with its noise off on the input of the 1024-cycle transistor tone reads 72.46 dB, beside the transistor record's 69.72 dB (model) |
+| `make model-record`, tt, before the flash repair | the model with its noise off on the input of the 1024-cycle transistor tone read 72.46 dB, beside the transistor record's 69.72 dB (model) |
 | `make cal-sequence`, tt | the whole circuit through 24 calibration cycles driven by the logic's own sequence: no window error, no clipped count, D2 shifts by the step (doc/cal_sequence.rst; extracted residue amplifier) |
 
 ## Tools
