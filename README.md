@@ -72,7 +72,7 @@ The project holds rows of its own, each met at the corners named unless it says 
 
 The two open rows are on signoff/pending with their three recorded attempts: at ss_cold the integrators' switched-capacitor common-mode loops wind up while the outputs clip, and the reset clears INT1 only in its second held phase (doc/failures/int-reset-common-mode.md). The stretch rows sndr_stretch (67.60 dB at ss_hot) and flash_threshold_sigma (6.40 mV against 5.5 mV, the cost of the flash's joined plates) are missed and gate nothing.
 
-The planted faults are: a cascode bias resistor of ota_int1 drawn ten times too long (integrator1_gain), a wiring slip in residue_drive's calibration gate, which leaves the converter converting and only the model's calibration wrong (gain_calibration), a wrong window-shift sign in calibration.sv (logic_bench), an overload state that is never cleared (logic_bench), and a reset latch that takes vddd in place of int_reset (int_release_step). The first four were caught in the CI run. The last failed there as a fault, since its row then was int_release, and with int_release_step it reads -0.000001 mV against 95 mV on a patched copy at tt (`signoff sim`).
+The planted faults are: a cascode bias resistor of ota_int1 drawn ten times too long (integrator1_gain), a wiring slip in residue_drive's calibration gate, which leaves the converter converting and only the model's calibration wrong (gain_calibration), a wrong window-shift sign in calibration.sv (logic_bench), an overload state that is never cleared (logic_bench), and a reset latch that takes vddd in place of int_reset (int_release_step). The first four were caught in the CI run. The last failed there as a fault, since its row then was int_release. Aimed at int_release_step, it reads -0.000001 mV against 95 mV on a patched copy at tt (`signoff sim`), and in `signoff run --only faults` on a fresh clone of 543dd64 the patched copy fails int_release_step at all four corners (-0.0006 to 1.04 mV). That check was stopped before its clean baseline, which reruns every row, had finished.
 
 The drawn residue amplifier passes DRC (the kit's KLayout deck and Magic's full rules) and LVS, measures 117.4 by 216.2 um, and its planted fault (a feedback unit's top plate left off its via) is caught by LVS (`signoff run signoff/residue_amp.toml`, SIGNOFF PASS in the same CI run).
 
