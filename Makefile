@@ -6,8 +6,10 @@ SIM := signoff sim $(CONFIG)
 CORNERS_OP := ss_cold ff_hot
 CYCLES ?= 128
 DBFS ?= -6.02
-# records at another level keep their own plots
-TONE_SUFFIX := $(if $(filter -6.02,$(DBFS)),,_$(subst -,m,$(DBFS))dbfs)
+# whole tone periods in the record; empty for those nearest 200 kHz
+PERIODS ?=
+# records at another level or tone keep their own plots
+TONE_SUFFIX := $(if $(filter -6.02,$(DBFS)),,_$(subst -,m,$(DBFS))dbfs)$(if $(PERIODS),_$(PERIODS)periods)
 
 .PHONY: all setup rtl gds test unit signoff typical crossed op noise tone tone-split overload cal-sequence model-plot model-record dc-plot settling-plot flow layout-plot clean
 
@@ -79,7 +81,7 @@ noise:
 	$(SIM) int1_noise --corner tt,ss_hot,ff_hot
 
 tone: rtl gds
-	WEYHYBRID_TONE_CYCLES=$(CYCLES) WEYHYBRID_TONE_DBFS=$(DBFS) $(SIM) adc_tone --corner tt
+	WEYHYBRID_TONE_CYCLES=$(CYCLES) WEYHYBRID_TONE_DBFS=$(DBFS) WEYHYBRID_TONE_PERIODS=$(PERIODS) $(SIM) adc_tone --corner tt
 	mkdir -p doc/plots
 	$(PYTHON) benches/plot_tone.py build/signoff/weyhybrid.sim.adc_tone/spec/adc_tone/tt/samples.txt doc/plots/tone_tt_$(CYCLES)$(TONE_SUFFIX).png \
 	  "whole circuit, extracted residue amplifier, tt, $(DBFS) dBFS tone, $(CYCLES) cycles"
@@ -111,7 +113,7 @@ model-plot: rtl gds
 
 # the model with its noise off on the input of the 1024-cycle transistor tone, for the two SNDRs side by side
 model-record: rtl gds
-	WEYHYBRID_TONE_DBFS=$(DBFS) $(SIM) model_record --corner tt
+	WEYHYBRID_TONE_DBFS=$(DBFS) WEYHYBRID_TONE_PERIODS=$(PERIODS) $(SIM) model_record --corner tt
 
 # mean code against DC input, transistors and model, from the adc_dc runs of the last make signoff
 dc-plot:

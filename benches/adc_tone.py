@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
-"""Whole converter on a tone near 200 kHz, -6 dBFS unless WEYHYBRID_TONE_DBFS says otherwise, for a recorded run; its samples go to samples.txt."""
+"""Whole converter on a tone near 200 kHz, -6 dBFS, unless WEYHYBRID_TONE_DBFS and WEYHYBRID_TONE_PERIODS (whole tone periods in the
+record) say otherwise, for a recorded run; its samples go to samples.txt."""
 
 import os
 import sys
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
@@ -12,6 +15,18 @@ from weyhybrid.spectrum import sndr_db  # noqa: E402
 
 SETTLING = 16
 RATE, BAND = 20e6, 625e3
+
+
+def tone_periods(cycles):
+    """Whole periods of the tone in the record: WEYHYBRID_TONE_PERIODS, or those nearest 200 kHz."""
+    text = os.environ.get("WEYHYBRID_TONE_PERIODS", "")
+    if not text:
+        return max(1, round(cycles * 200e3 / RATE))
+    periods = int(text)
+    # the tone stays inside the band, and prime to the record so that its samples do not repeat
+    if not 1 <= periods <= cycles * BAND / RATE or np.gcd(periods, cycles) != 1:
+        raise SystemExit(f"WEYHYBRID_TONE_PERIODS must be prime to the {cycles} cycles and between 1 and {int(cycles * BAND / RATE)}")
+    return periods
 
 
 def main():
@@ -25,7 +40,7 @@ def main():
         raise SystemExit("WEYHYBRID_TONE_DBFS must lie between -60 and 0")
     # peak of each side, 0.4 V at full scale
     amplitude = 0.4 * 10 ** (level_dbfs / 20)
-    periods = max(1, round(cycles * 200e3 / RATE))
+    periods = tone_periods(cycles)
     frequency = periods * RATE / cycles
     start = converter.CLOCK_START + SETTLING * converter.PERIOD
     inputs = "\n".join([

@@ -16,8 +16,8 @@ from weyhybrid.spectrum import sndr_db  # noqa: E402
 SETTLING, PERIOD, SAMPLED_AT = 16, 50e-9, 24.45e-9
 
 
-def record_input(cycles, level_dbfs=-6.02):
-    periods = max(1, round(cycles * 200e3 / model.RATE))
+def record_input(cycles, level_dbfs=-6.02, periods=None):
+    periods = periods or max(1, round(cycles * 200e3 / model.RATE))
     frequency = periods * model.RATE / cycles
     since_start = (np.arange(SETTLING + cycles) - SETTLING) * PERIOD + SAMPLED_AT
     amplitude = model.FULL_SCALE_V * 10 ** (level_dbfs / 20)
@@ -28,7 +28,8 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     cycles = int(os.environ.get("WEYHYBRID_TONE_CYCLES", "1024"))
     level_dbfs = float(os.environ.get("WEYHYBRID_TONE_DBFS", "-6.02"))
-    inputs, frequency = record_input(cycles, level_dbfs)
+    periods = int(os.environ.get("WEYHYBRID_TONE_PERIODS", "0")) or None
+    inputs, frequency = record_input(cycles, level_dbfs, periods)
     (folder / "record_input.txt").write_text("".join(f"{value:.9f}\n" for value in inputs))
 
     measured = blocks.deterministic(folder)
