@@ -54,9 +54,11 @@ save v(d2p6) v(d2n6)
 
 * bisection in the third residue, decided by strobe2 in the phi1 that follows it
 * alter keeps the sample's mismatch and saves parsing the deck again
-let low = -0.075
-let high = 0.075
-repeat 8
+* +-40 mV is six sigma of the flash's mismatch; a trip outside it gives no flip, which the post step rejects
+* six steps end on a 1.25 mV bracket, against the 5 mV of the nominal row
+let low = -0.04
+let high = 0.04
+repeat 6
   let middle = (low + high)/2
   let half = (threshold + middle)/2
   let minus_half = -half
