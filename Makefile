@@ -18,7 +18,7 @@ all: rtl
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
-LOGIC := rtl/capture.sv rtl/recombine.sv rtl/divider.sv rtl/calibration.sv rtl/weyhybrid_logic.sv
+LOGIC := rtl/capture.sv rtl/recombine.sv rtl/divider.sv rtl/calibration.sv rtl/decimator.sv rtl/weyhybrid_logic.sv
 
 # rtl, the model and their benches must compile cleanly, and the logic must synthesise
 rtl: build/rtl/codes_tb.vvp build/rtl/logic_tb.vvp build/rtl/model_tb.vvp build/rtl/synth.log

@@ -29,7 +29,7 @@ module cal_sequence_tb;
     integer start, rises, stream;
 
     weyhybrid_logic dut (.clk, .rst_n, .cal_start, .d1(6'b000111), .d2(7'b0001111), .cal_en, .cal_up, .dither,
-                         .y, .y_valid, .g, .cal_done, .cal_fail);
+                         .y, .y_valid, .g, .cal_done, .cal_fail, .pd(1'b0), .osr(2'd0));
 
     always #25 clk = ~clk;
 

@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "python"))
 from weyhybrid import model  # noqa: E402
 from weyhybrid.spectrum import sndr_db  # noqa: E402
 
-SOURCES = ["rtl/capture.sv", "rtl/recombine.sv", "rtl/divider.sv", "rtl/calibration.sv", "rtl/weyhybrid_logic.sv",
+SOURCES = ["rtl/capture.sv", "rtl/recombine.sv", "rtl/divider.sv", "rtl/calibration.sv", "rtl/decimator.sv", "rtl/weyhybrid_logic.sv",
            "model/weyhybrid_model.sv", "model/logic_tb.sv"]
 RATE, BAND = 20e6, 625e3
 # review case DR-1: the ideal loop and back end read about 70.7 dB, and the inverted correction 58.7 dB,
@@ -42,6 +42,12 @@ CASES = [
     ("range_minus", ["+case=range", "+vin_fs=-0.9"]),
     ("overload_plus", ["+case=overload", "+from=2", "+to=0.1", "+codes=overload_plus.txt"]),
     ("overload_minus", ["+case=overload", "+from=-2", "+to=-0.1", "+codes=overload_minus.txt"]),
+    ("osr_up_dc", ["+case=osr", "+osr_from=0", "+osr_to=2", "+vin_fs=0.5"]),
+    ("osr_down_dc", ["+case=osr", "+osr_from=2", "+osr_to=0", "+vin_fs=0.5"]),
+    ("osr_up_tone", ["+case=osr", "+osr_from=0", "+osr_to=2"]),
+    ("osr_down_tone", ["+case=osr", "+osr_from=2", "+osr_to=0"]),
+    ("pd", ["+case=pd"]),
+    ("pd_calibration", ["+case=pd_calibration"]),
 ]
 # recovery of the trailing 8-code mean after a return from overload, and no code of the wrong sign
 OVERLOAD_CASES = [("overload_plus", "overload_plus.txt"), ("overload_minus", "overload_minus.txt")]
@@ -79,7 +85,7 @@ def main():
         failures += figure(text, "failures", case)
         unknown += figure(text, "unknown_outputs", case)
         for line in text.splitlines():
-            if line.startswith(("FAIL", "g =", "exit_worst", "range")):
+            if line.startswith(("FAIL", "g =", "exit_worst", "range", "osr", "pd", "decimation")):
                 print(f"# {case}: {line}")
 
     sndr = sndr_db(np.loadtxt(folder / "codes_ideal.txt"), RATE, BAND)

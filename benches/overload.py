@@ -30,7 +30,7 @@ module overload_logic (
     integer stream;
 
     weyhybrid_logic dut (.clk, .rst_n, .cal_start(1'b0), .d1, .d2, .cal_en, .cal_up, .dither, .y, .y_valid,
-                         .g, .cal_done, .cal_fail, .ovr, .int_reset);
+                         .g, .cal_done, .cal_fail, .ovr, .int_reset, .pd(1'b0), .osr(2'd0), .pd_s(), .y_dec(), .y_dec_valid());
 
     initial stream = $fopen("logic_record.txt", "w");
 

@@ -2,8 +2,9 @@
 
 // Self-checking testbench of the logic around the model. +case= picks one of
 // gain (with +ga=), ideal, dc (with +vin_fs=), range (with +vin_fs=), overload (with +from=, +to=
-// and +codes=), reset_mid, exit and reset. Every check that fails prints a line starting with FAIL,
-// and the run ends by printing failures and unknown_outputs.
+// and +codes=), reset_mid, exit, osr (with +osr_from=, +osr_to= and +vin_fs= for DC, else the tone),
+// pd, pd_calibration and reset. Every check that fails prints a line starting with FAIL, and the
+// run ends by printing failures and unknown_outputs.
 module logic_tb;
 
     localparam real PI = 3.14159265358979;
@@ -18,6 +19,10 @@ module logic_tb;
     localparam int  OVERLOAD_RETURN = 22;
     localparam int  OVERLOAD_END = 52;
     localparam int  RELEASE_BOUND = 10;
+    localparam int  FULL_SCALE = 24576;
+    // the osr and pd inputs pass two registers, and the filter restarts on the rise after
+    localparam int  SYNC_CLOCKS = 2;
+    localparam int  PD_CLOCKS = 40;
     parameter  bit  WITH_REFERENCE = 1'b0;
 
     logic        clk = 1'b0;
@@ -32,6 +37,11 @@ module logic_tb;
     logic        y_valid;
     logic [17:0] g;
     logic        cal_done, cal_fail;
+    logic        pd = 1'b0;
+    logic [1:0]  osr = 2'd1;
+    logic        pd_s;
+    logic signed [15:0] y_dec;
+    logic        y_dec_valid;
     real         vin = 0.0;
     real         vin_fs = 0.0;
     real         from_fs, to_fs;
@@ -47,7 +57,7 @@ module logic_tb;
 
     weyhybrid_logic dut (
         .clk, .rst_n, .cal_start, .d1, .d2, .cal_en, .cal_up, .dither, .int_reset,
-        .y, .y_valid, .ovr, .g, .cal_done, .cal_fail
+        .y, .y_valid, .ovr, .g, .cal_done, .cal_fail, .pd, .osr, .pd_s, .y_dec, .y_dec_valid
     );
 
     // a second converter that is never calibrated, for the exit case
@@ -66,7 +76,7 @@ module logic_tb;
                 .clk, .rst_n, .cal_start(1'b0), .d1(d1_reference), .d2(d2_reference),
                 .cal_en(unused_en), .cal_up(unused_up), .dither(unused_dither), .int_reset(reset_reference),
                 .y(y_reference), .y_valid(unused_valid), .ovr(unused_ovr), .g(unused_g),
-                .cal_done(unused_done), .cal_fail(unused_fail)
+                .cal_done(unused_done), .cal_fail(unused_fail), .pd(1'b0), .osr(2'd1), .pd_s(), .y_dec(), .y_dec_valid()
             );
         end
     endgenerate
@@ -92,9 +102,9 @@ module logic_tb;
     endtask
 
     task automatic count_unknown(input string when);
-        logic [43:0] outputs;
+        logic [61:0] outputs;
         int unknown;
-        outputs = {cal_en, cal_up, dither, int_reset, y, y_valid, ovr, g, cal_done, cal_fail};
+        outputs = {cal_en, cal_up, dither, int_reset, y, y_valid, ovr, g, cal_done, cal_fail, pd_s, y_dec, y_dec_valid};
         unknown = 0;
         foreach (outputs[i]) unknown += int'($isunknown(outputs[i]));
         unknown_outputs += unknown;
@@ -148,6 +158,88 @@ module logic_tb;
         model_0.residue_low  = -1.32;
     endtask
 
+    // the decimation seen from outside: every y that the logic marks valid, the ratio that its
+    // outputs must follow, and a sinc^3 of that history for each y_dec marked valid
+    int     ratio = 0;
+    int     history [$];
+    int     dec_checked = 0, dec_wrong = 0, dec_beyond = 0, dec_spacing = 0;
+    longint last_dec = -1;
+
+    function automatic int ratio_of(input logic [1:0] code);
+        return code == 2'd0 ? 8 : code == 2'd1 ? 16 : 32;
+    endfunction
+
+    function automatic int sinc3_expected(input int r);
+        longint sum, weight, half;
+        int taps;
+        taps = 3 * r - 2;
+        sum = 0;
+        for (int j = 0; j < taps; j++) begin
+            // taps of (1 + z^-1 + ... + z^-(r-1))^3
+            weight = 0;
+            for (int a = 0; a < r; a++)
+                if (j - a >= 0 && j - a <= 2 * r - 2)
+                    weight += (j - a < r) ? j - a + 1 : 2 * r - 1 - (j - a);
+            sum += weight * history[history.size() - 1 - j];
+        end
+        half = longint'(r) * r * r / 2;
+        return int'((sum + half) >>> $clog2(r * r * r));
+    endfunction
+
+    // one rise of clk, seen 1 ns after it: y_dec against the history so far, then this y
+    task automatic watch_decimation();
+        @(posedge clk) #1;
+        if (y_dec > FULL_SCALE || y_dec < -FULL_SCALE) dec_beyond++;
+        if (y_dec_valid) begin
+            if (ratio == 0 || history.size() < 3 * ratio - 2) dec_wrong++;
+            else if (y_dec != sinc3_expected(ratio)) begin
+                dec_wrong++;
+                if (dec_wrong <= 3) $display("y_dec %0d against %0d at clock %0d", y_dec, sinc3_expected(ratio), cycle);
+            end
+            if (last_dec >= 0 && cycle - last_dec != ratio) dec_spacing++;
+            last_dec = cycle;
+            dec_checked++;
+        end
+        if (y_valid) history.push_back(y);
+        if (history.size() > 200) void'(history.pop_front());
+    endtask
+
+    task automatic watch_for(input int clocks);
+        repeat (clocks) watch_decimation();
+    endtask
+
+    // clocks until y_dec_valid, watching every one; at most limit
+    task automatic wait_dec_valid(input int limit, output int waited);
+        waited = 0;
+        do begin
+            watch_decimation();
+            waited++;
+        end while (!y_dec_valid && waited < limit);
+    endtask
+
+    task automatic check_decimation(input int least);
+        $display("decimation: %0d outputs checked, %0d wrong, %0d beyond full scale, %0d spaced wrongly",
+                 dec_checked, dec_wrong, dec_beyond, dec_spacing);
+        check(dec_checked >= least, $sformatf("%0d decimated outputs marked valid, fewer than %0d", dec_checked, least));
+        check(dec_wrong == 0, $sformatf("%0d decimated outputs marked valid differ from the sinc^3 of y", dec_wrong));
+        check(dec_beyond == 0, $sformatf("%0d clocks with y_dec beyond full scale", dec_beyond));
+        check(dec_spacing == 0, $sformatf("%0d decimated outputs not one output period after the last", dec_spacing));
+    endtask
+
+    // osr changed just after a rise: the old ratio's outputs may end on the rise that synchronises it,
+    // then none for three output periods at the new ratio, and the next within a clock or two
+    task automatic change_osr(input logic [1:0] code);
+        int waited;
+        #5 osr = code;
+        watch_for(SYNC_CLOCKS);
+        ratio = ratio_of(code);
+        last_dec = -1;
+        wait_dec_valid(3 * ratio + 8, waited);
+        $display("osr %0d: first valid y_dec %0d clocks after the synchronised change", ratio, waited);
+        check(waited >= 3 * ratio && waited <= 3 * ratio + 2,
+              $sformatf("first valid y_dec %0d clocks after a change to OSR %0d, not 3 output periods", waited, ratio));
+    endtask
+
     initial begin
         int codes, exit_misses, worst;
         if (!$value$plusargs("case=%s", test_case)) begin
@@ -173,6 +265,19 @@ module logic_tb;
             end
             dc_input = 1'b1;
             vin = 0.8 * vin_fs;
+            budget_offsets(1.97);
+            tt_limits();
+        end
+
+        if (test_case == "osr") begin
+            int osr_from;
+            if (!$value$plusargs("osr_from=%d", osr_from) || osr_from < 0 || osr_from > 3) begin
+                $display("ERROR: the osr case needs +osr_from= and +osr_to=, each 0 to 3");
+                $finish(1);
+            end
+            osr = 2'(osr_from);
+            dc_input = $value$plusargs("vin_fs=%f", vin_fs);
+            vin = dc_input ? 0.8 * vin_fs : 0.0;
             budget_offsets(1.97);
             tt_limits();
         end
@@ -310,6 +415,95 @@ module logic_tb;
             $fclose(codes);
             check(seen_ovr && seen_reset, "the overload raised no ovr or no int_reset");
             check(!held_late, $sformatf("ovr or int_reset high %0d samples after the return", RELEASE_BOUND));
+
+        // a change of ratio while converting, from a filter already running at the first ratio
+        end else if (test_case == "osr") begin
+            int osr_to;
+            logic [1:0] osr_from;
+            if (!$value$plusargs("osr_to=%d", osr_to) || osr_to < 0 || osr_to > 3 || ratio_of(2'(osr_to)) == ratio_of(osr)) begin
+                $display("ERROR: the osr case needs +osr_to= from 0 to 3, at another ratio than +osr_from=");
+                $finish(1);
+            end
+            osr_from = osr;
+            ratio = ratio_of(osr);
+            watch_for(8 * 32 + 3 * ratio);
+            check(dec_checked >= 4, "no valid y_dec before the change");
+            change_osr(2'(osr_to));
+            watch_for(8 * 32);
+            change_osr(osr_from);
+            watch_for(8 * 32);
+            check_decimation(20);
+
+        // pd while converting: y_valid and y_dec_valid low from pd_s through the wake-up, y_valid back
+        // WAKE_CYCLES clocks after pd_s falls and y_dec_valid three output periods later
+        end else if (test_case == "pd") begin
+            int waited, pd_clocks;
+            bit early;
+            ratio = ratio_of(osr);
+            watch_for(8 * 32);
+            #4 pd = 1'b1;
+            watch_for(SYNC_CLOCKS - 1);
+            check(!pd_s, "pd_s rose before its second register");
+            watch_decimation();
+            check(pd_s, "pd_s not high two clocks after pd");
+            early = 1'b0;
+            pd_clocks = 0;
+            while (pd_clocks < PD_CLOCKS) begin
+                early |= y_valid || y_dec_valid;
+                watch_decimation();
+                pd_clocks++;
+            end
+            #4 pd = 1'b0;
+            watch_for(SYNC_CLOCKS - 1);
+            check(pd_s, "pd_s fell before its second register");
+            early |= y_valid || y_dec_valid;
+            watch_decimation();
+            check(!pd_s, "pd_s high two clocks after pd fell");
+            waited = 0;
+            while (!y_valid && waited < dut.WAKE_CYCLES + 4) begin
+                early |= y_dec_valid;
+                watch_decimation();
+                waited++;
+            end
+            $display("pd: y_valid back %0d clocks after pd_s fell, WAKE_CYCLES = %0d", waited, dut.WAKE_CYCLES);
+            check(!early, "y_valid or y_dec_valid high in power-down or the wake-up");
+            check(waited == dut.WAKE_CYCLES, $sformatf("y_valid back %0d clocks after pd_s fell, not WAKE_CYCLES", waited));
+            last_dec = -1;
+            wait_dec_valid(3 * ratio + 8, waited);
+            $display("pd: first valid y_dec %0d clocks after y_valid", waited);
+            check(waited >= 3 * ratio && waited <= 3 * ratio + 2, "first valid y_dec not three output periods after the wake-up");
+            watch_for(8 * 32);
+            check_decimation(20);
+
+        // pd in a calibration aborts it: cal_done and cal_fail, the controls low, and the G of the last one kept
+        end else if (test_case == "pd_calibration") begin
+            logic [17:0] g_kept;
+            int waited;
+            budget_offsets(2.1);
+            start_calibration();
+            wait_done();
+            check_gain(2.1);
+            g_kept = g;
+            start_calibration();
+            repeat (50000) @(posedge clk);
+            check(cal_en && !cal_done, "the second calibration is not running");
+            #5 pd = 1'b1;
+            waited = 0;
+            while (!cal_done && waited < 8) begin
+                @(posedge clk) #1;
+                waited++;
+            end
+            $display("pd_calibration: cal_done %0d clocks after pd, G %0d kept as %0d", waited, g, g_kept);
+            check(cal_done && cal_fail, "pd raised no cal_done and cal_fail in a calibration");
+            check(waited <= SYNC_CLOCKS + 2, "cal_done later than a clock after pd_s");
+            repeat (PD_CLOCKS) begin
+                @(posedge clk) #1;
+                check(!cal_en && !cal_up && dither == 2'b00, "calibration controls not low after the abort");
+            end
+            #4 pd = 1'b0;
+            repeat (100) @(posedge clk);
+            #1 check(g == g_kept, "the aborted calibration moved G");
+            check(cal_done && cal_fail && !cal_en, "cal_done or cal_fail fell, or cal_en rose, after the abort");
 
         end else if (test_case != "reset") begin
             $display("ERROR: unknown case %s", test_case);

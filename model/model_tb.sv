@@ -5,6 +5,8 @@
 // cycles in N samples, or +input=FILE for one input a sample (0 after its end), +calibrate to run a
 // calibration first, +settling=M and +samples=N for the codes that are written. y at the clock k
 // after release belongs to sample k - 3. ovr_samples counts the written codes with ovr high.
+// +osr=0..3 sets the logic's osr input (default 1), and +decimated=FILE writes "k y_dec" for each
+// y_dec marked valid at the clock of the k-th written code, counted from 0.
 module model_tb;
 
     localparam real PI = 3.14159265358979;
@@ -22,13 +24,16 @@ module model_tb;
     logic        y_valid;
     logic [17:0] g;
     logic        cal_done, cal_fail;
+    logic [1:0]  osr = 2'd1;
+    logic signed [15:0] y_dec;
+    logic        y_dec_valid;
     real         vin = 0.0;
 
     real    vin_fs, amplitude;
-    int     tone_bins, record, settling, samples, codes, waited;
+    int     tone_bins, record, settling, samples, codes, waited, osr_code, decimated = 0, written = 0;
     int     ovr_samples = 0;
     longint cycle = 0;
-    string  codes_path, input_path;
+    string  codes_path, input_path, decimated_path;
     bit     dc_input, listed_input = 1'b0;
     real    listed[$];
     int     listed_next = 0;
@@ -37,7 +42,7 @@ module model_tb;
 
     weyhybrid_logic logic_0 (
         .clk, .rst_n, .cal_start, .d1, .d2, .cal_en, .cal_up, .dither, .int_reset,
-        .y, .y_valid, .ovr, .g, .cal_done, .cal_fail
+        .y, .y_valid, .ovr, .g, .cal_done, .cal_fail, .pd(1'b0), .osr, .pd_s(), .y_dec, .y_dec_valid
     );
 
     always #25 clk = ~clk;
@@ -85,6 +90,14 @@ module model_tb;
         if (!$value$plusargs("amplitude=%f", amplitude)) amplitude = 0.4;
         if (!$value$plusargs("settling=%d", settling)) settling = 16;
         if (!$value$plusargs("samples=%d", samples)) samples = 32;
+        if ($value$plusargs("osr=%d", osr_code)) begin
+            if (osr_code < 0 || osr_code > 3) begin
+                $display("ERROR: +osr= takes 0 to 3");
+                $finish(1);
+            end
+            osr = 2'(osr_code);
+        end
+        if ($value$plusargs("decimated=%s", decimated_path)) decimated = $fopen(decimated_path, "w");
         codes = $fopen(codes_path, "w");
 
         #10 rst_n = 1'b0;
@@ -120,8 +133,11 @@ module model_tb;
             end
             $fdisplay(codes, "%0d", y);
             ovr_samples += int'(ovr);
+            if (decimated != 0 && y_dec_valid) $fdisplay(decimated, "%0d %0d", written, y_dec);
+            written++;
         end
         $fclose(codes);
+        if (decimated != 0) $fclose(decimated);
         $display("ovr_samples = %0d", ovr_samples);
         $finish(0);
     end

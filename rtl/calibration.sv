@@ -25,7 +25,8 @@ module calibration (
     output logic [17:0]       g_out,
     output logic [17:0]       g_inv_out,
     output logic              cal_done,
-    output logic              cal_fail
+    output logic              cal_fail,
+    input  logic              abort
 );
 
     localparam int          LENGTH_LOG2 = 17;
@@ -178,6 +179,14 @@ module calibration (
             g_inv_out    <= G_INV_NOMINAL;
             cal_done     <= 1'b0;
             cal_fail     <= 1'b0;
+        end else if (abort && state != IDLE && state != FINISH) begin
+            state        <= FINISH;
+            cal_en       <= 1'b0;
+            cal_up       <= 1'b0;
+            dither       <= '0;
+            divide_start <= 1'b0;
+            g_load       <= 1'b0;
+            cal_fail     <= 1'b1;
         end else begin
             divide_start <= 1'b0;
             g_load       <= 1'b0;

@@ -3,7 +3,9 @@
 module weyhybrid_logic #(
     // the longest run of overflowing samples on a -1 dBFS tone is 5 in the model with the model
     // bench's comparator offsets, over 300 draws
-    parameter int OVERLOAD_RUN = 6
+    parameter int OVERLOAD_RUN = 6,
+    // clocks after pd_s falls before y counts again
+    parameter int WAKE_CYCLES = 8
 ) (
     input  logic               clk,
     input  logic               rst_n,
@@ -19,7 +21,12 @@ module weyhybrid_logic #(
     output logic               ovr,
     output logic [17:0]        g,
     output logic               cal_done,
-    output logic               cal_fail
+    output logic               cal_fail,
+    input  logic               pd,
+    input  logic [1:0]         osr,
+    output logic               pd_s,
+    output logic signed [15:0] y_dec,
+    output logic               y_dec_valid
 );
 
     localparam int RUN_WIDTH = $clog2(OVERLOAD_RUN + 1);
@@ -39,6 +46,13 @@ module weyhybrid_logic #(
     logic                 run_high;
     logic                 overload, overload_high;
     logic                 hold_delay, hold_aligned;
+
+    localparam int WAKE_WIDTH = WAKE_CYCLES > 0 ? $clog2(WAKE_CYCLES + 1) : 1;
+
+    logic [1:0]            pd_sync;
+    logic [1:0]            osr_sync, osr_s;
+    logic [WAKE_WIDTH-1:0] wake_count;
+    logic                  awake, y_ready, y_dec_ready;
 
     // rst_n may fall at any time and clears every register at once; its release is taken
     // through two registers so that every register leaves reset on the same rise of clk
@@ -90,10 +104,33 @@ module weyhybrid_logic #(
         end
     end
 
+    // power-down and ratio requests, both asynchronous
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            pd_sync  <= '0;
+            osr_sync <= '0;
+            osr_s    <= '0;
+        end else begin
+            pd_sync  <= {pd_sync[0], pd};
+            osr_sync <= osr;
+            osr_s    <= osr_sync;
+        end
+    end
+
+    assign pd_s = pd_sync[1];
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)              wake_count <= '0;
+        else if (pd_s)             wake_count <= WAKE_WIDTH'(WAKE_CYCLES);
+        else if (wake_count != '0) wake_count <= wake_count - 1'b1;
+    end
+
+    assign awake = !pd_s && wake_count == '0;
+
     calibration calibration_0 (
         .clk, .rst_n(reset_n), .cal_start, .valid_in(pair_valid), .d1_code, .d2_code,
         .cal_en, .cal_up, .dither, .step_en, .step_up, .step_dither,
-        .g_load, .g_out(g_new), .g_inv_out(g_inv_new), .cal_done, .cal_fail
+        .g_load, .g_out(g_new), .g_inv_out(g_inv_new), .cal_done, .cal_fail, .abort(pd_s)
     );
 
     // ovr marks the codes of y that are clamped, a clock after int_reset has changed
@@ -102,7 +139,15 @@ module weyhybrid_logic #(
         .step_en, .step_up, .dither(step_dither),
         .g_load, .g_in(g_new), .g_inv_in(g_inv_new),
         .hold_in(hold_aligned), .overload_in(overload), .overload_high,
-        .g, .g_inv, .y, .valid_out(y_valid), .ovr
+        .g, .g_inv, .y, .valid_out(y_ready), .ovr
     );
+
+    assign y_valid = y_ready && awake;
+
+    decimator decimator_0 (
+        .clk, .rst_n(reset_n), .clear(!awake), .osr(osr_s), .y, .y_valid, .y_dec, .y_dec_valid(y_dec_ready)
+    );
+
+    assign y_dec_valid = y_dec_ready && awake;
 
 endmodule

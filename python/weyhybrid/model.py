@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
-SOURCES = ["rtl/capture.sv", "rtl/recombine.sv", "rtl/divider.sv", "rtl/calibration.sv", "rtl/weyhybrid_logic.sv",
+SOURCES = ["rtl/capture.sv", "rtl/recombine.sv", "rtl/divider.sv", "rtl/calibration.sv", "rtl/decimator.sv", "rtl/weyhybrid_logic.sv",
            "model/weyhybrid_model.sv", "model/model_tb.sv"]
 LIMITS = ["x1_high_v", "x1_low_v", "x2_high_v", "x2_low_v", "residue_high_v", "residue_low_v"]
 FLASH_SHIFTS = [f"flash_shift{index}_v" for index in range(7)]
