@@ -29,3 +29,17 @@ set_output_delay {*}$outside -clock_fall -min 0.0 [get_ports {cal_en cal_up dith
 # word and flags, taken outside on the next rise of clk
 set_output_delay {*}$outside -max 10.0 [get_ports {y[*] y_valid ovr g[*] cal_done cal_fail}]
 set_output_delay {*}$outside -min 0.0 [get_ports {y[*] y_valid ovr g[*] cal_done cal_fail}]
+
+# pd and osr may change at any time and pass two registers inside, so they are not timed against clk.
+# A bound keeps the wire to the first register short, and hold is not checked.
+set_input_delay {*}$outside 0.0 [get_ports {pd osr[*]}]
+set_max_delay -ignore_clock_latency 10.0 -from [get_ports {pd osr[*]}]
+set_false_path -hold -from [get_ports {pd osr[*]}]
+
+# pd_s goes to the converter beside the calibration controls, and takes their budget
+set_output_delay {*}$outside -clock_fall -max 5.0 [get_ports pd_s]
+set_output_delay {*}$outside -clock_fall -min 0.0 [get_ports pd_s]
+
+# decimated word and its flag, taken outside on the next rise of clk
+set_output_delay {*}$outside -max 10.0 [get_ports {y_dec[*] y_dec_valid}]
+set_output_delay {*}$outside -min 0.0 [get_ports {y_dec[*] y_dec_valid}]
