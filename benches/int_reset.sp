@@ -29,7 +29,7 @@ run un_source un 50
 
 * d1 = 0: three units a side to each reference, for the whole of phi2
 xint1 up un phi2d phi2d phi2d 0 0 0 0 0 0 phi2d phi2d phi2d phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db
-+ vrefp vrefn vcmi vcmo_int ib_int1 int_reset_s x1p x1n vdda 0 integrator1
++ vrefp vrefn vcmi vcmo_int ib_int1 int_reset_s 0 0 0 phi1db 0 vdda vcm x1p x1n vdda 0 integrator1
 xint2 x1p x1n phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vcmi vcmo_int ib_int2 int_reset_s x2p x2n vdda 0 integrator2
 
 * the next stages' sampling capacitors, about as the adders and the residue amplifier load each output
@@ -41,7 +41,7 @@ cx2n x2n 0 0.5p
 * int_reset as the logic drives it, 0.3 ns after the rises that start samples 10 and 12, through 200 ohm
 vreset int_reset_source 0 pwl(0 0 700.3n 0 700.4n {vddd} 800.3n {vddd} 800.4n 0)
 rreset int_reset_source int_reset 200
-xsync 0 0 0 0 int_reset phi1 phi1b cal_en_s cal_up_s dither0_s dither1_s int_reset_s vddd 0 cal_sync
+xsync 0 0 0 0 int_reset 0 0 0 phi1 phi1b cal_en_s cal_up_s dither0_s dither1_s int_reset_s cal_hold_s fine_dither0_s fine_dither1_s vddd 0 cal_sync
 
 .options klu
 .tran 0.1n 950n 0 0.5n uic

@@ -425,8 +425,10 @@ def switches(side):
     lower, upper = [], []
     for k in range(6):
         plate = f"bu_{side}{k}"
-        lower += [nfet(1, 0.15, "phi1d", "u" + side, plate, lvt=True), nfet(1, 0.15, f"d{other}{k}", "vrefn", plate)]
-        upper += [pfet(1, 0.35, "phi1db", "u" + side, plate, lvt=True), pfet(2, 0.35, f"d{side}b{k}", "vrefp", plate, lvt=True)]
+        lower += [nfet(1, 0.15, "phi1du", "u" + side, plate, lvt=True), nfet(0.5, 0.15, "phi1dh", "vcm", plate, lvt=True),
+                  nfet(1, 0.15, f"d{other}{k}", "vrefn", plate)]
+        upper += [pfet(1, 0.35, "phi1dub", "u" + side, plate, lvt=True), pfet(0.5, 0.35, "phi1dhb", "vcm", plate, lvt=True),
+                  pfet(2, 0.35, f"d{side}b{k}", "vrefp", plate, lvt=True)]
     lower += [nfet(4, 0.15, "phi1d", f"x1{side}", f"bx1_{side}"), nfet(2, 0.15, "phi1d", f"x2{side}", f"bx2_{side}")]
     cal_lo, cal_hi = ("cal_lo", "cal_hi_b") if side == "p" else ("cal_hi", "cal_lo_b")
     lower += [nfet(0.5, 0.15, "phi1d", "vcm", f"bcal_{side}", lvt=True), nfet(1, 0.15, cal_lo, "vrefn", f"bcal_{side}")]
@@ -462,7 +464,7 @@ def cmfb(kind):
 
 PORTS = """up un x1p x1n x2p x2n dp0 dp1 dp2 dp3 dp4 dp5 dn0 dn1 dn2 dn3 dn4 dn5 dpb0 dpb1 dpb2 dpb3 dpb4 dpb5
 dnb0 dnb1 dnb2 dnb3 dnb4 dnb5 cal_hi cal_hi_b cal_lo cal_lo_b d0_hi_b d0_lo d1_hi_b d1_lo phi1 phi1b phi1d phi1db
-phi2 phi2b phi2d phi2db vrefp vrefn vcm vcmi vcmo_res ib resp resn vdda vss""".split()
+phi2 phi2b phi2d phi2db phi1du phi1dub phi1dh phi1dhb vrefp vrefn vcm vcmi vcmo_res ib resp resn vdda vss""".split()
 
 
 def main(path):

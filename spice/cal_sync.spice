@@ -1,4 +1,5 @@
-.subckt cal_sync cal_en cal_up dither0 dither1 int_reset phi1 phi1b cal_en_s cal_up_s dither0_s dither1_s int_reset_s vddd vss
+.subckt cal_sync cal_en cal_up dither0 dither1 int_reset cal_hold fine_dither0 fine_dither1 phi1 phi1b cal_en_s cal_up_s dither0_s dither1_s int_reset_s
++ cal_hold_s fine_dither0_s fine_dither1_s vddd vss
 
 * the logic changes these on the rise of clk, while phi2 of the previous sample may still be high,
 * so they are taken in phi1 and held through the phi2 that forms the residue
@@ -9,6 +10,12 @@ xl1 cal_up phi1 phi1b cal_up_s vddd vss cal_sync_latch
 xl2 dither0 phi1 phi1b dither0_s vddd vss cal_sync_latch
 xl3 dither1 phi1 phi1b dither1_s vddd vss cal_sync_latch
 xl4 int_reset phi1 phi1b int_reset_s vddd vss cal_sync_latch
+
+* the calibration's hold and integrator1's dither; the dither acts in phi2 as the dac does, and input_hold
+* takes the hold again for the sampling phase
+xl5 cal_hold phi1 phi1b cal_hold_s vddd vss cal_sync_latch
+xl6 fine_dither0 phi1 phi1b fine_dither0_s vddd vss cal_sync_latch
+xl7 fine_dither1 phi1 phi1b fine_dither1_s vddd vss cal_sync_latch
 .ends cal_sync
 
 .subckt cal_sync_latch d clock clockb q vdd vss

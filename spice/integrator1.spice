@@ -1,8 +1,16 @@
-.subckt integrator1 up un dp0 dp1 dp2 dp3 dp4 dp5 dn0 dn1 dn2 dn3 dn4 dn5 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vrefp vrefn vcmi vcmo_int ib rst x1p x1n vdda vss
+.subckt integrator1 up un dp0 dp1 dp2 dp3 dp4 dp5 dn0 dn1 dn2 dn3 dn4 dn5 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vrefp vrefn vcmi vcmo_int ib rst
++ hold dither0 dither1 phi1dub phi1dh phi1dhb vcm x1p x1n vdda vss
 
-* input sampling, bootstrapped
-xbp up bp phi1db vdda vss bootstrap_switch
-xbn un bn phi1db vdda vss bootstrap_switch
+* input sampling, bootstrapped, and off while the calibration holds the input
+xbp up bp phi1dub vdda vss bootstrap_switch
+xbn un bn phi1dub vdda vss bootstrap_switch
+
+* input held at vcm, beside the signal path rather than in it
+* about 400 ohm against the 1.5 pF of six plates, so the held plates settle well inside phi1
+xhp1 bp phi1dh vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhp2 bp phi1dhb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhn1 bn phi1dh vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhn2 bn phi1dhb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * six 250 fF dac units per side make up cs1
 xu0 bp bn sp sn dp0 dn0 phi1d phi1db vrefp vrefn vdda vss integrator1_unit
@@ -11,6 +19,9 @@ xu2 bp bn sp sn dp2 dn2 phi1d phi1db vrefp vrefn vdda vss integrator1_unit
 xu3 bp bn sp sn dp3 dn3 phi1d phi1db vrefp vrefn vdda vss integrator1_unit
 xu4 bp bn sp sn dp4 dn4 phi1d phi1db vrefp vrefn vdda vss integrator1_unit
 xu5 bp bn sp sn dp5 dn5 phi1d phi1db vrefp vrefn vdda vss integrator1_unit
+
+* calibration dither of delta1/16 and delta1/8 a step, an eighth and a quarter of a dac unit
+xdither phi1db phi2d hold dither0 dither1 sp sn vrefp vrefn vcm vdda vss integrator1_dither
 
 * top plates to vcmi in phi1 and to the summing nodes in phi2
 xm1 sp phi1 vcmi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -78,3 +89,49 @@ cw2 platen vss 8f
 xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmp y a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends integrator1_inv
+
+.subckt integrator1_dither phi1db phi2d hold dither0 dither1 sp sn vrefp vrefn vcm vdda vss
+
+* plates rest at vcm, and only with hold do they take a reference in phi2
+* vcm and the references are never joined, since phi1d and phi2d do not overlap
+xnr phi2d hold refb vdda vss integrator1_nand2
+xir refb ref vdda vss integrator1_inv
+xnv phi1db hold rest vdda vss integrator1_nand2
+xiv rest restb vdda vss integrator1_inv
+
+* 3.9 and 5.5 um sides give 27.2 and 53.9 fF against the 215.5 fF of the 11 um unit, with the perimeter
+xb0 ref dither0 sp sn vrefp vrefn vcm rest restb vdda vss integrator1_dither_bit side=3.9
+xb1 ref dither1 sp sn vrefp vrefn vcm rest restb vdda vss integrator1_dither_bit side=5.5
+.ends integrator1_dither
+
+.subckt integrator1_dither_bit ref bit sp sn vrefp vrefn vcm rest restb vdda vss side=3.9
+xcp platep sp sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
+xcn platen sn sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
+
+* the dac subtracts what its plates take in phi2, so high takes the p plate to vrefn and adds to u
+xib bit bitb vdda vss integrator1_inv
+xnu ref bit upb vdda vss integrator1_nand2
+xiu upb up vdda vss integrator1_inv
+xnd ref bitb downb vdda vss integrator1_nand2
+xid downb down vdda vss integrator1_inv
+xpp platep downb vrefp vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpn platep up vrefn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnp platen upb vrefp vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnn platen down vrefn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* vcm in phi1, and in both phases without hold
+xvp1 platep rest vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xvp2 platep restb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xvn1 platen rest vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xvn2 platen restb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+cw1 platep vss 4f
+cw2 platen vss 4f
+.ends integrator1_dither_bit
+
+.subckt integrator1_nand2 a b y vdda vss
+xmna y a mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmpa y a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmpb y b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends integrator1_nand2

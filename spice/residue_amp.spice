@@ -1,6 +1,7 @@
 .subckt residue_amp up un x1p x1n x2p x2n dp0 dp1 dp2 dp3 dp4 dp5 dn0 dn1 dn2 dn3 dn4 dn5
 + dpb0 dpb1 dpb2 dpb3 dpb4 dpb5 dnb0 dnb1 dnb2 dnb3 dnb4 dnb5
 + cal_hi cal_hi_b cal_lo cal_lo_b d0_hi_b d0_lo d1_hi_b d1_lo phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db
++ phi1du phi1dub phi1dh phi1dhb
 + vrefp vrefn vcm vcmi vcmo_res ib resp resn vdda vss
 
 * bias from the 10 uA sunk out of ib
@@ -128,62 +129,87 @@ xsample_x2_n bx2_n phi1d x2n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0
 xshort_x2 bx2_p phi2d bx2_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * dac units
+* u is sampled on phi1du and held at vcm on phi1dh while the calibration runs
 xcu_p0 sump bu_p0 sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62
 xcu_n0 sumn bu_n0 sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62
-xsample_u_p0_n bu_p0 phi1d up vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsample_u_p0_p bu_p0 phi1db up vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsample_u_n0_n bu_n0 phi1d un vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsample_u_n0_p bu_n0 phi1db un vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsample_u_p0_n bu_p0 phi1du up vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsample_u_p0_p bu_p0 phi1dub up vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_u_p0_n bu_p0 phi1dh vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xhold_u_p0_p bu_p0 phi1dhb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsample_u_n0_n bu_n0 phi1du un vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsample_u_n0_p bu_n0 phi1dub un vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_u_n0_n bu_n0 phi1dh vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xhold_u_n0_p bu_n0 phi1dhb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xdac_hi_p0 bu_p0 dpb0 vrefp vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdac_lo_p0 bu_p0 dn0 vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdac_hi_n0 bu_n0 dnb0 vrefp vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdac_lo_n0 bu_n0 dp0 vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcu_p1 sump bu_p1 sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62
 xcu_n1 sumn bu_n1 sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62
-xsample_u_p1_n bu_p1 phi1d up vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsample_u_p1_p bu_p1 phi1db up vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsample_u_n1_n bu_n1 phi1d un vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsample_u_n1_p bu_n1 phi1db un vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsample_u_p1_n bu_p1 phi1du up vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsample_u_p1_p bu_p1 phi1dub up vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_u_p1_n bu_p1 phi1dh vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xhold_u_p1_p bu_p1 phi1dhb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsample_u_n1_n bu_n1 phi1du un vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsample_u_n1_p bu_n1 phi1dub un vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_u_n1_n bu_n1 phi1dh vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xhold_u_n1_p bu_n1 phi1dhb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xdac_hi_p1 bu_p1 dpb1 vrefp vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdac_lo_p1 bu_p1 dn1 vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdac_hi_n1 bu_n1 dnb1 vrefp vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdac_lo_n1 bu_n1 dp1 vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcu_p2 sump bu_p2 sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62
 xcu_n2 sumn bu_n2 sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62
-xsample_u_p2_n bu_p2 phi1d up vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsample_u_p2_p bu_p2 phi1db up vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsample_u_n2_n bu_n2 phi1d un vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsample_u_n2_p bu_n2 phi1db un vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsample_u_p2_n bu_p2 phi1du up vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsample_u_p2_p bu_p2 phi1dub up vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_u_p2_n bu_p2 phi1dh vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xhold_u_p2_p bu_p2 phi1dhb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsample_u_n2_n bu_n2 phi1du un vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsample_u_n2_p bu_n2 phi1dub un vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_u_n2_n bu_n2 phi1dh vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xhold_u_n2_p bu_n2 phi1dhb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xdac_hi_p2 bu_p2 dpb2 vrefp vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdac_lo_p2 bu_p2 dn2 vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdac_hi_n2 bu_n2 dnb2 vrefp vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdac_lo_n2 bu_n2 dp2 vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcu_p3 sump bu_p3 sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62
 xcu_n3 sumn bu_n3 sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62
-xsample_u_p3_n bu_p3 phi1d up vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsample_u_p3_p bu_p3 phi1db up vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsample_u_n3_n bu_n3 phi1d un vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsample_u_n3_p bu_n3 phi1db un vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsample_u_p3_n bu_p3 phi1du up vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsample_u_p3_p bu_p3 phi1dub up vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_u_p3_n bu_p3 phi1dh vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xhold_u_p3_p bu_p3 phi1dhb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsample_u_n3_n bu_n3 phi1du un vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsample_u_n3_p bu_n3 phi1dub un vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_u_n3_n bu_n3 phi1dh vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xhold_u_n3_p bu_n3 phi1dhb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xdac_hi_p3 bu_p3 dpb3 vrefp vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdac_lo_p3 bu_p3 dn3 vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdac_hi_n3 bu_n3 dnb3 vrefp vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdac_lo_n3 bu_n3 dp3 vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcu_p4 sump bu_p4 sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62
 xcu_n4 sumn bu_n4 sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62
-xsample_u_p4_n bu_p4 phi1d up vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsample_u_p4_p bu_p4 phi1db up vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsample_u_n4_n bu_n4 phi1d un vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsample_u_n4_p bu_n4 phi1db un vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsample_u_p4_n bu_p4 phi1du up vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsample_u_p4_p bu_p4 phi1dub up vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_u_p4_n bu_p4 phi1dh vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xhold_u_p4_p bu_p4 phi1dhb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsample_u_n4_n bu_n4 phi1du un vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsample_u_n4_p bu_n4 phi1dub un vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_u_n4_n bu_n4 phi1dh vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xhold_u_n4_p bu_n4 phi1dhb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xdac_hi_p4 bu_p4 dpb4 vrefp vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdac_lo_p4 bu_p4 dn4 vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdac_hi_n4 bu_n4 dnb4 vrefp vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdac_lo_n4 bu_n4 dp4 vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcu_p5 sump bu_p5 sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62
 xcu_n5 sumn bu_n5 sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62
-xsample_u_p5_n bu_p5 phi1d up vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsample_u_p5_p bu_p5 phi1db up vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsample_u_n5_n bu_n5 phi1d un vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsample_u_n5_p bu_n5 phi1db un vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsample_u_p5_n bu_p5 phi1du up vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsample_u_p5_p bu_p5 phi1dub up vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_u_p5_n bu_p5 phi1dh vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xhold_u_p5_p bu_p5 phi1dhb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsample_u_n5_n bu_n5 phi1du un vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsample_u_n5_p bu_n5 phi1dub un vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_u_n5_n bu_n5 phi1dh vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xhold_u_n5_p bu_n5 phi1dhb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xdac_hi_p5 bu_p5 dpb5 vrefp vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdac_lo_p5 bu_p5 dn5 vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdac_hi_n5 bu_n5 dnb5 vrefp vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,16 +1,16 @@
-.subckt subadc up un x1p x1n x2p x2n t1 t3 t5 t7 t9 t11 vcm phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db strobe1 dp0 dp1 dp2 dp3 dp4 dp5 dn0 dn1 dn2 dn3 dn4 dn5 vdda vddd vss
+.subckt subadc up un x1p x1n x2p x2n t1 t3 t5 t7 t9 t11 vcm phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db phi1du phi1dub phi1dh phi1dhb strobe1 dp0 dp1 dp2 dp3 dp4 dp5 dn0 dn1 dn2 dn3 dn4 dn5 vdda vddd vss
 
 * thresholds -0.667, -0.400, -0.133, +0.133, +0.400, +0.667 V
 * the p plate of u takes the tap above vcm for a positive threshold, the n plate the mirror tap
-xs0 up un x1p x1n x2p x2n t1 t11 vcm phi1 phi1b phi1d phi1db phi2 phi2b strobe1 dp0 dn0 vdda vddd vss subadc_slice
-xs1 up un x1p x1n x2p x2n t3 t9 vcm phi1 phi1b phi1d phi1db phi2 phi2b strobe1 dp1 dn1 vdda vddd vss subadc_slice
-xs2 up un x1p x1n x2p x2n t5 t7 vcm phi1 phi1b phi1d phi1db phi2 phi2b strobe1 dp2 dn2 vdda vddd vss subadc_slice
-xs3 up un x1p x1n x2p x2n t7 t5 vcm phi1 phi1b phi1d phi1db phi2 phi2b strobe1 dp3 dn3 vdda vddd vss subadc_slice
-xs4 up un x1p x1n x2p x2n t9 t3 vcm phi1 phi1b phi1d phi1db phi2 phi2b strobe1 dp4 dn4 vdda vddd vss subadc_slice
-xs5 up un x1p x1n x2p x2n t11 t1 vcm phi1 phi1b phi1d phi1db phi2 phi2b strobe1 dp5 dn5 vdda vddd vss subadc_slice
+xs0 up un x1p x1n x2p x2n t1 t11 vcm phi1 phi1b phi1d phi1db phi2 phi2b phi1du phi1dub phi1dh phi1dhb strobe1 dp0 dn0 vdda vddd vss subadc_slice
+xs1 up un x1p x1n x2p x2n t3 t9 vcm phi1 phi1b phi1d phi1db phi2 phi2b phi1du phi1dub phi1dh phi1dhb strobe1 dp1 dn1 vdda vddd vss subadc_slice
+xs2 up un x1p x1n x2p x2n t5 t7 vcm phi1 phi1b phi1d phi1db phi2 phi2b phi1du phi1dub phi1dh phi1dhb strobe1 dp2 dn2 vdda vddd vss subadc_slice
+xs3 up un x1p x1n x2p x2n t7 t5 vcm phi1 phi1b phi1d phi1db phi2 phi2b phi1du phi1dub phi1dh phi1dhb strobe1 dp3 dn3 vdda vddd vss subadc_slice
+xs4 up un x1p x1n x2p x2n t9 t3 vcm phi1 phi1b phi1d phi1db phi2 phi2b phi1du phi1dub phi1dh phi1dhb strobe1 dp4 dn4 vdda vddd vss subadc_slice
+xs5 up un x1p x1n x2p x2n t11 t1 vcm phi1 phi1b phi1d phi1db phi2 phi2b phi1du phi1dub phi1dh phi1dhb strobe1 dp5 dn5 vdda vddd vss subadc_slice
 .ends subadc
 
-.subckt subadc_slice up un x1p x1n x2p x2n tapp tapn vcm phi1 phi1b phi1d phi1db phi2 phi2b strobe dp dn vdda vddd vss
+.subckt subadc_slice up un x1p x1n x2p x2n tapp tapn vcm phi1 phi1b phi1d phi1db phi2 phi2b phi1du phi1dub phi1dh phi1dhb strobe dp dn vdda vddd vss
 
 * adder capacitors 20, 40 and 20 fF weigh u + 2 x1 + x2
 xcup bup ap sky130_fd_pr__cap_mim_m3_1 w=3 l=3
@@ -20,9 +20,11 @@ xc1n b1n an sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 xc2p b2p ap sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xc2n b2n an sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
-* phi1 sampling
-xtup up bup phi1d phi1db vdda vss subadc_tg
-xtun un bun phi1d phi1db vdda vss subadc_tg
+* phi1 sampling, with u held at vcm while the calibration runs
+xtup up bup phi1du phi1dub vdda vss subadc_tg
+xtun un bun phi1du phi1dub vdda vss subadc_tg
+xthp bup vcm phi1dh phi1dhb vdda vss subadc_tg
+xthn bun vcm phi1dh phi1dhb vdda vss subadc_tg
 xm1 x1p phi1d b1p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm2 x1n phi1d b1n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm3 x2p phi1d b2p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -369,7 +369,7 @@ rdn3 decision dn3 100
 rdn4 decision dn4 100
 rdn5 decision dn5 100
 xint1 up un dp0 dp1 dp2 dp3 dp4 dp5 dn0 dn1 dn2 dn3 dn4 dn5 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db
-+ vrefp vrefn vcmi vcmo_int ib_int1 0 x1p x1n vdda 0 integrator1
++ vrefp vrefn vcmi vcmo_int ib_int1 0 0 0 0 phi1db 0 vdda vcm x1p x1n vdda 0 integrator1
 
 * next stages on x1, sampling in phi1
 cw1 x1p 0 60f
@@ -439,7 +439,7 @@ xdrive dp0 dp1 dp2 dp3 dp4 dp5 dn0 dn1 dn2 dn3 dn4 dn5 cal_en cal_up dither0 dit
 xdut up un x1p x1n x2p x2n dp0 dp1 dp2 dp3 dp4 dp5 dn0 dn1 dn2 dn3 dn4 dn5
 + dpb0 dpb1 dpb2 dpb3 dpb4 dpb5 dnb0 dnb1 dnb2 dnb3 dnb4 dnb5
 + cal_hi cal_hi_b cal_lo cal_lo_b d0_hi_b d0_lo d1_hi_b d1_lo phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db
-+ vrefp vrefn vcm vcmi vcmo_res ib resp resn vdda 0 residue_amp
++ phi1d phi1db 0 vdda vrefp vrefn vcm vcmi vcmo_res ib resp resn vdda 0 residue_amp
 
 * supplies and references
 vdda vdda 0 {vdd}

@@ -9,7 +9,7 @@ from weyhybrid import decisions
 from weyhybrid.codes import run_rtl, word
 
 ROOT = Path(__file__).resolve().parents[2]
-UPPER_LEVELS = ["cal_sync", "integrator1", "integrator2", "subadc", "flash", "weyhybrid"]
+UPPER_LEVELS = ["cal_sync", "input_hold", "integrator1", "integrator2", "subadc", "flash", "weyhybrid"]
 PERIOD = 50e-9
 CLOCK_START = 200e-9
 D1_NODES = [f"d1_{k}" for k in range(6)]
@@ -20,6 +20,10 @@ vcal cal_en 0 0
 vup cal_up 0 0
 vd0 dither0 0 0
 vd1 dither1 0 0"""
+HOLD_OFF = """* input hold and integrator1's dither off
+vhold cal_hold 0 0
+vfd0 fine_dither0 0 0
+vfd1 fine_dither1 0 0"""
 RESET_OFF = """* overload reset held off
 vrst int_reset 0 0"""
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|singular matrix", re.I)
@@ -32,11 +36,12 @@ def setting(name, default=None):
     return value
 
 
-def deck(title, vdd, vddd, inputs, samples, measures=(), controls=CALIBRATION_OFF, reset=RESET_OFF, saved_extra=()):
+def deck(title, vdd, vddd, inputs, samples, measures=(), controls=CALIBRATION_OFF, reset=RESET_OFF, saved_extra=(), hold=HOLD_OFF):
     """The whole converter from a supply ramp, with inputs as the lines of vvinp and vvinn.
 
-    controls holds the lines that drive cal_en, cal_up, dither0 and dither1, and reset those that drive
-    int_reset; saved_extra names further vectors to keep in waves.txt.
+    controls holds the lines that drive cal_en, cal_up, dither0 and dither1, reset those that drive
+    int_reset and hold those that drive cal_hold, fine_dither0 and fine_dither1; saved_extra names further
+    vectors to keep in waves.txt.
     """
     levels = "\n".join(f'.include "{ROOT / "spice" / name}.spice"' for name in UPPER_LEVELS)
     saved = " ".join([f"v({node})" for node in D1_NODES + D2_NODES + ANALOG_NODES] + list(saved_extra))
@@ -70,7 +75,9 @@ rclk clk_source clk 50
 
 {reset}
 
-xdut vinp vinn vrefp vrefn vcm ibias clk cal_en cal_up dither0 dither1 int_reset {" ".join(D1_NODES)} {" ".join(D2_NODES)} vdda vddd 0 weyhybrid
+{hold}
+
+xdut vinp vinn vrefp vrefn vcm ibias clk cal_en cal_up dither0 dither1 int_reset cal_hold fine_dither0 fine_dither1 {" ".join(D1_NODES)} {" ".join(D2_NODES)} vdda vddd 0 weyhybrid
 
 * each held decision drives the logic's input pin
 {chr(10).join(f"cload{node} {node} 0 5f" for node in D1_NODES + D2_NODES)}
