@@ -35,12 +35,15 @@ def main():
     integrator = (Path(__file__).resolve().parents[1] / "spice" / "integrator1.spice").read_text()
     unit_value, unit_device, _, unit_limit, unit_time = stress.worst(record, integrator, deck, "integrator1_unit")[0]
     print(f"worst sampling-unit device {unit_device} {unit_limit} {unit_value:.4f} V at {unit_time * 1e9:.2f} ns")
+    hold_value, hold_device, _, hold_limit, hold_time = stress.worst(record, integrator, deck, "integrator1_hold")[0]
+    print(f"worst hold device {hold_device} {hold_limit} {hold_value:.4f} V at {hold_time * 1e9:.2f} ns")
 
     print(f"worst device {device} {limit} at {time * 1e9:.2f} ns")
     print(f"worst forward bias in {forward_device} at {forward_time * 1e9:.2f} ns")
     print(f"switch_worst_terminal_v = {value:.4f}")
     print(f"unit_worst_terminal_v = {unit_value:.4f}")
-    print(f"worst_terminal_v = {max(value, unit_value):.4f}")
+    print(f"hold_worst_terminal_v = {hold_value:.4f}")
+    print(f"worst_terminal_v = {max(value, unit_value, hold_value):.4f}")
     print(f"worst_device_index = {index}")
     print(f"worst_forward_bias_v = {forward:.4f}")
     print(f"main_gate_bulk_on_v = {gate_bulk:.4f}")

@@ -35,6 +35,10 @@ xu5 bp bn sp sn phi2 0 phi1d phi1db vrefp vrefn vdda 0 integrator1_unit
 cw7 bp 0 30f
 cw8 bn 0 30f
 
+* the calibration's hold switches on the same nodes, off as in conversion
+vcm vcm 0 0.9
+xhold bp bn 0 vdda vcm vdda 0 integrator1_hold
+
 * top plates to vcmi in phi1, to the held summing nodes in phi2
 xm1 sp phi1 vcmi 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2 sn phi1 vcmi 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -49,7 +53,7 @@ tran 0.05n 1092n 0 0.05n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata bootstrap_nodes.txt up un bp bn phi1d phi1db phi2 sp sn vrefp vrefn xu0.platep xu0.platen xu0.dpb xu0.dnb xu1.platep xu1.platen xu1.dpb xu1.dnb xu2.platep xu2.platen xu2.dpb xu2.dnb xu3.platep xu3.platen xu3.dpb xu3.dnb xu4.platep xu4.platen xu4.dpb xu4.dnb xu5.platep xu5.platen xu5.dpb xu5.dnb vdda xbp.top xbp.bottom xbp.gate xbp.lift xbp.hold xbp.late xbp.discharge xbp.phif xbn.top xbn.bottom xbn.gate xbn.lift xbn.hold xbn.late xbn.discharge xbn.phif
+wrdata bootstrap_nodes.txt up un bp bn vcm phi1d phi1db phi2 sp sn vrefp vrefn xu0.platep xu0.platen xu0.dpb xu0.dnb xu1.platep xu1.platen xu1.dpb xu1.dnb xu2.platep xu2.platen xu2.dpb xu2.dnb xu3.platep xu3.platen xu3.dpb xu3.dnb xu4.platep xu4.platen xu4.dpb xu4.dnb xu5.platep xu5.platen xu5.dpb xu5.dnb vdda xbp.top xbp.bottom xbp.gate xbp.lift xbp.hold xbp.late xbp.discharge xbp.phif xbn.top xbn.bottom xbn.gate xbn.lift xbn.hold xbn.late xbn.discharge xbn.phif
 
 * plates against the input at the end of every phi1 (clk falls at 27 ns and every 50 ns after)
 * cycles 13 to 21 hold each side inside 0.5 to 1.3 V, the earlier ones take it out to 0.1 and 1.7 V

@@ -6,11 +6,7 @@ xbp up bp phi1dub vdda vss bootstrap_switch
 xbn un bn phi1dub vdda vss bootstrap_switch
 
 * input held at vcm, beside the signal path rather than in it
-* about 400 ohm against the 1.5 pF of six plates, so the held plates settle well inside phi1
-xhp1 bp phi1dh vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhp2 bp phi1dhb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xhn1 bn phi1dh vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhn2 bn phi1dhb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhold bp bn phi1dh phi1dhb vcm vdda vss integrator1_hold
 
 * six 250 fF dac units per side make up cs1
 xu0 bp bn sp sn dp0 dn0 phi1d phi1db vrefp vrefn vdda vss integrator1_unit
@@ -135,3 +131,11 @@ xmnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26
 xmpa y a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmpb y b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends integrator1_nand2
+
+.subckt integrator1_hold bp bn phi1dh phi1dhb vcm vdda vss
+* about 400 ohm against the 1.5 pF of six plates, so the held plates settle well inside phi1
+xhp1 bp phi1dh vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhp2 bp phi1dhb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhn1 bn phi1dh vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhn2 bn phi1dhb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends integrator1_hold
