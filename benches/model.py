@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Real-number model under the logic, with parameters from this corner's block runs: calibration, a tone, and overload."""
+"""Real-number model under the logic, with parameters from this corner's block runs: calibration on a tone and on other inputs, a tone, overload and wake-up."""
 
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -43,6 +44,16 @@ def main():
         overload[steps] = model.overload_figures(overload_codes, levels, returns)
     sequence = overload[model.OVERLOAD_SEQUENCE]
 
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    any_input = {name: model.run(folder, values, options, "calibration", image=image)[0] for name, options in model.calibration_inputs()}
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    calibration_cpu = after.ru_utime + after.ru_stime - used.ru_utime - used.ru_stime
+
+    wake = {}
+    for level in model.WAKE_LEVELS:
+        _, wake_codes = model.run(folder, values, model.wake_options(level), "wake", image=image)
+        wake[level] = model.wake_error_pct(wake_codes, model.WAKE_PD_AT + model.WAKE_PD_SAMPLES)
+
     g = printed["g_q16"] / 65536
     for name, value in measured.items():
         print(f"{name} = {value:.6g}")
@@ -50,6 +61,15 @@ def main():
     print(f"g = {g:.5f}")
     print(f"g_error_pct = {abs(g - values['residue_gain']) / values['residue_gain'] * 100:.4f}")
     print(f"cal_fail = {printed['cal_fail']}")
+    any_g = [figures["g_q16"] / 65536 for figures in any_input.values()]
+    print(f"g_error_any_input_pct = {model.gain_error_pct(any_g, values['residue_gain']):.4f}")
+    print(f"cal_fail_any_input = {printed['cal_fail'] + sum(figures['cal_fail'] for figures in any_input.values())}")
+    for (name, figures), g_any in zip(any_input.items(), any_g):
+        print(f"# calibration on {name}: G {g_any:.5f}, error {model.gain_error_pct(g_any, values['residue_gain']):.4f}%, cal_fail {figures['cal_fail']}")
+    print(f"# {len(any_input)} calibrations on other inputs: {calibration_cpu:.1f} s of CPU")
+    print(f"wake_error_pct = {max(wake.values()):.4f}")
+    for level, error in wake.items():
+        print(f"# wake-up at {level:+g} of full scale: 32-code mean {error:.4f}% of full scale from its settled value")
     print(f"dac_unit_sigma_pct = {values['dac_unit_sigma'] * 100:.4f}")
     print(f"ovr_tone_samples = {loud['ovr_samples']}")
     print(f"ovr_dc_samples = {dc_ovr}")

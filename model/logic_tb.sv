@@ -1,9 +1,10 @@
 `timescale 1ns / 1ps
 
 // Self-checking testbench of the logic around the model. +case= picks one of
-// gain (with +ga=), ideal, dc (with +vin_fs=), range (with +vin_fs=), overload (with +from=, +to=
-// and +codes=), reset_mid, exit and reset. Every check that fails prints a line starting with FAIL,
-// and the run ends by printing failures and unknown_outputs.
+// gain (with +ga= and, for a tone other than -6 dBFS, +amplitude=), ideal, dc (with +vin_fs= and
+// +ga=), outside (with +ga=), range (with +vin_fs=), overload (with +from=, +to= and +codes=),
+// reset_mid, exit and reset. Every check that fails prints a line starting with FAIL, and the run
+// ends by printing failures and unknown_outputs.
 module logic_tb;
 
     localparam real PI = 3.14159265358979;
@@ -25,8 +26,8 @@ module logic_tb;
     logic        cal_start = 1'b0;
     logic [5:0]  d1;
     logic [6:0]  d2;
-    logic        cal_en, cal_up;
-    logic [1:0]  dither;
+    logic        cal_en, cal_up, cal_hold;
+    logic [1:0]  dither, fine_dither;
     logic        int_reset, ovr;
     logic signed [15:0] y;
     logic        y_valid;
@@ -34,7 +35,8 @@ module logic_tb;
     logic        cal_done, cal_fail;
     real         vin = 0.0;
     real         vin_fs = 0.0;
-    real         from_fs, to_fs;
+    real         amplitude = 0.4;
+    real         from_fs, to_fs, dc_gain;
     bit          dc_input = 1'b0;
     bit          overload_input = 1'b0;
     int          overload_sample = 0;
@@ -43,14 +45,15 @@ module logic_tb;
     int          unknown_outputs = 0;
     string       test_case, codes_path;
 
-    weyhybrid_model model_0 (.clk, .vin, .cal_en, .cal_up, .dither, .int_reset, .d1, .d2);
+    weyhybrid_model model_0 (.clk, .vin, .cal_en, .cal_up, .dither, .int_reset, .pd(1'b0), .cal_hold, .fine_dither, .d1, .d2);
 
     weyhybrid_logic dut (
-        .clk, .rst_n, .cal_start, .d1, .d2, .cal_en, .cal_up, .dither, .int_reset,
+        .clk, .rst_n, .cal_start, .d1, .d2, .cal_en, .cal_up, .dither, .cal_hold, .fine_dither, .int_reset,
         .y, .y_valid, .ovr, .g, .cal_done, .cal_fail
     );
 
-    // a second converter that is never calibrated, for the exit case
+    // a second converter that is never calibrated, for the exit case; it takes the hold and INT1's
+    // dither of the first, so only the forced step and the residue dither tell the two apart
     logic [5:0]         d1_reference;
     logic [6:0]         d2_reference;
     logic signed [15:0] y_reference;
@@ -60,11 +63,15 @@ module logic_tb;
             logic       reset_reference;
             logic [1:0] unused_dither;
             logic [17:0] unused_g;
+            logic       unused_hold;
+            logic [1:0] unused_fine;
             weyhybrid_model model_1 (.clk, .vin, .cal_en(1'b0), .cal_up(1'b0), .dither(2'b00),
-                                     .int_reset(reset_reference), .d1(d1_reference), .d2(d2_reference));
+                                     .int_reset(reset_reference), .pd(1'b0), .cal_hold, .fine_dither,
+                                     .d1(d1_reference), .d2(d2_reference));
             weyhybrid_logic logic_1 (
                 .clk, .rst_n, .cal_start(1'b0), .d1(d1_reference), .d2(d2_reference),
-                .cal_en(unused_en), .cal_up(unused_up), .dither(unused_dither), .int_reset(reset_reference),
+                .cal_en(unused_en), .cal_up(unused_up), .dither(unused_dither), .cal_hold(unused_hold),
+                .fine_dither(unused_fine), .int_reset(reset_reference),
                 .y(y_reference), .y_valid(unused_valid), .ovr(unused_ovr), .g(unused_g),
                 .cal_done(unused_done), .cal_fail(unused_fail)
             );
@@ -77,7 +84,7 @@ module logic_tb;
     always @(negedge clk) begin
         cycle++;
         if (overload_input) vin = 0.8 * overload_level(overload_sample);
-        else vin = dc_input ? 0.8 * vin_fs : 0.4 * $sin(2.0 * PI * TONE_BINS * cycle / RECORD);
+        else vin = dc_input ? 0.8 * vin_fs : amplitude * $sin(2.0 * PI * TONE_BINS * cycle / RECORD);
     end
 
     function automatic real overload_level(input int sample);
@@ -124,17 +131,20 @@ module logic_tb;
     task automatic check_gain(input real ga);
         real g_error;
         g_error = (g / 65536.0 - ga) / ga * 100.0;
-        $display("g = %.5f ga = %.5f g_error_pct = %.4f block sums %0d to %0d", g / 65536.0, ga, g_error,
-                 dut.calibration_0.block_low, dut.calibration_0.block_high);
-        check(!cal_fail, "cal_fail raised on a busy input");
+        $display("g = %.5f ga = %.5f g_error_pct = %.4f cal_fail = %0d", g / 65536.0, ga, g_error, cal_fail);
+        check(!cal_fail, "cal_fail raised with the residue gain inside its range");
         check(g_error < 1.0 && g_error > -1.0, "G is more than 1% from the residue gain");
     endtask
 
-    // offsets at the plan's budgets: sub-ADC 67 mV and flash 5.5 mV at three sigma and one sigma
-    task automatic budget_offsets(input real ga);
-        model_0.gain_residue = ga;
-        model_0.subadc_sigma = 0.067 / 3.0;
-        model_0.flash_sigma  = 0.0055;
+    // offsets at the plan's budgets: sub-ADC 67 mV and flash 5.5 mV at three sigma and one sigma.
+    // A calibration also gets INT1's in-band noise estimate at tt, the lowest of the corners. Without
+    // noise the held loop keeps every residue on a lattice of delta1/16 and G misses by up to 3%,
+    // so the least noise is the hardest case for the calibration.
+    task automatic budget_offsets(input real ga, input bit noisy = 1'b0);
+        model_0.gain_residue    = ga;
+        model_0.subadc_sigma    = 0.067 / 3.0;
+        model_0.flash_sigma     = 0.0055;
+        model_0.noise_inband_v2 = noisy ? 1.75e-9 : 0.0;
         model_0.draw();
     endtask
 
@@ -155,15 +165,18 @@ module logic_tb;
             $finish(1);
         end
 
+        void'($value$plusargs("amplitude=%f", amplitude));
+
         // a DC input is there from power-up, so the loop starts from rest
         if (test_case == "dc") begin
-            if (!$value$plusargs("vin_fs=%f", vin_fs)) begin
-                $display("ERROR: the dc case needs +vin_fs=");
+            if (!$value$plusargs("vin_fs=%f", vin_fs) || !$value$plusargs("ga=%f", dc_gain)) begin
+                $display("ERROR: the dc case needs +vin_fs= and +ga=");
                 $finish(1);
             end
             dc_input = 1'b1;
             vin = 0.8 * vin_fs;
-            budget_offsets(1.97);
+            budget_offsets(dc_gain, 1'b1);
+            tt_limits();
         end
 
         if (test_case == "range") begin
@@ -205,7 +218,7 @@ module logic_tb;
                 $display("ERROR: the gain case needs +ga=");
                 $finish(1);
             end
-            if (test_case == "gain") budget_offsets(ga);
+            if (test_case == "gain") budget_offsets(ga, 1'b1);
             start_calibration();
             wait_done();
             check_gain(ga);
@@ -220,14 +233,24 @@ module logic_tb;
             repeat (1000) @(posedge clk);
             start_calibration();
             wait_done();
-            $display("g = %.5f cal_fail = %0d flash codes %b and %b, block sums %0d to %0d", g / 65536.0, cal_fail,
-                     dut.calibration_0.codes_down, dut.calibration_0.codes_up,
-                     dut.calibration_0.block_low, dut.calibration_0.block_high);
-            check(cal_fail, "a DC input did not raise cal_fail");
+            check_gain(dc_gain);
+
+        // a stage gain outside 1.8 to 2.2 fails the calibration and leaves G at 2
+        end else if (test_case == "outside") begin
+            real ga;
+            if (!$value$plusargs("ga=%f", ga)) begin
+                $display("ERROR: the outside case needs +ga=");
+                $finish(1);
+            end
+            budget_offsets(ga, 1'b1);
+            start_calibration();
+            wait_done();
+            $display("g = %.5f ga = %.5f cal_fail = %0d", g / 65536.0, ga, cal_fail);
+            check(cal_fail, "a residue gain outside 1.8 to 2.2 did not raise cal_fail");
             check(g == 18'd131072, "a failed calibration moved G from 2");
 
         end else if (test_case == "reset_mid") begin
-            budget_offsets(2.1);
+            budget_offsets(2.1, 1'b1);
             start_calibration();
             repeat (50000) @(posedge clk);
             #5 rst_n = 1'b0;

@@ -3,20 +3,25 @@
 // The model under the logic. Options: +params=FILE +codes=FILE, +vin_fs=X for a DC input or
 // +tone_bins=K +record=N for a sine of amplitude +amplitude=V (default 0.4 V, -6 dBFS) with K
 // cycles in N samples, or +input=FILE for one input a sample (0 after its end), +calibrate to run a
-// calibration first, +settling=M and +samples=N for the codes that are written. y at the clock k
-// after release belongs to sample k - 3. ovr_samples counts the written codes with ovr high.
+// calibration first (+lead=K clocks after the release), +settling=M and +samples=N for the codes
+// that are written. y at the clock k after release belongs to sample k - 3. ovr_samples counts
+// the written codes with ovr high.
+// +pd_at=P +pd_samples=L hold the model in power-down for the samples of written codes P to
+// P + L - 1, and y is then written whether or not y_valid is high.
 module model_tb;
 
     localparam real PI = 3.14159265358979;
     localparam int  CALIBRATION_LIMIT = 140000;
+    localparam int  PIPELINE = 3;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b1;
     logic        cal_start = 1'b0;
     logic [5:0]  d1;
     logic [6:0]  d2;
-    logic        cal_en, cal_up;
-    logic [1:0]  dither;
+    logic        cal_en, cal_up, cal_hold;
+    logic [1:0]  dither, fine_dither;
+    logic        pd = 1'b0;
     logic        int_reset, ovr;
     logic signed [15:0] y;
     logic        y_valid;
@@ -25,7 +30,8 @@ module model_tb;
     real         vin = 0.0;
 
     real    vin_fs, amplitude;
-    int     tone_bins, record, settling, samples, codes, waited;
+    int     tone_bins, record, settling, samples, codes, waited, lead, pd_at, pd_samples, written;
+    bit     pd_pulse;
     int     ovr_samples = 0;
     longint cycle = 0;
     string  codes_path, input_path;
@@ -33,10 +39,10 @@ module model_tb;
     real    listed[$];
     int     listed_next = 0;
 
-    weyhybrid_model model_0 (.clk, .vin, .cal_en, .cal_up, .dither, .int_reset, .d1, .d2);
+    weyhybrid_model model_0 (.clk, .vin, .cal_en, .cal_up, .dither, .int_reset, .pd, .cal_hold, .fine_dither, .d1, .d2);
 
     weyhybrid_logic logic_0 (
-        .clk, .rst_n, .cal_start, .d1, .d2, .cal_en, .cal_up, .dither, .int_reset,
+        .clk, .rst_n, .cal_start, .d1, .d2, .cal_en, .cal_up, .dither, .cal_hold, .fine_dither, .int_reset,
         .y, .y_valid, .ovr, .g, .cal_done, .cal_fail
     );
 
@@ -85,6 +91,11 @@ module model_tb;
         if (!$value$plusargs("amplitude=%f", amplitude)) amplitude = 0.4;
         if (!$value$plusargs("settling=%d", settling)) settling = 16;
         if (!$value$plusargs("samples=%d", samples)) samples = 32;
+        pd_pulse = $value$plusargs("pd_at=%d", pd_at);
+        if (pd_pulse && !($value$plusargs("pd_samples=%d", pd_samples) && pd_at >= PIPELINE + 1 && pd_samples > 0)) begin
+            $display("ERROR: +pd_at= needs +pd_samples=, at least 1, and a first code after %0d", PIPELINE);
+            $finish(1);
+        end
         codes = $fopen(codes_path, "w");
 
         #10 rst_n = 1'b0;
@@ -95,6 +106,7 @@ module model_tb;
         repeat (2) @(posedge clk);
 
         if ($test$plusargs("calibrate")) begin
+            if ($value$plusargs("lead=%d", lead)) repeat (lead) @(posedge clk);
             @(posedge clk) #5 cal_start = 1'b1;
             @(posedge clk) #5 cal_start = 1'b0;
             waited = 0;
@@ -112,14 +124,16 @@ module model_tb;
         $display("cal_fail = %0d", cal_fail);
 
         repeat (settling) @(posedge clk);
-        repeat (samples) begin
+        for (written = 0; written < samples; written++) begin
             @(posedge clk) #1;
-            if (!y_valid || $isunknown(y) || $isunknown(ovr)) begin
+            if ((!y_valid && !(pd_pulse && written >= pd_at)) || $isunknown(y) || $isunknown(ovr)) begin
                 $display("ERROR: no valid code at clock %0d", cycle);
                 $finish(1);
             end
             $fdisplay(codes, "%0d", y);
             ovr_samples += int'(ovr);
+            // the sample taken at the next rise appears as code written + 1 + PIPELINE
+            #10 pd = pd_pulse && written + 1 + PIPELINE >= pd_at && written + 1 + PIPELINE < pd_at + pd_samples;
         end
         $fclose(codes);
         $display("ovr_samples = %0d", ovr_samples);

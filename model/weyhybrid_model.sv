@@ -14,6 +14,9 @@
 // calibration unit's step over the one that Ga implies, and d0, d1 the dither units' steps at the residue.
 // r, X1 and X2 stop at the output limits of their amplifiers. With int_reset taken high, X1 and
 // X2 are zero for the sample and stay zero after it, since its integrating phase is held too.
+// With cal_hold taken high the input is vcm (U = 0 but for the noise) and INT1 alone integrates
+// U + f, f = +-delta1/8 +-delta1/16 from fine_dither. With pd taken high nothing is sampled,
+// the decisions hold their last values and X1 and X2 are zero, so the loop restarts from rest.
 // d1 appears 6 ns after the following fall of clk and d2 6 ns after the next rise, as the
 // circuit's decision latches hold them.
 module weyhybrid_model (
@@ -23,6 +26,9 @@ module weyhybrid_model (
     input  logic       cal_up,
     input  logic [1:0] dither,
     input  logic       int_reset,
+    input  logic       pd,
+    input  logic       cal_hold,
+    input  logic [1:0] fine_dither,
     output logic [5:0] d1,
     output logic [6:0] d2
 );
@@ -30,6 +36,9 @@ module weyhybrid_model (
     localparam real DELTA1 = 0.8 / 3.0;
     localparam real LSB2   = DELTA1 / 2.0;
     localparam real OSR    = 16.0;
+    // INT1's calibration dither units, nominal until a circuit draws them
+    localparam real FINE_DITHER1 = DELTA1 / 8.0;
+    localparam real FINE_DITHER0 = DELTA1 / 16.0;
 
     // parameters from block runs, read from the file given by +params
     real gain_residue      = 2.0;
@@ -153,7 +162,7 @@ module weyhybrid_model (
     end
 
     always @(posedge clk) begin : sample
-        real u, w, residue, dac1, step, dither_volts;
+        real u, w, residue, dac1, step, dither_volts, fine_volts;
         int fired;
         logic held;
         logic [5:0] sub_bits;
@@ -161,12 +170,18 @@ module weyhybrid_model (
 
         // phi1 opens the control latches about 1 ns after the rise, after the logic has moved them
         #1;
+        if (pd) begin
+            x1 = 0.0;
+            x2 = 0.0;
+            disable sample;
+        end
         held = int_reset;
         if (held) begin
             x1 = 0.0;
             x2 = 0.0;
         end
-        u = vin + noise_sigma * normal();
+        u = (cal_hold ? 0.0 : vin) + noise_sigma * normal();
+        fine_volts = !cal_hold ? 0.0 : (fine_dither[1] ? 1.0 : -1.0) * FINE_DITHER1 + (fine_dither[0] ? 1.0 : -1.0) * FINE_DITHER0;
         w = u + 2.0 * x1 + x2;
 
         fired = 0;
@@ -193,7 +208,7 @@ module weyhybrid_model (
 
         if (!held) begin
             x2 = limited((1.0 - 1.0 / ota2_gain) * x2 + step_gain2 * x1, x2_low, x2_high);
-            x1 = limited((1.0 - 1.0 / ota1_gain) * x1 + step_gain1 * (u - dac1), x1_low, x1_high);
+            x1 = limited((1.0 - 1.0 / ota1_gain) * x1 + step_gain1 * (u + fine_volts - dac1), x1_low, x1_high);
         end
     end
 

@@ -1,13 +1,13 @@
 `timescale 1ns / 1ps
 
-// Foreground calibration of G. For 2^17 samples the residue amplifier subtracts a forced half
-// step c delta1/2 (c = +1 with cal_up high) and two dither units, and the flash window follows
-// the step. Window-corrected D2 is summed for each sign, and G = (mean(D2 | c = -1) -
-// mean(D2 | c = +1)) / 2 in LSB2 when both signs reach at least three flash codes and the
-// input moves. A DC input holds the loop in a short limit cycle that puts the residue on a few
-// points, where the mean of D2 no longer follows the gain (1.6% off at -0.5 of full scale with
-// sub-ADC offsets at their budget), so the sum of D1 over blocks of 16 samples, the input
-// decimated by the oversampling ratio, must span at least 16, one delta1 of block mean.
+// Foreground calibration of G. The input is held at vcm (cal_hold) and a pseudo-random dither of
+// -3, -1, +1 or +3 sixteenths of delta1 (fine_dither) enters INT1, so the integrators spread the
+// residue whatever the input was. After SETTLE_LENGTH samples with the hold and the dither alone,
+// for 2^17 samples the residue amplifier subtracts a forced half step c delta1/2 (c = +1 with
+// cal_up high) and two dither units, and the flash window follows the step. Window-corrected D2 is
+// summed for each sign, and G = (mean(D2 | c = -1) - mean(D2 | c = +1)) / 2 in LSB2. A G outside
+// 1.8 to 2.2 raises cal_fail and G is kept. abort, high in any state but IDLE, ends the calibration
+// the same way.
 module calibration (
     input  logic              clk,
     input  logic              rst_n,
@@ -24,25 +24,33 @@ module calibration (
     output logic              g_load,
     output logic [17:0]       g_out,
     output logic [17:0]       g_inv_out,
+    output logic              cal_hold,
+    output logic [1:0]        fine_dither,
     output logic              cal_done,
-    output logic              cal_fail
+    output logic              cal_fail,
+    input  logic              abort
 );
 
     localparam int          LENGTH_LOG2 = 17;
+    // the model's loop is back inside the range that it keeps under the hold within 6 samples of
+    // a hold from +-2 of full scale, so 64 leaves a wide margin for 0.05% of the calibration's time
+    localparam int          SETTLE_LENGTH = 64;
     localparam int          WIDTH       = 40;
     localparam logic [17:0] G_NOMINAL     = 18'd131072;
     localparam logic [17:0] G_INV_NOMINAL = 18'd32768;
-    // a G outside 1 to 3 cannot come from a working stage, so it counts as a failed calibration
-    localparam logic [17:0] G_LOW  = 18'd65536;
-    localparam logic [17:0] G_HIGH = 18'd196608;
+    // the stage's residue gain range, 1.8 to 2.2 in Q2.16
+    localparam logic [17:0] G_LOW  = 18'd117965;
+    localparam logic [17:0] G_HIGH = 18'd144179;
 
-    typedef enum logic [2:0] {IDLE, FORCE, DRAIN, MEAN_DOWN, MEAN_UP, INVERT, FINISH} state_t;
+    typedef enum logic [2:0] {IDLE, SETTLE, FORCE, DRAIN, MEAN_DOWN, MEAN_UP, INVERT, FINISH} state_t;
     state_t state;
 
     logic [LENGTH_LOG2-1:0] count;
     logic [16:0] lfsr_up;
     logic [14:0] lfsr_dither0;
     logic [17:0] lfsr_dither1;
+    logic [19:0] lfsr_fine0;
+    logic [22:0] lfsr_fine1;
 
     // controls of each sample, delayed to meet its D2 at the output of capture
     logic       en_delay;
@@ -51,12 +59,7 @@ module calibration (
 
     logic signed [21:0]       sum_down, sum_up;
     logic [LENGTH_LOG2:0]     n_down, n_up;
-    logic [7:0]               codes_down, codes_up;
-    logic [3:0]               block_count;
-    logic signed [7:0]        block_sum, block_high, block_low;
-    logic                     block_seen;
     logic signed [4:0]        d2_true;
-    logic [2:0]               flash_count;
     // means and G carry 16 fraction bits, and no mean of a 4-bit code reaches 2^7
     logic signed [23:0]       mean_down;
     logic signed [23:0]       g_wide;
@@ -71,14 +74,8 @@ module calibration (
         .busy(divide_busy), .done(divide_done)
     );
 
-    function automatic int popcount(input logic [7:0] bits);
-        popcount = 0;
-        for (int i = 0; i < 8; i++) popcount += int'(bits[i]);
-    endfunction
-
     // d2_code = 2 count - 7; the window sat 2 LSB2 (4 in d2_code) below for c = +1
-    assign d2_true     = step_up ? d2_code - 5'sd4 : d2_code + 5'sd4;
-    assign flash_count = 3'((5'(d2_code) + 5'sd7) >>> 1);
+    assign d2_true = step_up ? d2_code - 5'sd4 : d2_code + 5'sd4;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -98,63 +95,48 @@ module calibration (
         end
     end
 
-    // pseudo-random step sign and dither, three maximal-length registers of their own
+    // pseudo-random step sign and dithers, five maximal-length registers of their own
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             lfsr_up      <= 17'h1b5a3;
             lfsr_dither0 <= 15'h2c71;
             lfsr_dither1 <= 18'h0d2e9;
-        end else if (state == FORCE) begin
-            lfsr_up      <= {lfsr_up[15:0], lfsr_up[16] ^ lfsr_up[13]};
-            lfsr_dither0 <= {lfsr_dither0[13:0], lfsr_dither0[14] ^ lfsr_dither0[13]};
-            lfsr_dither1 <= {lfsr_dither1[16:0], lfsr_dither1[17] ^ lfsr_dither1[10]};
+            lfsr_fine0   <= 20'h5e3a7;
+            lfsr_fine1   <= 23'h1c4b65;
+        end else begin
+            if (state == FORCE) begin
+                lfsr_up      <= {lfsr_up[15:0], lfsr_up[16] ^ lfsr_up[13]};
+                lfsr_dither0 <= {lfsr_dither0[13:0], lfsr_dither0[14] ^ lfsr_dither0[13]};
+                lfsr_dither1 <= {lfsr_dither1[16:0], lfsr_dither1[17] ^ lfsr_dither1[10]};
+            end
+            if (state == SETTLE || state == FORCE) begin
+                lfsr_fine0 <= {lfsr_fine0[18:0], lfsr_fine0[19] ^ lfsr_fine0[16]};
+                lfsr_fine1 <= {lfsr_fine1[21:0], lfsr_fine1[22] ^ lfsr_fine1[17]};
+            end
         end
     end
 
     // sums for each sign
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            sum_down   <= '0;
-            sum_up     <= '0;
-            n_down     <= '0;
-            n_up       <= '0;
-            codes_down  <= '0;
-            codes_up    <= '0;
-            block_count <= '0;
-            block_sum   <= '0;
-            block_high  <= '0;
-            block_low   <= '0;
-            block_seen  <= 1'b0;
+            sum_down <= '0;
+            sum_up   <= '0;
+            n_down   <= '0;
+            n_up     <= '0;
         end else if (state == IDLE) begin
             if (cal_start) begin
-                sum_down    <= '0;
-                sum_up      <= '0;
-                n_down      <= '0;
-                n_up        <= '0;
-                codes_down  <= '0;
-                codes_up    <= '0;
-                block_count <= '0;
-                block_sum   <= '0;
-                block_seen  <= 1'b0;
+                sum_down <= '0;
+                sum_up   <= '0;
+                n_down   <= '0;
+                n_up     <= '0;
             end
         end else if (step_en && valid_in) begin
-            block_count <= block_count + 1'b1;
-            if (&block_count) begin
-                block_sum  <= '0;
-                block_seen <= 1'b1;
-                if (!block_seen || block_sum + 8'(d1_code) > block_high) block_high <= block_sum + 8'(d1_code);
-                if (!block_seen || block_sum + 8'(d1_code) < block_low)  block_low  <= block_sum + 8'(d1_code);
-            end else begin
-                block_sum <= block_sum + 8'(d1_code);
-            end
             if (step_up) begin
-                sum_up                <= sum_up + 22'(d2_true);
-                n_up                  <= n_up + 1'b1;
-                codes_up[flash_count] <= 1'b1;
+                sum_up <= sum_up + 22'(d2_true);
+                n_up   <= n_up + 1'b1;
             end else begin
-                sum_down                <= sum_down + 22'(d2_true);
-                n_down                  <= n_down + 1'b1;
-                codes_down[flash_count] <= 1'b1;
+                sum_down <= sum_down + 22'(d2_true);
+                n_down   <= n_down + 1'b1;
             end
         end
     end
@@ -167,6 +149,8 @@ module calibration (
             cal_en       <= 1'b0;
             cal_up       <= 1'b0;
             dither       <= '0;
+            cal_hold     <= 1'b0;
+            fine_dither  <= '0;
             divide_start <= 1'b0;
             dividend     <= '0;
             divisor      <= '0;
@@ -181,27 +165,49 @@ module calibration (
         end else begin
             divide_start <= 1'b0;
             g_load       <= 1'b0;
-            case (state)
+            if (abort && state != IDLE) begin
+                state    <= FINISH;
+                cal_en   <= 1'b0;
+                cal_up   <= 1'b0;
+                dither   <= '0;
+                cal_hold <= 1'b0;
+                cal_fail <= 1'b1;
+            end else case (state)
                 IDLE: if (cal_start) begin
-                    state    <= FORCE;
-                    count    <= '0;
-                    cal_en   <= 1'b1;
-                    cal_up   <= lfsr_up[16];
-                    dither   <= {lfsr_dither1[17], lfsr_dither0[14]};
-                    cal_done <= 1'b0;
-                    cal_fail <= 1'b0;
+                    state       <= SETTLE;
+                    count       <= '0;
+                    cal_hold    <= 1'b1;
+                    fine_dither <= {lfsr_fine1[22], lfsr_fine0[19]};
+                    cal_done    <= 1'b0;
+                    cal_fail    <= 1'b0;
+                end
+
+                // the input held and the fine dither running, before any sample is summed
+                SETTLE: begin
+                    count       <= count + 1'b1;
+                    fine_dither <= {lfsr_fine1[22], lfsr_fine0[19]};
+                    if (count == LENGTH_LOG2'(SETTLE_LENGTH - 1)) begin
+                        state  <= FORCE;
+                        count  <= '0;
+                        cal_en <= 1'b1;
+                        cal_up <= lfsr_up[16];
+                        dither <= {lfsr_dither1[17], lfsr_dither0[14]};
+                    end
                 end
 
                 FORCE: begin
                     count <= count + 1'b1;
                     if (&count) begin
-                        state  <= DRAIN;
-                        cal_en <= 1'b0;
-                        cal_up <= 1'b0;
-                        dither <= '0;
+                        state       <= DRAIN;
+                        cal_en      <= 1'b0;
+                        cal_up      <= 1'b0;
+                        dither      <= '0;
+                        cal_hold    <= 1'b0;
+                        fine_dither <= '0;
                     end else begin
-                        cal_up <= lfsr_up[16];
-                        dither <= {lfsr_dither1[17], lfsr_dither0[14]};
+                        cal_up      <= lfsr_up[16];
+                        dither      <= {lfsr_dither1[17], lfsr_dither0[14]};
+                        fine_dither <= {lfsr_fine1[22], lfsr_fine0[19]};
                     end
                 end
 
@@ -209,17 +215,11 @@ module calibration (
                 DRAIN: begin
                     count <= count + 1'b1;
                     if (count == 3'd4) begin
-                        if (popcount(codes_down) < 3 || popcount(codes_up) < 3
-                            || !block_seen || block_high - block_low < 8'sd16) begin
-                            state    <= FINISH;
-                            cal_fail <= 1'b1;
-                        end else begin
-                            state        <= MEAN_DOWN;
-                            negative     <= sum_down[21];
-                            dividend     <= WIDTH'(sum_down[21] ? -sum_down : sum_down) << 16;
-                            divisor      <= n_down;
-                            divide_start <= 1'b1;
-                        end
+                        state        <= MEAN_DOWN;
+                        negative     <= sum_down[21];
+                        dividend     <= WIDTH'(sum_down[21] ? -sum_down : sum_down) << 16;
+                        divisor      <= n_down;
+                        divide_start <= 1'b1;
                     end
                 end
 
@@ -239,7 +239,7 @@ module calibration (
                 end
 
                 INVERT: begin
-                    if (g_wide < $signed(24'(G_LOW)) || g_wide >= $signed(24'(G_HIGH))) begin
+                    if (g_wide < $signed(24'(G_LOW)) || g_wide > $signed(24'(G_HIGH))) begin
                         state    <= FINISH;
                         cal_fail <= 1'b1;
                     end else if (!divide_busy && !divide_start && !divide_done) begin
@@ -255,8 +255,9 @@ module calibration (
                 end
 
                 FINISH: begin
-                    cal_done <= 1'b1;
-                    state    <= IDLE;
+                    cal_done    <= 1'b1;
+                    fine_dither <= '0;
+                    state       <= IDLE;
                 end
 
                 default: state <= IDLE;

@@ -13,6 +13,8 @@ module weyhybrid_logic #(
     output logic               cal_en,
     output logic               cal_up,
     output logic [1:0]         dither,
+    output logic               cal_hold,
+    output logic [1:0]         fine_dither,
     output logic               int_reset,
     output logic signed [15:0] y,
     output logic               y_valid,
@@ -93,7 +95,8 @@ module weyhybrid_logic #(
     calibration calibration_0 (
         .clk, .rst_n(reset_n), .cal_start, .valid_in(pair_valid), .d1_code, .d2_code,
         .cal_en, .cal_up, .dither, .step_en, .step_up, .step_dither,
-        .g_load, .g_out(g_new), .g_inv_out(g_inv_new), .cal_done, .cal_fail
+        .g_load, .g_out(g_new), .g_inv_out(g_inv_new), .cal_hold, .fine_dither, .cal_done, .cal_fail,
+        .abort(1'b0)
     );
 
     // ovr marks the codes of y that are clamped, a clock after int_reset has changed

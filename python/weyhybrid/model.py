@@ -184,3 +184,64 @@ def overload_figures(codes, levels, returns):
         signs = np.sign(levels[start:end])
         wrong.append(int(np.sum(signs * np.sign(codes[start:end]) < 0)))
     return {"recovery_cycles": recovery, "wrong_sign": wrong}
+
+
+# calibration on any input: the inputs that the calibration may meet, in full-scale units, and the
+# clocks that the loop spends on each before cal_start, enough for the overload state at +-2
+CALIBRATION_DC = (-1.0, -0.5, 0.0, 0.5, 1.0, 2.0, -2.0)
+CALIBRATION_TONES_DBFS = (-40.0, -1.0)
+CALIBRATION_LEAD = 256
+
+
+def calibration_inputs():
+    """(name, options) of a calibration run on each input, each writing a single code."""
+    inputs = [(f"dc {level:+g}", [f"+vin_fs={level}"]) for level in CALIBRATION_DC]
+    inputs += [(f"tone {level:g} dBFS", [f"+tone_bins={TONE_BINS}", f"+record={RECORD}",
+                                         f"+amplitude={FULL_SCALE_V * 10 ** (level / 20):.9f}"])
+               for level in CALIBRATION_TONES_DBFS]
+    return [(name, ["+calibrate", f"+lead={CALIBRATION_LEAD}", *options, "+settling=0", "+samples=1"]) for name, options in inputs]
+
+
+def gain_error_pct(g, ga):
+    """|G - Ga| / Ga in %, the worst of several G when a list is given."""
+    values = np.atleast_1d(np.asarray(g, dtype=float))
+    if values.size == 0 or not np.all(np.isfinite(values)) or not (np.isfinite(ga) and ga > 0):
+        raise ValueError("need at least one finite G and a positive residue gain")
+    return float(np.max(np.abs(values - ga)) / ga * 100)
+
+
+# wake-up: codes out by 2 us (40 clocks) after the pd request falls, which reaches the converter two
+# clocks later through the logic's synchroniser, and whose samples appear PIPELINE clocks after they
+# are taken; the last 32 of them form the mean
+WAKE_CLOCKS = 40
+WAKE_SYNCHRONISER = 2
+WAKE_WINDOW = 32
+WAKE_SETTLED_START = 256
+WAKE_SETTLED_LENGTH = 1024
+WAKE_LEVELS = (-0.5, 0.0, 0.5)
+WAKE_PD_AT = 64
+WAKE_PD_SAMPLES = 64
+
+
+def wake_error_pct(codes, first_awake):
+    """Distance in % of full scale of the 32-code mean that ends 2 us after pd falls from the settled mean.
+
+    codes[i] is y of sample i and first_awake the first sample taken with pd low. The settled mean is
+    that of WAKE_SETTLED_LENGTH codes from WAKE_SETTLED_START samples after the wake-up.
+    """
+    codes = np.asarray(codes, dtype=float)
+    last = first_awake + WAKE_CLOCKS - WAKE_SYNCHRONISER - PIPELINE
+    settled_end = first_awake + WAKE_SETTLED_START + WAKE_SETTLED_LENGTH
+    if codes.ndim != 1 or not np.all(np.isfinite(codes)):
+        raise ValueError("codes must be a list of finite numbers")
+    if int(first_awake) != first_awake or first_awake < 0 or settled_end > codes.size:
+        raise ValueError(f"need codes through sample {settled_end} after a wake-up at {first_awake}, have {codes.size}")
+    window = codes[last - WAKE_WINDOW + 1:last + 1].mean()
+    settled = codes[first_awake + WAKE_SETTLED_START:settled_end].mean()
+    return float(abs(window - settled) / FULL_SCALE_CODE * 100)
+
+
+def wake_options(level):
+    """A DC input with a power-down pulse; the first code written belongs to sample 0 and the wake-up is at sample WAKE_PD_AT + WAKE_PD_SAMPLES."""
+    samples = WAKE_PD_AT + WAKE_PD_SAMPLES + WAKE_SETTLED_START + WAKE_SETTLED_LENGTH
+    return [*dc_options(level, settling=64, samples=samples), f"+pd_at={WAKE_PD_AT}", f"+pd_samples={WAKE_PD_SAMPLES}"]
