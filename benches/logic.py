@@ -41,6 +41,7 @@ CASES = [
     ("tone_small", ["+case=gain", "+ga=1.95", "+amplitude=0.008"]),
     ("gain_outside", ["+case=outside", "+ga=1.7"]),
     ("reset_mid", ["+case=reset_mid"]),
+    ("abort", ["+case=abort"]),
     ("exit", ["+case=exit"]),
     ("range_plus", ["+case=range", "+vin_fs=0.9"]),
     ("range_minus", ["+case=range", "+vin_fs=-0.9"]),

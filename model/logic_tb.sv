@@ -3,7 +3,7 @@
 // Self-checking testbench of the logic around the model. +case= picks one of
 // gain (with +ga= and, for a tone other than -6 dBFS, +amplitude=), ideal, dc (with +vin_fs= and
 // +ga=), outside (with +ga=), range (with +vin_fs=), overload (with +from=, +to= and +codes=),
-// reset_mid, exit and reset. Every check that fails prints a line starting with FAIL, and the run
+// reset_mid, abort, exit and reset. Every check that fails prints a line starting with FAIL, and the run
 // ends by printing failures and unknown_outputs.
 module logic_tb;
 
@@ -263,6 +263,26 @@ module logic_tb;
             start_calibration();
             wait_done();
             check_gain(2.1);
+
+        // abort in the settling interval and in the sums: the hold and the step end at once, and the
+        // calibration ends failed with G kept once abort falls
+        end else if (test_case == "abort") begin
+            int abort_after [2];
+            abort_after = '{30, 50000};
+            budget_offsets(2.1, 1'b1);
+            foreach (abort_after[i]) begin
+                start_calibration();
+                repeat (abort_after[i]) @(posedge clk);
+                #5 force dut.calibration_0.abort = 1'b1;
+                repeat (2) @(posedge clk);
+                #1 check(!cal_en && !cal_hold && !cal_up && dither == 2'b00 && cal_fail,
+                         $sformatf("step, hold or dither still on, or no cal_fail, with abort high %0d clocks in", abort_after[i]));
+                repeat (20) @(posedge clk);
+                #5 release dut.calibration_0.abort;
+                repeat (3) @(posedge clk);
+                #1 check(cal_done && cal_fail && g == 18'd131072 && !cal_hold,
+                         $sformatf("no failed end with G kept after an abort %0d clocks in", abort_after[i]));
+            end
 
         // the known step and dither leave y: against an uncalibrated twin, sample by sample, y may
         // differ only by a flash code that the dither moved, at most 2048 LSB through (1 - z^-1)^2

@@ -46,11 +46,75 @@ def test_dc_input_gives_its_code(tmp_path):
         assert codes.mean() == pytest.approx(24576 * vin_fs, abs=20)
 
 
+# INT1's in-band noise at tt; without it the held loop puts every residue on a lattice of delta1/16
+NOISY = {**IDEAL, "noise_inband_v2": 1.75e-9}
+
+
 def test_calibration_finds_the_residue_gain(tmp_path):
-    printed, _ = model.run(tmp_path, {**IDEAL, "residue_gain": 1.9}, ["+calibrate", *model.dc_options(0)[1:],
+    printed, _ = model.run(tmp_path, {**NOISY, "residue_gain": 1.9}, ["+calibrate", *model.dc_options(0)[1:],
                                                                         f"+tone_bins={model.TONE_BINS}", f"+record={model.RECORD}"])
     assert printed["cal_fail"] == 0
     assert printed["g_q16"] / 65536 == pytest.approx(1.9, rel=0.005)
+
+
+def test_calibration_on_dc_overload_finds_the_residue_gain(tmp_path):
+    options = dict(model.calibration_inputs())["dc +2"]
+    printed, _ = model.run(tmp_path, {**NOISY, "residue_gain": 2.1}, options)
+    assert printed["cal_fail"] == 0
+    assert printed["g_q16"] / 65536 == pytest.approx(2.1, rel=0.005)
+
+
+def test_gain_outside_range_fails_calibration(tmp_path):
+    options = dict(model.calibration_inputs())["dc +0"]
+    printed, _ = model.run(tmp_path, {**NOISY, "residue_gain": 1.7}, options)
+    assert printed["cal_fail"] == 1
+    assert printed["g_q16"] == 131072
+
+
+def test_calibration_inputs_cover_the_rows_inputs():
+    inputs = dict(model.calibration_inputs())
+    assert len(inputs) == 9
+    assert all("+calibrate" in options for options in inputs.values())
+    assert "+vin_fs=2.0" in inputs["dc +2"] and "+vin_fs=-2.0" in inputs["dc -2"]
+    assert "+amplitude=0.008000000" in inputs["tone -40 dBFS"]
+
+
+def test_gain_error_takes_the_worst_either_sign():
+    assert model.gain_error_pct(1.9, 2.0) == pytest.approx(5.0)
+    assert model.gain_error_pct([2.02, 1.97], 2.0) == pytest.approx(1.5)
+    assert model.gain_error_pct([1.97, 2.02], 2.0) == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("g, ga", [([], 2.0), ([float("nan")], 2.0), ([2.0], 0.0)])
+def test_gain_error_refuses_garbled_input(g, ga):
+    with pytest.raises(ValueError):
+        model.gain_error_pct(g, ga)
+
+
+def test_wake_error_reads_its_window():
+    awake = 10
+    last = awake + 40 - 2 - 3
+    codes = np.full(awake + 256 + 1024, 1000.0)
+    codes[last - 31:last + 1] += 245.76
+    # the codes just outside the window count for nothing
+    codes[last - 32] = codes[last + 1] = 1e6
+    assert model.wake_error_pct(codes, awake) == pytest.approx(1.0)
+    codes[last - 31:last + 1] -= 2 * 245.76
+    assert model.wake_error_pct(codes, awake) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("length, awake", [(1289, 10), (1290, -1), (1290, 2.5)])
+def test_wake_error_refuses_short_or_garbled_records(length, awake):
+    with pytest.raises(ValueError):
+        model.wake_error_pct(np.zeros(length), awake)
+
+
+def test_power_down_holds_the_code_and_the_loop_restarts(tmp_path):
+    _, codes = model.run(tmp_path, IDEAL, model.wake_options(0.5))
+    held = codes[model.WAKE_PD_AT + 1:model.WAKE_PD_AT + model.WAKE_PD_SAMPLES]
+    assert np.all(held == held[0])
+    assert model.wake_error_pct(codes, model.WAKE_PD_AT + model.WAKE_PD_SAMPLES) < 0.5
+    assert codes[-1024:].mean() == pytest.approx(24576 * 0.5, abs=20)
 
 
 def test_missing_parameter_fails(tmp_path):
