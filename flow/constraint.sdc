@@ -25,6 +25,8 @@ set_input_delay {*}$outside -min 0.0 [get_ports cal_start]
 # the latches in cal_sync close as phi1 ends, just after the fall of clk, and 5 ns before that fall is kept for their setup and wiring
 set_output_delay {*}$outside -clock_fall -max 5.0 [get_ports {cal_en cal_up dither[*] int_reset}]
 set_output_delay {*}$outside -clock_fall -min 0.0 [get_ports {cal_en cal_up dither[*] int_reset}]
+set_output_delay {*}$outside -clock_fall -max 5.0 [get_ports {cal_hold fine_dither[*]}]
+set_output_delay {*}$outside -clock_fall -min 0.0 [get_ports {cal_hold fine_dither[*]}]
 
 # word and flags, taken outside on the next rise of clk
 set_output_delay {*}$outside -max 10.0 [get_ports {y[*] y_valid ovr g[*] cal_done cal_fail}]
