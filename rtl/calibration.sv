@@ -7,7 +7,7 @@
 // cal_up high) and two dither units, and the flash window follows the step. Window-corrected D2 is
 // summed for each sign, and G = (mean(D2 | c = -1) - mean(D2 | c = +1)) / 2 in LSB2. A G outside
 // 1.8 to 2.2 raises cal_fail and G is kept. abort, high in any state but IDLE, ends the calibration
-// the same way.
+// the same way at once, and cal_done rises on the first clock with abort low.
 module calibration (
     input  logic              clk,
     input  logic              rst_n,
