@@ -3,22 +3,28 @@
 // The model under the logic. Options: +params=FILE +codes=FILE, +vin_fs=X for a DC input or
 // +tone_bins=K +record=N for a sine of amplitude +amplitude=V (default 0.4 V, -6 dBFS) with K
 // cycles in N samples, or +input=FILE for one input a sample (0 after its end), +calibrate to run a
-// calibration first, +settling=M and +samples=N for the codes that are written. y at the clock k
-// after release belongs to sample k - 3. ovr_samples counts the written codes with ovr high.
+// calibration first (+lead=K clocks after the release), +settling=M and +samples=N for the codes
+// that are written. y at the clock k after release belongs to sample k - 3. ovr_samples counts
+// the written codes with ovr high.
+// +pd_at=P +pd_samples=L power the model down, through the logic's pd synchroniser, for the samples of
+// written codes P to P + L - 1, and y is then written whether or not y_valid is high.
 // +osr=0..3 sets the logic's osr input (default 1), and +decimated=FILE writes "k y_dec" for each
 // y_dec marked valid at the clock of the k-th written code, counted from 0.
 module model_tb;
 
     localparam real PI = 3.14159265358979;
     localparam int  CALIBRATION_LIMIT = 140000;
+    localparam int  PIPELINE = 3;
+    localparam int  SYNCHRONISER = 2;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b1;
     logic        cal_start = 1'b0;
     logic [5:0]  d1;
     logic [6:0]  d2;
-    logic        cal_en, cal_up;
-    logic [1:0]  dither;
+    logic        cal_en, cal_up, cal_hold;
+    logic [1:0]  dither, fine_dither;
+    logic        pd, pd_request = 1'b0;
     logic        int_reset, ovr;
     logic signed [15:0] y;
     logic        y_valid;
@@ -31,6 +37,8 @@ module model_tb;
 
     real    vin_fs, amplitude;
     int     tone_bins, record, settling, samples, codes, waited, osr_code, decimated = 0, written = 0;
+    int     lead, pd_at, pd_samples;
+    bit     pd_pulse;
     int     ovr_samples = 0;
     longint cycle = 0;
     string  codes_path, input_path, decimated_path;
@@ -38,11 +46,11 @@ module model_tb;
     real    listed[$];
     int     listed_next = 0;
 
-    weyhybrid_model model_0 (.clk, .vin, .cal_en, .cal_up, .dither, .int_reset, .d1, .d2);
+    weyhybrid_model model_0 (.clk, .vin, .cal_en, .cal_up, .dither, .int_reset, .pd, .cal_hold, .fine_dither, .d1, .d2);
 
     weyhybrid_logic logic_0 (
-        .clk, .rst_n, .cal_start, .d1, .d2, .cal_en, .cal_up, .dither, .int_reset,
-        .y, .y_valid, .ovr, .g, .cal_done, .cal_fail, .pd(1'b0), .osr, .pd_s(), .y_dec, .y_dec_valid
+        .clk, .rst_n, .cal_start, .d1, .d2, .cal_en, .cal_up, .dither, .cal_hold, .fine_dither, .int_reset,
+        .y, .y_valid, .ovr, .g, .cal_done, .cal_fail, .pd(pd_request), .osr, .pd_s(pd), .y_dec, .y_dec_valid
     );
 
     always #25 clk = ~clk;
@@ -98,6 +106,11 @@ module model_tb;
             osr = 2'(osr_code);
         end
         if ($value$plusargs("decimated=%s", decimated_path)) decimated = $fopen(decimated_path, "w");
+        pd_pulse = $value$plusargs("pd_at=%d", pd_at);
+        if (pd_pulse && !($value$plusargs("pd_samples=%d", pd_samples) && pd_at >= PIPELINE + SYNCHRONISER + 1 && pd_samples > 0)) begin
+            $display("ERROR: +pd_at= needs +pd_samples=, at least 1, and a first code after %0d", PIPELINE + SYNCHRONISER);
+            $finish(1);
+        end
         codes = $fopen(codes_path, "w");
 
         #10 rst_n = 1'b0;
@@ -108,6 +121,7 @@ module model_tb;
         repeat (2) @(posedge clk);
 
         if ($test$plusargs("calibrate")) begin
+            if ($value$plusargs("lead=%d", lead)) repeat (lead) @(posedge clk);
             @(posedge clk) #5 cal_start = 1'b1;
             @(posedge clk) #5 cal_start = 1'b0;
             waited = 0;
@@ -125,16 +139,19 @@ module model_tb;
         $display("cal_fail = %0d", cal_fail);
 
         repeat (settling) @(posedge clk);
-        repeat (samples) begin
+        for (written = 0; written < samples; written++) begin
             @(posedge clk) #1;
-            if (!y_valid || $isunknown(y) || $isunknown(ovr)) begin
+            if ((!y_valid && !(pd_pulse && written >= pd_at)) || $isunknown(y) || $isunknown(ovr)) begin
                 $display("ERROR: no valid code at clock %0d", cycle);
                 $finish(1);
             end
             $fdisplay(codes, "%0d", y);
             ovr_samples += int'(ovr);
             if (decimated != 0 && y_dec_valid) $fdisplay(decimated, "%0d %0d", written, y_dec);
-            written++;
+            // the sample taken at the next rise appears as code written + 1 + PIPELINE, and pd_s follows
+            // the request SYNCHRONISER clocks later
+            #10 pd_request = pd_pulse && written + 1 + PIPELINE + SYNCHRONISER >= pd_at
+                             && written + 1 + PIPELINE + SYNCHRONISER < pd_at + pd_samples;
         end
         $fclose(codes);
         if (decimated != 0) $fclose(decimated);
