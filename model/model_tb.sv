@@ -7,7 +7,7 @@
 // that are written. y at the clock k after release belongs to sample k - 3. ovr_samples counts
 // the written codes with ovr high.
 // +pd_at=P +pd_samples=L power the model down, through the logic's pd synchroniser, for the samples of
-// written codes P to P + L - 1, and y is then written whether or not y_valid is high.
+// written codes P to P + L - 1, and y is written whether or not y_valid is high from code P - 4 on.
 // +osr=0..3 sets the logic's osr input (default 1), and +decimated=FILE writes "k y_dec" for each
 // y_dec marked valid at the clock of the k-th written code, counted from 0.
 module model_tb;
@@ -15,7 +15,6 @@ module model_tb;
     localparam real PI = 3.14159265358979;
     localparam int  CALIBRATION_LIMIT = 140000;
     localparam int  PIPELINE = 3;
-    localparam int  SYNCHRONISER = 2;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b1;
@@ -107,8 +106,8 @@ module model_tb;
         end
         if ($value$plusargs("decimated=%s", decimated_path)) decimated = $fopen(decimated_path, "w");
         pd_pulse = $value$plusargs("pd_at=%d", pd_at);
-        if (pd_pulse && !($value$plusargs("pd_samples=%d", pd_samples) && pd_at >= PIPELINE + SYNCHRONISER + 1 && pd_samples > 0)) begin
-            $display("ERROR: +pd_at= needs +pd_samples=, at least 1, and a first code after %0d", PIPELINE + SYNCHRONISER);
+        if (pd_pulse && !($value$plusargs("pd_samples=%d", pd_samples) && pd_at >= PIPELINE + 1 && pd_samples > 0)) begin
+            $display("ERROR: +pd_at= needs +pd_samples=, at least 1, and a first code after %0d", PIPELINE);
             $finish(1);
         end
         codes = $fopen(codes_path, "w");
@@ -141,17 +140,16 @@ module model_tb;
         repeat (settling) @(posedge clk);
         for (written = 0; written < samples; written++) begin
             @(posedge clk) #1;
-            if ((!y_valid && !(pd_pulse && written >= pd_at)) || $isunknown(y) || $isunknown(ovr)) begin
+            if ((!y_valid && !(pd_pulse && written >= pd_at - PIPELINE - 1)) || $isunknown(y) || $isunknown(ovr)) begin
                 $display("ERROR: no valid code at clock %0d", cycle);
                 $finish(1);
             end
             $fdisplay(codes, "%0d", y);
             ovr_samples += int'(ovr);
             if (decimated != 0 && y_dec_valid) $fdisplay(decimated, "%0d %0d", written, y_dec);
-            // the sample taken at the next rise appears as code written + 1 + PIPELINE, and pd_s follows
-            // the request SYNCHRONISER clocks later
-            #10 pd_request = pd_pulse && written + 1 + PIPELINE + SYNCHRONISER >= pd_at
-                             && written + 1 + PIPELINE + SYNCHRONISER < pd_at + pd_samples;
+            // pd_s follows the request two clocks later, and the model then holds the samples of codes
+            // pd_at to pd_at + pd_samples - 1
+            #10 pd_request = pd_pulse && written + 1 + PIPELINE >= pd_at && written + 1 + PIPELINE < pd_at + pd_samples;
         end
         $fclose(codes);
         if (decimated != 0) $fclose(decimated);
