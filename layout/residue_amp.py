@@ -223,18 +223,22 @@ class Stack:
             d.label(min(x for x, _, pin_net in pins if pin_net == net), tracks[net], net)
 
 
-# outputs, summing nodes and gates each sit between quiet tracks
+# outputs, summing nodes and gates each sit between steady tracks, or an empty one
+# a plate or phase track beside a summing node adds its step to the residue: a few fF from the calibration
+# plates' tracks moved the calibration step by 0.8%
 WIDE = {"vdda": 0.8, "vss": 0.8}
+STEADY = {"vdda", "vss", "vcm", "vcmi", "vrefp", "vrefn", "vcmo_res", "ib", "vbn", "vbnc", "vbpc", "vbcm"}
 SENSITIVE = ["gp", "gn", "sump", "sumn", "fold_p", "fold_n", "resp", "resn"]
 
 
 def order_tracks(nets):
-    quiet = sorted(nets - set(SENSITIVE), key=lambda net: (net not in WIDE, net))
+    steady = sorted(nets & STEADY, key=lambda net: (net not in WIDE, net))
+    others = sorted(nets - STEADY - set(SENSITIVE))
     order = []
     for net in SENSITIVE:
         if net in nets:
-            order += [quiet.pop(0) if quiet else None, net]
-    return order + quiet + [None]
+            order += [steady.pop(0) if steady else None, net]
+    return order + [None] + steady + others + [None]
 
 
 def pair(d, pins, x, pattern, w, l):
