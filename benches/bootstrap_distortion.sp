@@ -12,7 +12,7 @@ vcmi vcmi 0 0.3
 
 vclk clk_source 0 pulse(0 {vddd} 2n 0.1n 0.1n 24.9n 50n)
 rclk clk_source clk 50
-xclk clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db strobe1 strobe2 vddd 0 clock_gen
+xclk clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db strobe1 strobe2 0 vddd 0 clock_gen
 
 * -6 dBFS, 0.4 V differential peak about 0.9 V, three cycles in 128 samples (468.75 kHz)
 * the tone starts at 60 ns so the record begins after four settling cycles

@@ -13,7 +13,7 @@ vcmi vcmi 0 0.3
 * 20 MHz clock through the real phase generator
 vclk clk_source 0 pulse(0 {vddd} 2n 0.1n 0.1n 24.9n 50n)
 rclk clk_source clk 50
-xclk clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db strobe1 strobe2 vddd 0 clock_gen
+xclk clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db strobe1 strobe2 0 vddd 0 clock_gen
 
 * each side over the whole absolute range, three cycles each at +2, -2, +1.25, -1.25, +1, -1 and 0 of full scale
 * each step takes 1 ns in the middle of phi2, while both switches are off and the plates sit on the references

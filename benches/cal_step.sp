@@ -7,10 +7,10 @@ cal_step flash window against the calibration step, cal_up toggling every cycle
 .param u_in=0.2 x1_in=0.04 x2_in=0.02
 .csparam half_vddd={vddd/2}
 
-xclk clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db strobe1 strobe2 vddd 0 clock_gen
-xbias ibias vcm ib_spare ib_spare ib_res vcmi vcmo_int vcmo_res vdda 0 bias_gen
-xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 0 ref_ladder
-xsync cal_en cal_up dither0 dither1 0 phi1 phi1b cal_en_s cal_up_s dither0_s dither1_s int_reset_s vddd 0 cal_sync
+xclk clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db strobe1 strobe2 0 vddd 0 clock_gen
+xbias ibias vcm ib_spare ib_spare ib_res vcmi vcmo_int vcmo_res 0 vdda 0 bias_gen
+xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 0 vdda 0 ref_ladder
+xsync cal_en cal_up dither0 dither1 0 phi1 phi1b cal_en_s cal_up_s dither0_s dither1_s int_reset_s 0 vddd 0 cal_sync
 xdrive dp0 dp1 dp2 dp3 dp4 dp5 dn0 dn1 dn2 dn3 dn4 dn5 cal_en_s cal_up_s dither0_s dither1_s phi2d
 + dpb0 dpb1 dpb2 dpb3 dpb4 dpb5 dnb0 dnb1 dnb2 dnb3 dnb4 dnb5 cal_hi cal_hi_b cal_lo cal_lo_b d0_hi_b d0_lo d1_hi_b d1_lo vdda 0 residue_drive
 xres up un x1p x1n x2p x2n dp0 dp1 dp2 dp3 dp4 dp5 dn0 dn1 dn2 dn3 dn4 dn5
@@ -18,7 +18,7 @@ xres up un x1p x1n x2p x2n dp0 dp1 dp2 dp3 dp4 dp5 dn0 dn1 dn2 dn3 dn4 dn5
 + cal_hi cal_hi_b cal_lo cal_lo_b d0_hi_b d0_lo d1_hi_b d1_lo phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db
 + vrefp vrefn vcm vcmi vcmo_res ib_res resp resn vdda 0 residue_amp
 xflash resp resn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 vcmo_res cal_en_s cal_up_s phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db
-+ strobe2 d2p0 d2p1 d2p2 d2p3 d2p4 d2p5 d2p6 d2n0 d2n1 d2n2 d2n3 d2n4 d2n5 d2n6 vdda vddd 0 flash
++ strobe2 d2p0 d2p1 d2p2 d2p3 d2p4 d2p5 d2p6 d2n0 d2n1 d2n2 d2n3 d2n4 d2n5 d2n6 0 vdda vddd 0 flash
 
 * held flash decisions into the logic
 xl0 d2p0 d2n0 q0 vddd 0 decision_latch

@@ -4,7 +4,7 @@ vddd vddd 0 {vddd}
 vclk clk_source 0 pulse(0 {vddd} 2n 0.1n 0.1n 24.9n 50n)
 rclk clk_source clk 50
 
-xdut clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db strobe1 strobe2 vddd 0 clock_gen
+xdut clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db strobe1 strobe2 0 vddd 0 clock_gen
 
 * gate loads counted over the converter's schematics, as mim of equal capacitance
 xl1 phi1 0 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6

@@ -7,12 +7,12 @@ flash_threshold the whole flash on the ladder, +0.400 V threshold after residues
 .csparam supply={vddd}
 .csparam half_vddd={vddd/2}
 
-xclk clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db strobe1 strobe2 vddd 0 clock_gen
-xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 0 ref_ladder
+xclk clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db strobe1 strobe2 0 vddd 0 clock_gen
+xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 0 vdda 0 ref_ladder
 
 * all seven slices, because their plates and kickback share the taps with the slice under test
 xflash resp resn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 vcmo_res cal_en cal_up phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db
-+ strobe2 d2p0 d2p1 d2p2 d2p3 d2p4 d2p5 d2p6 d2n0 d2n1 d2n2 d2n3 d2n4 d2n5 d2n6 vdda vddd 0 flash
++ strobe2 d2p0 d2p1 d2p2 d2p3 d2p4 d2p5 d2p6 d2n0 d2n1 d2n2 d2n3 d2n4 d2n5 d2n6 0 vdda vddd 0 flash
 xlatch d2p6 d2n6 q6 vddd 0 decision_latch
 cq6 q6 0 5f
 cwres_p resp 0 40f

@@ -7,7 +7,7 @@ vrefn vrefn 0 0.5
 vcm vcm 0 0.9
 
 * bias
-xbias ibias vcm ib_int1 ib_int2 ib_res vcmi vcmo_int vcmo_res vdda 0 bias_gen
+xbias ibias vcm ib_int1 ib_int2 ib_res vcmi vcmo_int vcmo_res 0 vdda 0 bias_gen
 iibias vdda ibias 10u
 vsink2 ib_int2 vdda 0
 vsink3 ib_res vdda 0
@@ -42,7 +42,7 @@ vun unsource 0 dc 0.9
 rup upsource up 50
 run unsource un 50
 
-xint up un dp0 dp1 dp2 dp3 dp4 dp5 dn0 dn1 dn2 dn3 dn4 dn5 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vrefp vrefn vcmi vcmo_int ib_int1 0 x1p x1n vdda 0 integrator1
+xint up un dp0 dp1 dp2 dp3 dp4 dp5 dn0 dn1 dn2 dn3 dn4 dn5 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vrefp vrefn vcmi vcmo_int ib_int1 0 0 x1p x1n vdda 0 integrator1
 
 * next stages, sampling x1 in phi1 only
 cw1 x1p 0 60f

@@ -7,21 +7,21 @@ vdda vdda 0 pwl(0 0 100n {vdd})
 vddd vddd 0 pwl(0 0 100n {vddd})
 iibias vdda ibias pwl(0 0 100n 10u)
 
-xbias ibias vcm ib_int1 ib_int2 ib_res vcmi vcmo_int vcmo_res vdda 0 bias_gen
+xbias ibias vcm ib_int1 ib_int2 ib_res vcmi vcmo_int vcmo_res 0 vdda 0 bias_gen
 vsink1 ib_int1 vdda 0
 vsink3 ib_res vdda 0
 
 * 20 MHz clock
 vclk clksource 0 pulse(0 {vddd} 0 100p 100p 24.9n 50n)
 rclk clksource clk 50
-xclk clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db strobe1 strobe2 vddd 0 clock_gen
+xclk clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db strobe1 strobe2 0 vddd 0 clock_gen
 
 * x1 held at 0.6 V
 vx1 x1source 0 0.6
 rx1p x1source x1p 1k
 rx1n x1source x1n 1k
 
-xint x1p x1n phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vcmi vcmo_int ib_int2 0 x2p x2n vdda 0 integrator2
+xint x1p x1n phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vcmi vcmo_int ib_int2 0 0 x2p x2n vdda 0 integrator2
 
 * next stages on x2
 cw1 x2p 0 40f

@@ -13,13 +13,13 @@ vvrefn vrefn_source 0 pwl(0 0 100n 0.5)
 rrefn vrefn_source vrefn 5
 vvcm vcm 0 pwl(0 0 100n 0.9)
 iibias 0 ibias pwl(0 0 100n 10u)
-xbias ibias vcm ib_int1 ib_int2 ib_res vcmi vcmo_int vcmo_res vdda 0 bias_gen
+xbias ibias vcm ib_int1 ib_int2 ib_res vcmi vcmo_int vcmo_res 0 vdda 0 bias_gen
 vsink ib_res vdda 0
 
 * clock from 200 ns, through the real phase generator
 vclk clk_source 0 pulse(0 {vddd} 200n 0.1n 0.1n 24.9n 50n)
 rclk clk_source clk 50
-xclk clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db strobe1 strobe2 vddd 0 clock_gen
+xclk clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db strobe1 strobe2 0 vddd 0 clock_gen
 
 * u = +0.1 V with d1 = 0 ramps x1 by 0.1 V a sample, so both integrators reach their limits by sample 10
 vup up_source 0 pwl(0 0 100n 0.95)
@@ -29,8 +29,8 @@ run un_source un 50
 
 * d1 = 0: three units a side to each reference, for the whole of phi2
 xint1 up un phi2d phi2d phi2d 0 0 0 0 0 0 phi2d phi2d phi2d phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db
-+ vrefp vrefn vcmi vcmo_int ib_int1 int_reset_s x1p x1n vdda 0 integrator1
-xint2 x1p x1n phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vcmi vcmo_int ib_int2 int_reset_s x2p x2n vdda 0 integrator2
++ vrefp vrefn vcmi vcmo_int ib_int1 int_reset_s 0 x1p x1n vdda 0 integrator1
+xint2 x1p x1n phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vcmi vcmo_int ib_int2 int_reset_s 0 x2p x2n vdda 0 integrator2
 
 * the next stages' sampling capacitors, about as the adders and the residue amplifier load each output
 cx1p x1p 0 1p
@@ -41,7 +41,7 @@ cx2n x2n 0 0.5p
 * int_reset as the logic drives it, 0.3 ns after the rises that start samples 10 and 12, through 200 ohm
 vreset int_reset_source 0 pwl(0 0 700.3n 0 700.4n {vddd} 800.3n {vddd} 800.4n 0)
 rreset int_reset_source int_reset 200
-xsync 0 0 0 0 int_reset phi1 phi1b cal_en_s cal_up_s dither0_s dither1_s int_reset_s vddd 0 cal_sync
+xsync 0 0 0 0 int_reset phi1 phi1b cal_en_s cal_up_s dither0_s dither1_s int_reset_s 0 vddd 0 cal_sync
 
 .options klu
 .tran 0.1n 950n 0 0.5n uic

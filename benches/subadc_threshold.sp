@@ -11,8 +11,8 @@ subadc_threshold one sub-adc slice at its +0.667 V threshold, trip point in w by
 .csparam supply={vddd}
 .csparam half_vddd={vddd/2}
 
-xclk clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db strobe1 strobe2 vddd 0 clock_gen
-xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 0 ref_ladder
+xclk clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db strobe1 strobe2 0 vddd 0 clock_gen
+xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 0 vdda 0 ref_ladder
 xslice up un x1p x1n x2p x2n t11 t1 vcm phi1 phi1b phi1d phi1db phi2 phi2b strobe1 dp dn vdda vddd 0 subadc_slice
 
 * held decision and dac switch loads

@@ -1,4 +1,4 @@
-.subckt bias_gen ibias vcm ib_int1 ib_int2 ib_res vcmi vcmo_int vcmo_res vdda vss
+.subckt bias_gen ibias vcm ib_int1 ib_int2 ib_res vcmi vcmo_int vcmo_res pd vdda vss
 
 * reference diode, 10 uA from the bench
 * l = 2 um keeps the mirrors accurate at the 0.3 V that an OTA bias pin can reach
@@ -19,7 +19,20 @@ xr5 vcm_b vcm_c vss sky130_fd_pr__res_high_po w=1 l=5.2
 xr6 vcm_c vcmi vss sky130_fd_pr__res_high_po w=1 l=5.2
 xr7 vcmi vcm_d vss sky130_fd_pr__res_high_po w=1 l=5.2
 xr8 vcm_d vcm_e vss sky130_fd_pr__res_high_po w=1 l=5.2
-xr9 vcm_e vss vss sky130_fd_pr__res_high_po w=1 l=5.2
+xr9 vcm_e vcm_f vss sky130_fd_pr__res_high_po w=1 l=5.2
+* opens the string in power-down, so every tap rests at vcm
+* about 40 ohm against 21 k moves vcmi up by 1 mV
+xsw vcm_f pdb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* power-down
+* the bench's ibias goes off with pd, and the diode's gate is held at vss so that every sink is off
+* the ota bias pins go to vdda, which turns off every pfet mirror and tail
+xpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpdp pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xoff ibias pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoff1 ib_int1 pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xoff2 ib_int2 pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xoff3 ib_res pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * decoupling against the switched-capacitor kicks, 2 pF each
 xc1 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5

@@ -1,8 +1,10 @@
-.subckt clock_gen clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db strobe1 strobe2 vddd vss
+.subckt clock_gen clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db strobe1 strobe2 pd vddd vss
 
 * input buffer
-xin1 clk clkb vddd vss clock_gen_inv wn=0.84 wp=1.68 l=0.15
+* pd holds clkb low, so phi1 stays high and phi2 low through power-down
+xin1 pd clk clkb vddd vss clock_gen_nor2
 xin2 clkb clkt vddd vss clock_gen_inv wn=0.84 wp=1.68 l=0.15
+xpd pd pdb vddd vss clock_gen_inv wn=0.42 wp=0.84 l=0.15
 
 * phi1 branch, held off until phi2d has fallen
 xnor1 clkb back2 set1 vddd vss clock_gen_nor2
@@ -37,7 +39,8 @@ xs2a phi1d s2m vddd vss clock_gen_inv wn=0.42 wp=0.84 l=1
 xs2b s2m s2n vddd vss clock_gen_inv wn=0.42 wp=0.84 l=1
 xs2c s2n s2o vddd vss clock_gen_inv wn=0.42 wp=0.84 l=1
 xs2d s2o s2late vddd vss clock_gen_inv wn=0.42 wp=0.84 l=1
-xs2e phi1d s2late s2p vddd vss clock_gen_nand2
+* pdb holds it low in power-down, where phi1d stays high
+xs2e phi1d s2late pdb s2p vddd vss clock_gen_nand3
 xs2f s2p strobe2 vddd vss clock_gen_inv wn=2 wp=4 l=0.15
 
 * phase wiring
@@ -61,7 +64,7 @@ xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} p
 .subckt clock_gen_nor2 a b y vdd vss
 xmna y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* series pair at twice the width
+* series pair at twice the width, a on the supply side
 xmpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
 xmpb y b mid vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
 .ends clock_gen_nor2
@@ -72,3 +75,13 @@ xmnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26
 xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends clock_gen_nand2
+
+.subckt clock_gen_nand3 a b c y vdd vss
+* three in series at 1.5 times the width
+xmna y a mid1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xmnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xmnc mid2 c vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends clock_gen_nand3

@@ -1,4 +1,4 @@
-.subckt flash resp resn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 vcmo_res cal_en cal_up phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db strobe2 d2p0 d2p1 d2p2 d2p3 d2p4 d2p5 d2p6 d2n0 d2n1 d2n2 d2n3 d2n4 d2n5 d2n6 vdda vddd vss
+.subckt flash resp resn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 vcmo_res cal_en cal_up phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db strobe2 d2p0 d2p1 d2p2 d2p3 d2p4 d2p5 d2p6 d2n0 d2n1 d2n2 d2n3 d2n4 d2n5 d2n6 pd vdda vddd vss
 
 * window control
 * the taps are taken in the phi2 that forms the residue, while cal_sync holds that residue's cal_en and cal_up
@@ -19,13 +19,13 @@ xij2 joinb join vdda vss flash_inv
 
 * thresholds 0, +/-0.133, +/-0.267, +/-0.400 V, each with the taps two steps up and down
 * top plates reset to t6, so the comparator inputs sit at 0.9 V whatever the residue common mode
-xs0 resp resn t3 t9 t5 t7 t1 t11 t6 join joinb phi2 phi2b phi2d phi2db gmid gmidb gup gupb gdn gdnb strobe2 d2p0 d2n0 vdda vddd vss flash_slice
-xs1 resp resn t4 t8 t6 t6 t2 t10 t6 join joinb phi2 phi2b phi2d phi2db gmid gmidb gup gupb gdn gdnb strobe2 d2p1 d2n1 vdda vddd vss flash_slice
-xs2 resp resn t5 t7 t7 t5 t3 t9 t6 join joinb phi2 phi2b phi2d phi2db gmid gmidb gup gupb gdn gdnb strobe2 d2p2 d2n2 vdda vddd vss flash_slice
-xs3 resp resn t6 t6 t8 t4 t4 t8 t6 join joinb phi2 phi2b phi2d phi2db gmid gmidb gup gupb gdn gdnb strobe2 d2p3 d2n3 vdda vddd vss flash_slice
-xs4 resp resn t7 t5 t9 t3 t5 t7 t6 join joinb phi2 phi2b phi2d phi2db gmid gmidb gup gupb gdn gdnb strobe2 d2p4 d2n4 vdda vddd vss flash_slice
-xs5 resp resn t8 t4 t10 t2 t6 t6 t6 join joinb phi2 phi2b phi2d phi2db gmid gmidb gup gupb gdn gdnb strobe2 d2p5 d2n5 vdda vddd vss flash_slice
-xs6 resp resn t9 t3 t11 t1 t7 t5 t6 join joinb phi2 phi2b phi2d phi2db gmid gmidb gup gupb gdn gdnb strobe2 d2p6 d2n6 vdda vddd vss flash_slice
+xs0 resp resn t3 t9 t5 t7 t1 t11 t6 join joinb phi2 phi2b phi2d phi2db gmid gmidb gup gupb gdn gdnb strobe2 d2p0 d2n0 pd vdda vddd vss flash_slice
+xs1 resp resn t4 t8 t6 t6 t2 t10 t6 join joinb phi2 phi2b phi2d phi2db gmid gmidb gup gupb gdn gdnb strobe2 d2p1 d2n1 pd vdda vddd vss flash_slice
+xs2 resp resn t5 t7 t7 t5 t3 t9 t6 join joinb phi2 phi2b phi2d phi2db gmid gmidb gup gupb gdn gdnb strobe2 d2p2 d2n2 pd vdda vddd vss flash_slice
+xs3 resp resn t6 t6 t8 t4 t4 t8 t6 join joinb phi2 phi2b phi2d phi2db gmid gmidb gup gupb gdn gdnb strobe2 d2p3 d2n3 pd vdda vddd vss flash_slice
+xs4 resp resn t7 t5 t9 t3 t5 t7 t6 join joinb phi2 phi2b phi2d phi2db gmid gmidb gup gupb gdn gdnb strobe2 d2p4 d2n4 pd vdda vddd vss flash_slice
+xs5 resp resn t8 t4 t10 t2 t6 t6 t6 join joinb phi2 phi2b phi2d phi2db gmid gmidb gup gupb gdn gdnb strobe2 d2p5 d2n5 pd vdda vddd vss flash_slice
+xs6 resp resn t9 t3 t11 t1 t7 t5 t6 join joinb phi2 phi2b phi2d phi2db gmid gmidb gup gupb gdn gdnb strobe2 d2p6 d2n6 pd vdda vddd vss flash_slice
 
 cw1 gmid vss 20f
 cw2 gup vss 20f
@@ -34,7 +34,7 @@ cw4 join vss 20f
 cw5 joinb vss 20f
 .ends flash
 
-.subckt flash_slice resp resn tmp tmn tup tun tdp tdn vreset join joinb phi2 phi2b phi2d phi2db gmid gmidb gup gupb gdn gdnb strobe dp dn vdda vddd vss
+.subckt flash_slice resp resn tmp tmn tup tun tdp tdn vreset join joinb phi2 phi2b phi2d phi2db gmid gmidb gup gupb gdn gdnb strobe dp dn pd vdda vddd vss
 
 * 40 fF residue and reference capacitors
 xcsp sp ap sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
@@ -64,6 +64,10 @@ xjrp rp common join joinb vdda vss flash_tg
 xjrn rn common join joinb vdda vss flash_tg
 
 xcmp an ap strobe dp dn valid vddd vss comparator
+
+* power-down holds phi1, where the comparator's inputs are left on their plates alone
+xoffp ap pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoffn an pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 cw1 ap vss 2f
 cw2 an vss 2f

@@ -1,4 +1,4 @@
-.subckt integrator1 up un dp0 dp1 dp2 dp3 dp4 dp5 dn0 dn1 dn2 dn3 dn4 dn5 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vrefp vrefn vcmi vcmo_int ib rst x1p x1n vdda vss
+.subckt integrator1 up un dp0 dp1 dp2 dp3 dp4 dp5 dn0 dn1 dn2 dn3 dn4 dn5 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vrefp vrefn vcmi vcmo_int ib rst pd x1p x1n vdda vss
 
 * input sampling, bootstrapped
 xbp up bp phi1db vdda vss bootstrap_switch
@@ -25,7 +25,7 @@ xci3 gn x1n sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xci4 gn x1n sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 
 * ci1 closes from gp to outn, so x1p = outn
-xota gp gn x1n x1p phi1 phi2 vcmo_int ib vdda vss ota_int1
+xota gp gn x1n x1p phi1 phi2 vcmo_int ib pd vdda vss ota_int1
 
 * overload reset, held through whole phases by the phase latch
 * the summing nodes go to vcmi and the outputs are shorted, so ci1 keeps only its common-mode charge

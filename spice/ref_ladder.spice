@@ -1,7 +1,7 @@
-.subckt ref_ladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 vss
+.subckt ref_ladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 pd vdda vss
 
 * twelve equal segments of 66.7 mV, about 1.3 k each (50 uA from the references)
-xr1 vrefn t1 vss sky130_fd_pr__res_high_po w=1 l=2
+xr1 bottom t1 vss sky130_fd_pr__res_high_po w=1 l=2
 xr2 t1 t2 vss sky130_fd_pr__res_high_po w=1 l=2
 xr3 t2 t3 vss sky130_fd_pr__res_high_po w=1 l=2
 xr4 t3 t4 vss sky130_fd_pr__res_high_po w=1 l=2
@@ -13,6 +13,13 @@ xr9 t8 t9 vss sky130_fd_pr__res_high_po w=1 l=2
 xr10 t9 t10 vss sky130_fd_pr__res_high_po w=1 l=2
 xr11 t10 t11 vss sky130_fd_pr__res_high_po w=1 l=2
 xr12 t11 vrefp vss sky130_fd_pr__res_high_po w=1 l=2
+
+* opened at vrefn in power-down, so every tap rests at vrefp
+* about 25 ohm at tt against the ladder's 16 k narrows every threshold by 0.16%
+* its gate goes to 0 V below a 0.5 V source when off, so the width costs no leakage
+xsw bottom pdb vrefn vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpdp pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * tap decoupling, 1 pF each
 * the flash's reference plates draw their charge from the taps as phi2 starts, and the taps have the rest of phi2 to recover

@@ -352,7 +352,7 @@ vrefn vrefn_source 0 0.5
 rrefn vrefn_source vrefn 10
 vcm vcm 0 0.9
 iibias vdda ibias 10u
-xbias ibias vcm ib_int1 ib_int2 ib_res vcmi vcmo_int vcmo_res vdda 0 bias_gen
+xbias ibias vcm ib_int1 ib_int2 ib_res vcmi vcmo_int vcmo_res 0 vdda 0 bias_gen
 vsink ib_res vdda 0
 
 * int1 at d1 = 0, three units to each reference
@@ -369,7 +369,7 @@ rdn3 decision dn3 100
 rdn4 decision dn4 100
 rdn5 decision dn5 100
 xint1 up un dp0 dp1 dp2 dp3 dp4 dp5 dn0 dn1 dn2 dn3 dn4 dn5 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db
-+ vrefp vrefn vcmi vcmo_int ib_int1 0 x1p x1n vdda 0 integrator1
++ vrefp vrefn vcmi vcmo_int ib_int1 0 0 x1p x1n vdda 0 integrator1
 
 * next stages on x1, sampling in phi1
 cw1 x1p 0 60f
@@ -388,7 +388,7 @@ xsres1n x1n phi1d res1n 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 xcres1n res1n vcmi sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
 
 * int2 from a driven x1
-xint2 x1dp x1dn phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vcmi vcmo_int ib_int2 0 x2p x2n vdda 0 integrator2
+xint2 x1dp x1dn phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vcmi vcmo_int ib_int2 0 0 x2p x2n vdda 0 integrator2
 
 * next stages on x2, sampling in phi1
 cw3 x2p 0 40f

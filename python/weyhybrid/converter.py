@@ -22,6 +22,9 @@ vd0 dither0 0 0
 vd1 dither1 0 0"""
 RESET_OFF = """* overload reset held off
 vrst int_reset 0 0"""
+POWER_ON = """* power-down held off, and the bias current on with the supplies
+vpd pd 0 0
+iibias 0 ibias pwl(0 0 100n 10u)"""
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|singular matrix", re.I)
 
 
@@ -32,11 +35,13 @@ def setting(name, default=None):
     return value
 
 
-def deck(title, vdd, vddd, inputs, samples, measures=(), controls=CALIBRATION_OFF, reset=RESET_OFF, saved_extra=()):
+def deck(title, vdd, vddd, inputs, samples, measures=(), controls=CALIBRATION_OFF, reset=RESET_OFF, saved_extra=(),
+         power=POWER_ON):
     """The whole converter from a supply ramp, with inputs as the lines of vvinp and vvinn.
 
-    controls holds the lines that drive cal_en, cal_up, dither0 and dither1, and reset those that drive
-    int_reset; saved_extra names further vectors to keep in waves.txt.
+    controls holds the lines that drive cal_en, cal_up, dither0 and dither1, reset those that drive
+    int_reset, and power those that drive pd and the bias current into ibias; saved_extra names further
+    vectors to keep in waves.txt.
     """
     levels = "\n".join(f'.include "{ROOT / "spice" / name}.spice"' for name in UPPER_LEVELS)
     saved = " ".join([f"v({node})" for node in D1_NODES + D2_NODES + ANALOG_NODES] + list(saved_extra))
@@ -55,7 +60,6 @@ vvrefn vrefn_source 0 pwl(0 0 100n 0.5)
 rrefn vrefn_source vrefn 5
 vvcm vcm_source 0 pwl(0 0 100n 0.9)
 rcm vcm_source vcm 20
-iibias 0 ibias pwl(0 0 100n 10u)
 
 * input, through 50 ohm per side
 {inputs}
@@ -70,7 +74,9 @@ rclk clk_source clk 50
 
 {reset}
 
-xdut vinp vinn vrefp vrefn vcm ibias clk cal_en cal_up dither0 dither1 int_reset {" ".join(D1_NODES)} {" ".join(D2_NODES)} vdda vddd 0 weyhybrid
+{power}
+
+xdut vinp vinn vrefp vrefn vcm ibias clk cal_en cal_up dither0 dither1 int_reset pd {" ".join(D1_NODES)} {" ".join(D2_NODES)} vdda vddd 0 weyhybrid
 
 * each held decision drives the logic's input pin
 {chr(10).join(f"cload{node} {node} 0 5f" for node in D1_NODES + D2_NODES)}
