@@ -17,7 +17,7 @@ edrive2p g2p vcmi drive 0 0.5
 edrive2n g2n vcmi drive 0 -0.5
 
 * int1: ci1 closes from g1p to x1p, so x1p is the ota's outn, as in integrator1
-xota1 g1p g1n x1n x1p off on vcmo ib1 0 vdda 0 ota_int1
+xota1 g1p g1n x1n x1p off on vcmo ib1 0 0 vdda 0 ota_int1
 iib1 ib1 0 10u
 xci1p g1p x1p sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 xci1n g1n x1n sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
@@ -37,7 +37,7 @@ xsx1n x1p off cx1n 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 xcx1n cx1n vcmi sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
 
 * int2, the same
-xota2 g2p g2n x2n x2p off on vcmo ib2 0 vdda 0 ota_int2
+xota2 g2p g2n x2n x2p off on vcmo ib2 0 0 vdda 0 ota_int2
 iib2 ib2 0 10u
 xci2p g2p x2p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xci2n g2n x2n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03

@@ -21,7 +21,7 @@ vx1 x1source 0 0.6
 rx1p x1source x1p 1k
 rx1n x1source x1n 1k
 
-xint x1p x1n phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vcmi vcmo_int ib_int2 0 0 x2p x2n vdda 0 integrator2
+xint x1p x1n phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vcmi vcmo_int ib_int2 0 0 0 x2p x2n vdda 0 integrator2
 
 * next stages on x2
 cw1 x2p 0 40f

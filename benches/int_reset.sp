@@ -30,7 +30,7 @@ run un_source un 50
 * d1 = 0: three units a side to each reference, for the whole of phi2
 xint1 up un phi2d phi2d phi2d 0 0 0 0 0 0 phi2d phi2d phi2d phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db
 + vrefp vrefn vcmi vcmo_int ib_int1 int_reset_s 0 x1p x1n vdda 0 integrator1
-xint2 x1p x1n phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vcmi vcmo_int ib_int2 int_reset_s 0 x2p x2n vdda 0 integrator2
+xint2 x1p x1n phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vcmi vcmo_int ib_int2 int_reset_s 0 vrefn x2p x2n vdda 0 integrator2
 
 * the next stages' sampling capacitors, about as the adders and the residue amplifier load each output
 cx1p x1p 0 1p

@@ -17,7 +17,7 @@ vphi2 phi2 0 pulse(0 {vdd} 25.8n 100p 100p 23.7n 50n)
 vphi2d phi2d 0 pulse(0 {vdd} 26.0n 100p 100p 23.8n 50n)
 vphi2db phi2db 0 pulse({vdd} 0 26.0n 100p 100p 23.8n 50n)
 
-xdut inp inn outp outn phi1 phi2 vcmo ib 0 vdda 0 ota_int2
+xdut inp inn outp outn phi1 phi2 vcmo ib 0 0 vdda 0 ota_int2
 
 * summing-node bias, open during the transient
 lbp inp vcmi 1k

@@ -10,7 +10,7 @@ vrefp vrefp 0 1.3
 vrefn vrefn 0 0.5
 
 * integrating phase
-xa inpa inna outpa outna off on vcmo iba 0 supa 0 ota_int1
+xa inpa inna outpa outna off on vcmo iba 0 0 supa 0 ota_int1
 iiba iba 0 10u
 vsupa supa 0 {vdd}
 
@@ -81,7 +81,7 @@ icmap 0 xa.sn1 dc 0 ac 0
 icman 0 xa.sn2 dc 0 ac 0
 
 * holding phase
-xb inpb innb outpb outnb on off vcmo ibb 0 supb 0 ota_int1
+xb inpb innb outpb outnb on off vcmo ibb 0 0 supb 0 ota_int1
 iibb ibb 0 10u
 vsupb supb 0 {vdd}
 

@@ -10,7 +10,7 @@ vrefp vrefp 0 1.3
 vrefn vrefn 0 0.5
 
 * integrating phase
-xa inpa inna outpa outna off on vcmo iba 0 supa 0 ota_int2
+xa inpa inna outpa outna off on vcmo iba 0 0 supa 0 ota_int2
 iiba iba 0 10u
 vsupa supa 0 {vdd}
 
@@ -65,7 +65,7 @@ icmap 0 xa.sn1 dc 0 ac 0
 icman 0 xa.sn2 dc 0 ac 0
 
 * holding phase
-xb inpb innb outpb outnb on off vcmo ibb 0 supb 0 ota_int2
+xb inpb innb outpb outnb on off vcmo ibb 0 0 supb 0 ota_int2
 iibb ibb 0 10u
 vsupb supb 0 {vdd}
 

@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 from weyhybrid import converter, decisions, model, wake  # noqa: E402
 
 VIN_FS = 0.5
-CONVERTING, HELD = 8, 24
+CONVERTING, HELD = 8, 40
 # pd changes as the logic's pd_s would, 0.3 ns after a rise of clk
 DELAY, EDGE = 0.3e-9, 0.1e-9
 # the window of 32 codes ends by 2 us after pd falls, and the last five held cycles give the current

@@ -21,8 +21,8 @@ xr7 vcmi vcm_d vss sky130_fd_pr__res_high_po w=1 l=5.2
 xr8 vcm_d vcm_e vss sky130_fd_pr__res_high_po w=1 l=5.2
 xr9 vcm_e vcm_f vss sky130_fd_pr__res_high_po w=1 l=5.2
 * opens the string in power-down, so every tap rests at vcm
-* about 40 ohm against 21 k moves vcmi up by 1 mV
-xsw vcm_f pdb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* about 20 ohm at tt lifts vcmi by 0.6 mV (operating point of bias_gen alone)
+xsw vcm_f pdb vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * power-down
 * the bench's ibias goes off with pd, and the diode's gate is held at vss so that every sink is off

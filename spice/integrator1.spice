@@ -25,7 +25,7 @@ xci3 gn x1n sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xci4 gn x1n sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 
 * ci1 closes from gp to outn, so x1p = outn
-xota gp gn x1n x1p phi1 phi2 vcmo_int ib pd vdda vss ota_int1
+xota gp gn x1n x1p phi1 phi2 vcmo_int ib pd vrefn vdda vss ota_int1
 
 * overload reset, held through whole phases by the phase latch
 * the summing nodes go to vcmi and the outputs are shorted, so ci1 keeps only its common-mode charge

@@ -1,4 +1,4 @@
-.subckt integrator2 x1p x1n phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vcmi vcmo_int ib rst pd x2p x2n vdda vss
+.subckt integrator2 x1p x1n phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vcmi vcmo_int ib rst pd vrefn x2p x2n vdda vss
 
 * cs2, 0.25 pF per side
 xcsp platep sp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
@@ -23,7 +23,7 @@ xm8 sn phi2 gn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 xci1 gp x2p sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xci2 gn x2n sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
-xota gp gn x2n x2p phi1 phi2 vcmo_int ib pd vdda vss ota_int2
+xota gp gn x2n x2p phi1 phi2 vcmo_int ib pd vrefn vdda vss ota_int2
 
 * overload reset, as in integrator1
 xmr1 gp rst vcmi vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58

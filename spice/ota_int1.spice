@@ -1,4 +1,4 @@
-.subckt ota_int1 inp inn outp outn phi1 phi2 vcmo ib pd vdda vss
+.subckt ota_int1 inp inn outp outn phi1 phi2 vcmo ib pd vrefn vdda vss
 
 * bias from ib
 * 1 uA/um in every pfet mirror keeps the tail under 0.12 V of vdsat
@@ -46,9 +46,10 @@ xs7 rn phi2 outn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xs8 rnb phi2 cmfb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * power-down, with ib at vdda from bias_gen
-* the cmfb gates and the replica's gate would float with every mirror off, and outputs at vss
-* leave the sense capacitors with no charge, the state that a supply ramp starts from
-xoff1 cmfb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* the cmfb gates would float with every mirror off, so they rest at vrefn, near their working level,
+* which saves the switched-capacitor loop most of the charge that it would pump onto them from vss
+* the outputs go to vss, where the sinks' cascodes, their gates at vss, block any current from vrefn
+xoff1 cmfb pd vrefn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xoff2 vbnref pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xoff3 outp pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xoff4 outn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

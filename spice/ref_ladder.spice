@@ -15,9 +15,9 @@ xr11 t10 t11 vss sky130_fd_pr__res_high_po w=1 l=2
 xr12 t11 vrefp vss sky130_fd_pr__res_high_po w=1 l=2
 
 * opened at vrefn in power-down, so every tap rests at vrefp
-* about 25 ohm at tt against the ladder's 16 k narrows every threshold by 0.16%
-* its gate goes to 0 V below a 0.5 V source when off, so the width costs no leakage
-xsw bottom pdb vrefn vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* about 16 ohm at tt narrows the span by 0.10% (operating point of the ladder alone), 0.7 mV on a 0.667 V threshold
+* its gate goes 0.5 V below its source when off, so the width costs no leakage
+xsw bottom pdb vrefn vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
 xpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpdp pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 

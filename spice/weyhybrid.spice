@@ -7,7 +7,7 @@ xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 pd vdda vss ref_ladder
 
 * loop filter
 xint1 vinp vinn dp0 dp1 dp2 dp3 dp4 dp5 dn0 dn1 dn2 dn3 dn4 dn5 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vrefp vrefn vcmi vcmo_int ib_int1 int_reset_s pd x1p x1n vdda vss integrator1
-xint2 x1p x1n phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vcmi vcmo_int ib_int2 int_reset_s pd x2p x2n vdda vss integrator2
+xint2 x1p x1n phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vcmi vcmo_int ib_int2 int_reset_s pd vrefn x2p x2n vdda vss integrator2
 
 * calibration and overload controls, taken in phi1
 xsync cal_en cal_up dither0 dither1 int_reset phi1 phi1b cal_en_s cal_up_s dither0_s dither1_s int_reset_s pd vddd vss cal_sync

@@ -388,7 +388,7 @@ xsres1n x1n phi1d res1n 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 xcres1n res1n vcmi sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
 
 * int2 from a driven x1
-xint2 x1dp x1dn phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vcmi vcmo_int ib_int2 0 0 x2p x2n vdda 0 integrator2
+xint2 x1dp x1dn phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vcmi vcmo_int ib_int2 0 0 vrefn x2p x2n vdda 0 integrator2
 
 * next stages on x2, sampling in phi1
 cw3 x2p 0 40f
