@@ -11,7 +11,7 @@ PERIODS ?=
 # records at another level or tone keep their own plots
 TONE_SUFFIX := $(if $(filter -6.02,$(DBFS)),,_$(subst -,m,$(DBFS))dbfs)$(if $(PERIODS),_$(PERIODS)periods)
 
-.PHONY: all setup rtl gds test unit signoff typical crossed op noise tone tone-split overload cal-sequence model-plot model-record dc-plot settling-plot flow layout-plot clean
+.PHONY: all setup rtl gds test unit signoff typical crossed op noise tone tone-split overload power-down cal-sequence model-plot model-record dc-plot settling-plot flow layout-plot clean
 
 all: rtl
 
@@ -96,6 +96,10 @@ tone-split:
 # the whole circuit with the logic in the loop through overload and back, at the four locked corners
 overload: rtl gds
 	$(SIM) overload --corner tt,ss_hot,ss_cold,ff_hot
+
+# the whole circuit into power-down and back, at the four locked corners
+power-down: rtl gds
+	$(SIM) power_down --corner tt,ss_hot,ss_cold,ff_hot --at wake=1
 
 # the whole circuit through the start of a calibration, with the controls that the logic's RTL drives in Icarus
 cal-sequence: rtl gds

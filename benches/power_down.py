@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Whole converter at one DC input through power-down and back: the current drawn in power-down, and the
+"""Whole converter at one DC input into power-down: the current drawn there, and with SIGNOFF_WAKE = 1 the
 codes after pd falls against the ideal code."""
 
 import sys
@@ -33,22 +33,30 @@ def last_sample():
     return int(CONVERTING + HELD + np.flatnonzero(taken <= fall + WAKE_LIMIT)[-1])
 
 
-def power_lines(vddd):
+def power_lines(vddd, waking):
     rise, fall = edges()
-    points = [(0, 0), (100e-9, 10e-6), (rise, 10e-6), (rise + EDGE, 0), (fall, 0), (fall + EDGE, 10e-6)]
-    current = " ".join(f"{t * 1e9:.2f}n {i:g}" for t, i in points)
+    level = [(0, 0), (rise, 0), (rise + EDGE, vddd)] + ([(fall, vddd), (fall + EDGE, 0)] if waking else [])
+    current = [(0, 0), (100e-9, 10e-6), (rise, 10e-6), (rise + EDGE, 0)] + ([(fall, 0), (fall + EDGE, 10e-6)] if waking else [])
+
+    def pwl(points):
+        return " ".join(f"{t * 1e9:.2f}n {value:g}" for t, value in points)
     return f"""* pd as the logic drives it, and the bench's bias current off with it
-vpd pd_source 0 pwl(0 0 {rise * 1e9:.2f}n 0 {(rise + EDGE) * 1e9:.2f}n {vddd} {fall * 1e9:.2f}n {vddd} {(fall + EDGE) * 1e9:.2f}n 0)
+vpd pd_source 0 pwl({pwl(level)})
 rpd pd_source pd 200
-iibias 0 ibias_source pwl({current})
+iibias 0 ibias_source pwl({pwl(current)})
 vibias ibias_source ibias 0"""
 
 
 def main():
     folder = Path(converter.setting("DIR"))
     vdd, vddd = float(converter.setting("VDD")), float(converter.setting("VDDD", converter.setting("VDD")))
+    wake_setting = converter.setting("WAKE")
+    if wake_setting.strip() not in ("0", "1", "0.0", "1.0"):
+        raise SystemExit(f"SIGNOFF_WAKE must be 0 (power-down alone) or 1 (and the wake-up after it), not {wake_setting!r}")
+    waking = float(wake_setting) == 1
     inputs = f"vvinp vinp_source 0 pwl(0 0 100n {0.9 + 0.4 * VIN_FS})\nvvinn vinn_source 0 pwl(0 0 100n {0.9 - 0.4 * VIN_FS})"
-    samples = last_sample() + 1
+    # without the wake-up the run ends 30 ns after the last held cycle, pd still high
+    samples = last_sample() + 1 if waking else CONVERTING + HELD - 1
     first_held = CONVERTING + HELD - CURRENT_CYCLES
     measures = [converter.average(f"i_{name}", quantity, first_held, CONVERTING + HELD) for name, quantity in PINS.items()]
 
@@ -63,8 +71,7 @@ def main():
 
     saved = [*PINS.values(), "v(pd)", "v(xdut.phi1)", "v(xdut.phi2)", "v(xdut.strobe1)", "v(xdut.strobe2)"]
     text, cpu = converter.simulate(folder, converter.deck(f"power_down at vin_fs = {VIN_FS}", vdd, vddd, inputs, samples, measures,
-                                                          saved_extra=saved, power=power_lines(vddd)))
-    record = converter.Record(folder, samples, vddd)
+                                                          saved_extra=saved, power=power_lines(vddd, waking)))
 
     # currents into each pin, as the sources deliver them; vibias reads into ibias the other way round
     currents = {name: -converter.measured(text, f"i_{name}") for name in PINS}
@@ -75,8 +82,12 @@ def main():
     print(f"pd_phase_held_v = {max(converter.measured(text, f'{node}_held') for node in ('phi2', 'strobe1', 'strobe2')):.4f}")
     print(f"pd_phi1_low_v = {converter.measured(text, 'phi1_held'):.4f}")
     print(f"pd_x_held_mv = {1e3 * max(converter.measured(text, 'x1_held'), converter.measured(text, 'x2_held')):.3f}")
+    if not waking:
+        print(f"cpu_s = {cpu:.1f}")
+        return
 
     # the samples after pd falls: sample CONVERTING + HELD takes its input in the phi1 that pd held
+    record = converter.Record(folder, samples, vddd)
     woken = CONVERTING + HELD
     codes = record.codes[woken:]
     window = codes[-MEASURED:]

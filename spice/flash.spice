@@ -17,13 +17,6 @@ xid gdnb gdn vdda vss flash_inv
 xij1 phi1 joinb vdda vss flash_inv wn=2 wp=4
 xij2 joinb join vdda vss flash_inv
 
-* power-down: the residue amplifier's outputs go to vdda
-* its common-mode gate has no switch of its own, and a residue left floating charges up through its
-* current sources for microseconds
-xipd pd pdb vdda vss flash_inv wn=0.42 wp=0.84
-xpup resp pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpun resn pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-
 * thresholds 0, +/-0.133, +/-0.267, +/-0.400 V, each with the taps two steps up and down
 * top plates reset to t6, so the comparator inputs sit at 0.9 V whatever the residue common mode
 xs0 resp resn t3 t9 t5 t7 t1 t11 t6 join joinb phi2 phi2b phi2d phi2db gmid gmidb gup gupb gdn gdnb strobe2 d2p0 d2n0 pd vdda vddd vss flash_slice
