@@ -46,9 +46,9 @@ xs7 rn phi2 outn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xs8 rnb phi2 cmfb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * power-down, with ib at vdda from bias_gen
-* the cmfb gates would float with every mirror off, so they rest at vrefn, near their working level,
-* which saves the switched-capacitor loop most of the charge that it would pump onto them from vss
-* the outputs go to vss, where the sinks' cascodes, their gates at vss, block any current from vrefn
+* cmfb rests at vrefn, near its working level, so that after pd falls the switched-capacitor loop
+* need not pump the sinks' gates up from vss, which took INT1 about ten extra samples
+* the outputs go to vss, and the cascodes, their gate diode discharged, leave vrefn no path to them
 xoff1 cmfb pd vrefn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xoff2 vbnref pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xoff3 outp pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
