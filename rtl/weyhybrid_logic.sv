@@ -4,8 +4,9 @@ module weyhybrid_logic #(
     // the longest run of overflowing samples on a -1 dBFS tone is 5 in the model with the model
     // bench's comparator offsets, over 300 draws
     parameter int OVERLOAD_RUN = 6,
-    // clocks after pd_s falls before y counts again
-    parameter int WAKE_CYCLES = 8
+    // clocks after pd_s falls before y counts again: the codes settle 21 samples after pd falls at
+    // ss_cold (power_down bench, transistors), and capture and recombine add 3
+    parameter int WAKE_CYCLES = 24
 ) (
     input  logic               clk,
     input  logic               rst_n,

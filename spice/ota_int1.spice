@@ -1,4 +1,4 @@
-.subckt ota_int1 inp inn outp outn phi1 phi2 vcmo ib vdda vss
+.subckt ota_int1 inp inn outp outn phi1 phi2 vcmo ib pd vrefn vdda vss
 
 * bias from ib
 * 1 uA/um in every pfet mirror keeps the tail under 0.12 V of vdsat
@@ -44,4 +44,13 @@ xs5 rn phi1 vcmo vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xs6 rnb phi1 vbnref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xs7 rn phi2 outn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xs8 rnb phi2 cmfb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* power-down, with ib at vdda from bias_gen
+* cmfb rests at vrefn, near its working level, so that after pd falls the switched-capacitor loop
+* need not pump the sinks' gates up from vss, which took INT1 about ten extra samples
+* the outputs go to vss, and the cascodes, their gate diode discharged, leave vrefn no path to them
+xoff1 cmfb pd vrefn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoff2 vbnref pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoff3 outp pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoff4 outn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends

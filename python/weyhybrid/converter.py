@@ -26,6 +26,9 @@ vfd0 fine_dither0 0 0
 vfd1 fine_dither1 0 0"""
 RESET_OFF = """* overload reset held off
 vrst int_reset 0 0"""
+POWER_ON = """* power-down held off, and the bias current on with the supplies
+vpd pd 0 0
+iibias 0 ibias pwl(0 0 100n 10u)"""
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|singular matrix", re.I)
 
 
@@ -36,12 +39,13 @@ def setting(name, default=None):
     return value
 
 
-def deck(title, vdd, vddd, inputs, samples, measures=(), controls=CALIBRATION_OFF, reset=RESET_OFF, saved_extra=(), hold=HOLD_OFF):
+def deck(title, vdd, vddd, inputs, samples, measures=(), controls=CALIBRATION_OFF, reset=RESET_OFF, saved_extra=(),
+         power=POWER_ON, hold=HOLD_OFF):
     """The whole converter from a supply ramp, with inputs as the lines of vvinp and vvinn.
 
     controls holds the lines that drive cal_en, cal_up, dither0 and dither1, reset those that drive
-    int_reset and hold those that drive cal_hold, fine_dither0 and fine_dither1; saved_extra names further
-    vectors to keep in waves.txt.
+    int_reset, power those that drive pd and the bias current into ibias, and hold those that drive
+    cal_hold, fine_dither0 and fine_dither1; saved_extra names further vectors to keep in waves.txt.
     """
     levels = "\n".join(f'.include "{ROOT / "spice" / name}.spice"' for name in UPPER_LEVELS)
     saved = " ".join([f"v({node})" for node in D1_NODES + D2_NODES + ANALOG_NODES] + list(saved_extra))
@@ -60,7 +64,6 @@ vvrefn vrefn_source 0 pwl(0 0 100n 0.5)
 rrefn vrefn_source vrefn 5
 vvcm vcm_source 0 pwl(0 0 100n 0.9)
 rcm vcm_source vcm 20
-iibias 0 ibias pwl(0 0 100n 10u)
 
 * input, through 50 ohm per side
 {inputs}
@@ -75,9 +78,11 @@ rclk clk_source clk 50
 
 {reset}
 
+{power}
+
 {hold}
 
-xdut vinp vinn vrefp vrefn vcm ibias clk cal_en cal_up dither0 dither1 int_reset cal_hold fine_dither0 fine_dither1 {" ".join(D1_NODES)} {" ".join(D2_NODES)} vdda vddd 0 weyhybrid
+xdut vinp vinn vrefp vrefn vcm ibias clk cal_en cal_up dither0 dither1 int_reset pd cal_hold fine_dither0 fine_dither1 {" ".join(D1_NODES)} {" ".join(D2_NODES)} vdda vddd 0 weyhybrid
 
 * each held decision drives the logic's input pin
 {chr(10).join(f"cload{node} {node} 0 5f" for node in D1_NODES + D2_NODES)}
