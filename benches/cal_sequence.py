@@ -16,7 +16,6 @@ TONE_HZ = 20e6 * 10 / 1024
 CONTROLS = ["cal_en", "cal_up", "dither0", "dither1", "cal_hold", "fine_dither0", "fine_dither1"]
 HELD = "xdut.phi1dh"
 SYNCED = [f"xdut.{name}_s" for name in CONTROLS]
-WINDOW = ["xdut.xflash.en", "xdut.xflash.up"]
 # the logic's clock-to-output and edge, and its driver
 DELAY, EDGE, DRIVER_OHMS = 0.3e-9, 0.1e-9, 200
 
@@ -112,20 +111,19 @@ def control_lines(levels, vddd):
                 edge = converter.CLOCK_START + (rise - 1) * converter.PERIOD + DELAY
                 points += [f"{edge * 1e9:.2f}n {vddd * values[rise - 1]:g}", f"{(edge + EDGE) * 1e9:.2f}n {vddd * values[rise]:g}"]
         lines += [f"v{name} {name}_source 0 pwl({' '.join(points)})", f"r{name} {name}_source {name} {DRIVER_OHMS}"]
-    lines.append(".save " + " ".join(f"v({node})" for node in CONTROLS + SYNCED + WINDOW + [HELD]))
+    lines.append(".save " + " ".join(f"v({node})" for node in CONTROLS + SYNCED + [HELD]))
     return "\n".join(lines)
 
 
 def latched(folder, samples, vddd):
-    """Controls as cal_sync holds them while residue n forms, as the flash holds them while it decides n, and
-    whether the input of sample n was held (phi1dh high in the middle of its phi1)."""
-    columns = decisions.read_columns(folder / "controls.txt", [f"v({node})" for node in SYNCED + WINDOW + [HELD]])
+    """Controls as cal_sync holds them while residue n forms and the flash takes its taps, and whether the input
+    of sample n was held (phi1dh high in the middle of its phi1)."""
+    columns = decisions.read_columns(folder / "controls.txt", [f"v({node})" for node in SYNCED + [HELD]])
     t = columns["time"]
     rises = converter.CLOCK_START + converter.PERIOD * np.arange(1, samples + 1)
     synced = np.array([decisions.bits(decisions.sample(t, columns[f"v({node})"], rises - 0.8e-9), vddd) for node in SYNCED]).T
-    window = np.array([decisions.bits(decisions.sample(t, columns[f"v({node})"], rises + 10e-9), vddd) for node in WINDOW]).T
     held = decisions.bits(decisions.sample(t, columns[f"v({HELD})"], rises - converter.PERIOD + 12e-9), vddd)
-    return synced, window, held
+    return synced, held
 
 
 def main():
@@ -151,15 +149,15 @@ def main():
         "vvinn vinn_mid 0 pwl(0 0 100n 0.9)",
         f"vtonen vinn_source vinn_mid sin(0 -0.2 {TONE_HZ:.6g} {converter.CLOCK_START:.6g})",
     ])
-    saved = " ".join(f"v({node})" for node in SYNCED + WINDOW + [HELD])
+    saved = " ".join(f"v({node})" for node in SYNCED + [HELD])
     text = converter.deck(f"cal_sequence, {settling} + {held_cycles} + {cycles} cycles at {TONE_HZ:.6g} Hz", vdd, vddd, inputs,
                           samples, [f"wrdata controls.txt {saved}"], control_lines(levels, vddd), hold="")
     _, cpu = converter.simulate(folder, text)
     record = converter.Record(folder, samples, vddd)
 
     # controls as the circuit took them
-    synced, window, held = latched(folder, samples, vddd)
-    control_errors = np.sum(np.any(synced != levels[1:samples + 1], axis=1) | np.any(window != levels[1:samples + 1, :2], axis=1))
+    synced, held = latched(folder, samples, vddd)
+    control_errors = int(np.sum(np.any(synced != levels[1:samples + 1], axis=1)))
 
     # the input is held from the sample after cal_hold is taken, since input_hold takes it again in phi2
     hold_errors = int(np.sum(held[1:] != cal_hold[:-1]) + int(held[0]))

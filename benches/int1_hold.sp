@@ -14,14 +14,14 @@ rrefn vrefn_source vrefn 5
 vvcm vcm_source 0 pwl(0 0 100n 0.9)
 rcm vcm_source vcm 20
 iibias 0 ibias pwl(0 0 100n 10u)
-xbias ibias vcm ib_int1 ib_int2 ib_res vcmi vcmo_int vcmo_res vdda 0 bias_gen
+xbias ibias vcm ib_int1 ib_int2 ib_res vcmi vcmo_int vcmo_res 0 vdda 0 bias_gen
 vsink2 ib_int2 vdda 0
 vsink ib_res vdda 0
 
 * clock from 200 ns, through the real phase generator
 vclk clk_source 0 pulse(0 {vddd} 200n 0.1n 0.1n 24.9n 50n)
 rclk clk_source clk 50
-xclk clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db strobe1 strobe2 vddd 0 clock_gen
+xclk clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db strobe1 strobe2 0 vddd 0 clock_gen
 
 * u at +2 of full scale, 1.7 and 0.1 V, then at -2 from the phi2 before sample 13
 vup up_source 0 pwl(0 0 100n 1.7 830n 1.7 832n 0.1)
@@ -31,7 +31,7 @@ run un_source un 50
 
 * d1 = 0: three units a side to each reference, for the whole of phi2
 xint1 up un phi2d phi2d phi2d 0 0 0 0 0 0 phi2d phi2d phi2d phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db
-+ vrefp vrefn vcmi vcmo_int ib_int1 int_reset_s cal_hold_s fine_dither0_s fine_dither1_s phi1dub phi1dh phi1dhb vcm x1p x1n vdda 0 integrator1
++ vrefp vrefn vcmi vcmo_int ib_int1 int_reset_s 0 cal_hold_s fine_dither0_s fine_dither1_s phi1dub phi1dh phi1dhb vcm x1p x1n vdda 0 integrator1
 xhold phi1d phi2 phi2b cal_hold_s phi1du phi1dub phi1dh phi1dhb vddd 0 input_hold
 
 * the next stages' sampling capacitors, about as the adders and the residue amplifier load each output
@@ -51,7 +51,7 @@ rd1 d1_source dither1 200
 vd0 d0_source 0 pwl(0 0 650.3n 0 650.4n {vddd} 700.3n {vddd} 700.4n 0 800.3n 0 800.4n {vddd} 950.3n {vddd} 950.4n 0)
 rd0 d0_source dither0 200
 xsync 0 0 0 0 int_reset hold dither0 dither1 phi1 phi1b cal_en_s cal_up_s dither0_s dither1_s int_reset_s
-+ cal_hold_s fine_dither0_s fine_dither1_s vddd 0 cal_sync
++ cal_hold_s fine_dither0_s fine_dither1_s 0 vddd 0 cal_sync
 
 .options klu
 .tran 0.1n 1080n 0 0.5n uic
