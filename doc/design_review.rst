@@ -104,15 +104,15 @@ it. A case marked open is on the pending list (signoff/pending) and is not yet c
      - After calibration the NTF still holds the last forced steps, and a DC input puts
        every calibration residue on a threshold.
      - minor
-     - The logic removes the known step and dither from D2 before the NTF, and raises
-       cal_fail when a sign uses fewer than three codes. The three-code rule alone passed a DC
-       input held in a limit cycle with G 1.6% wrong, so the calibration also fails when D1
-       summed over blocks of 16 samples spans less than 16.
+     - The logic removes the known step and dither from D2 before the NTF. The DC case was
+       first answered with cal_fail (fewer than three codes a sign, or a span of D1 under 16 over
+       blocks of 16 samples); since M-4 the calibration holds the input at vcm and dithers INT1,
+       so it no longer depends on the input and cal_fail tests the gain range alone.
      - Logic testbench: case exit compares y sample by sample with an uncalibrated twin
        through the calibration and 32 samples after it: no code is more than one dithered flash
        code apart (7168 LSB at most, bound 8200). A copy of the logic that adds the window shift
        back but leaves the step in reads 23552 LSB and fails 61586 codes. Cases dc_zero,
-       dc_plus_half and dc_minus_half end in cal_fail with G at 2.
+       dc_plus_half and dc_minus_half calibrate G within 1% of Ga with the input held.
    * - DR-11
      - The INT1 OTA noise is 2.3e-9 to 2.9e-9 V^2 in band, not 1.4e-9, and X1 reaches
        +/-0.4 V once sub-ADC errors are counted.
@@ -325,6 +325,44 @@ Review of the modes plan
      - Both D2 history terms are cleared for every held sample, and y is clamped to ±24576
        while ovr is high.
      - logic bench cases +2 → +0.1 and −2 → −0.1; overload_sign and model_overload_sign.
+   * - M-3
+     - Power-down left about 100 µA flowing (the ladder 50 µA, the vcm string 42 µA, ibias
+       10 µA), and frozen decisions kept feeding a running calibration.
+     - serious
+     - pd, taken through two registers in the logic (pd_s), opens the ladder at vrefn and the vcm
+       string at vss, turns bias_gen's mirrors off (the source of ibias goes off with it), holds
+       phi1 high and the strobes low, holds both integrators at zero and parks each OTA's
+       common-mode node at vrefn. The logic aborts a running calibration (cal_fail, G kept) and
+       holds y_valid and y_dec_valid low for 24 clocks after pd_s falls. The drawn residue
+       amplifier has no power-down switches of its own yet, so its bias nodes discharge through
+       themselves (open item residue_amp_power_down).
+     - pd_current (tt) and pd_current_corners, wake_up (tt and ss_cold) on the power_down bench,
+       transistors; make power-down for the four corners; model_wake (model, every corner); the
+       planted fault ladder_power_down; logic bench cases pd and pd_calibration.
+   * - M-4
+     - With the residue dither alone, G was off by up to 5.4% on DC at −0.5, 0 and +0.5 of full
+       scale, and the calibration failed below −12 dBFS.
+     - serious
+     - The logic holds the input at vcm (cal_hold) through the calibration and for 64 samples
+       before its sums start, and a pseudo-random dither of −3, −1, +1 or +3 sixteenths of Δ1
+       (fine_dither) enters INT1 alone. In the circuit the sampling switches of INT1, the sub-ADC
+       and the residue amplifier are held off and their plates joined to vcm by switches beside
+       them (input_hold, taken again in phi2 so that no phase is cut short), and INT1 carries two
+       dither units of an eighth and a quarter of a DAC unit. cal_fail tests G against 1.8 to
+       2.2. Without noise the held loop stays on a lattice of Δ1/16 (G 3.0% off at Ga = 1.95);
+       INT1's own noise takes it off, with about 13 times the margin that is needed.
+     - gain_calibration_any_input and calibration_fail_any_input (model, every corner); logic
+       bench cases dc_zero, dc_plus_half, dc_minus_half, dc_over, dc_under, tone_small,
+       gain_outside and abort; int1_hold_leak and int1_dither_step (int1_hold, every corner);
+       make cal-sequence.
+   * - M-5
+     - An OSR change on the fly gave outputs of +452607 and −333207 from a sinc³ marked valid.
+     - serious
+     - osr is taken through two registers, a change clears the decimator, and y_dec_valid stays
+       low until the first output whose whole window follows the change, three output periods at
+       the new ratio.
+     - logic bench cases osr_up_dc, osr_down_dc and the same on a tone; the planted fault
+       osr_change_clear; the decimation bench (SNDR, group delay and droop at each ratio, model).
    * - M-6
      - Four-corner transistor runs of overload did not fit CI, and a tolerance of 256 codes sat
        at the floor of an 8-sample mean.
