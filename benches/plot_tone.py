@@ -22,7 +22,7 @@ FULL_SCALE_CODE = 24576
 CODES_PER_VOLT = FULL_SCALE_CODE / 0.8
 SETTLING = 16
 CALIBRATION_COLUMNS = ["cycle", "cal_en", "cal_up", "dither0", "dither1", "c", "u", "x1", "x2", "d1",
-                       "residue", "expected_residue", "d2_count", "expected_count"]
+                       "residue", "expected_residue", "d2_count", "expected_count", "held", "fine"]
 SIGNS = {0: ("0.55", "calibration off"), -1: ("tab:blue", "c = -1"), 1: ("tab:red", "c = +1")}
 
 
@@ -65,8 +65,16 @@ def calibration(table_path, caption):
     column = dict(zip(names, table.T))
     cycle, sign = column["cycle"], column["c"].astype(int)
     first = cycle[column["cal_en"] > 0].min() if np.any(column["cal_en"] > 0) else None
+    held = column["held"] > 0
 
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 5.2), dpi=90, sharex=True)
+    figure, (state, top, bottom) = plt.subplots(3, 1, figsize=(7, 7.2), dpi=90, sharex=True)
+    state.plot(cycle, column["u"], color="0.6", linewidth=1, label="u at the pins")
+    state.plot(cycle, np.where(held, 0.0, column["u"]), color="k", linewidth=1.2, label="u taken by the loop")
+    state.plot(cycle, column["x1"], color="tab:green", marker=".", linewidth=0.8, label="x1")
+    state.step(cycle, column["fine"] / 1000, where="post", color="tab:purple", linewidth=0.8, label="INT1 dither")
+    state.set_ylabel("V")
+    state.set_title(caption, fontsize=9)
+    state.legend(fontsize=7, loc="upper right", ncol=4)
     for value, (colour, label) in SIGNS.items():
         picked = sign == value
         if not np.any(picked):
@@ -80,16 +88,17 @@ def calibration(table_path, caption):
     top.scatter([], [], facecolors="none", edgecolors="0.3", s=42, label="expected")
     top.set_ylabel("residue (V)")
     top.set_ylim(-0.7, 1.05)
-    top.set_title(caption, fontsize=9)
     top.legend(fontsize=7, loc="upper right", ncol=4)
     bottom.scatter([], [], color="0.3", marker="x", s=20, label="count with the window shift added back")
     bottom.legend(fontsize=7, loc="upper left")
     bottom.set_ylim(-2.5, 9.5)
     bottom.set_ylabel("flash count")
     bottom.set_xlabel("cycle")
-    for axes in (top, bottom):
+    for axes in (state, top, bottom):
         if first is not None:
             axes.axvline(first - 0.5, color="0.3", linewidth=0.8, linestyle="--")
+        if np.any(held):
+            axes.axvline(cycle[held].min() - 0.5, color="0.3", linewidth=0.8, linestyle=":")
         axes.grid(alpha=0.3)
     return figure
 

@@ -44,6 +44,19 @@ Ports
      - vddd
      - overload reset, changed on the rise of clk and taken in phi1. While it is high both
        integrators are held at zero for whole samples
+   * - pd
+     - in
+     - vddd
+     - power-down, the logic's pd_s, changed on the rise of clk. While it is high the currents are
+       off, phi1 is held high and the strobes low, the ladder is open at vrefn and the vcm string
+       at vss, and both integrators are held at zero. The source of ibias must be switched off
+       with pd
+   * - cal_hold, fine_dither0, fine_dither1
+     - in
+     - vddd
+     - calibration input hold and INT1 dither, changed on the rise of clk and taken in phi1. The
+       input is held at vcm from the next sample, and the dither adds −3, −1, +1 or +3
+       sixteenths of delta1 to INT1 while cal_hold is high
    * - d1_0 to d1_5
      - out
      - vddd
@@ -88,10 +101,27 @@ The logic runs on the same clk.
      - in
      - 6, 7
      - the converter's thermometer codes, taken on the rise and on the fall of clk
+   * - pd
+     - in
+     - 1
+     - power-down request, asynchronous, taken through two registers
+   * - osr
+     - in
+     - 2
+     - oversampling ratio of y_dec: 0 gives 8, 1 gives 16, 2 and 3 give 32. Asynchronous, taken
+       through two registers
    * - cal_en, cal_up, dither[1:0]
      - out
      - 1, 1, 2
      - calibration controls to the converter, changed on the rise of clk
+   * - cal_hold, fine_dither[1:0]
+     - out
+     - 1, 2
+     - calibration input hold and INT1 dither to the converter, changed on the rise of clk
+   * - pd_s
+     - out
+     - 1
+     - pd after its two registers, changed on the rise of clk; it drives the converter's pd pin
    * - int_reset
      - out
      - 1
@@ -109,7 +139,16 @@ The logic runs on the same clk.
    * - y_valid
      - out
      - 1
-     - high once the capture pipeline holds a sample pair
+     - high once the capture pipeline holds a sample pair, low while pd_s is high and for 24
+       clocks after it falls
+   * - y_dec
+     - out
+     - 16
+     - decimated output, two's complement, the full scale of y, saturated to y's range
+   * - y_dec_valid
+     - out
+     - 1
+     - high for one clock with each new y_dec, once every OSR clocks
    * - g
      - out
      - 18
@@ -117,7 +156,8 @@ The logic runs on the same clk.
    * - cal_done, cal_fail
      - out
      - 1, 1
-     - the last calibration has finished, and it failed and left G at 2
+     - the last calibration has finished, and it failed (G outside 1.8 to 2.2, or aborted by pd)
+       and left G as it was
 
 Timing
 ------
@@ -363,8 +403,13 @@ calibration measures it.
 Calibration
 -----------
 
-A calibration starts when cal_start is high at a rise of clk and lasts 2^17 samples (6.55 ms). On
-every rise of clk the logic raises cal_en and draws cal_up and both dither bits from three
+A calibration starts when cal_start is high at a rise of clk. The logic first raises cal_hold, and
+from the next sample the sampling switches of INT1, the sub-ADC and the residue amplifier stay open
+while switches beside them join their plates to vcm, so the converter sees a zero input whatever
+its pins carry. At the same time fine_dither adds −3, −1, +1 or +3 sixteenths of delta1 to INT1's
+input, drawn each sample from two shift registers of 20 and 23 bits, so the integrators spread the
+residue over the flash codes. After 64 samples of this the sums run for 2^17 samples (6.56 ms in
+all). On every rise of clk the logic raises cal_en and draws cal_up and both dither bits from three
 maximal-length shift registers of 17, 15 and 18 bits. In the phi2 of that sample the residue
 amplifier's calibration unit subtracts c·delta1/2 from W (c = +1 with cal_up high), each dither
 unit lowers the residue when its bit is high and raises it when low, and the flash window moves two
@@ -373,22 +418,26 @@ the sample's D2 leaves capture, the logic adds the window shift back (D2 − 2c,
 for its sign. At the end G = (mean(D2 | c = −1) − mean(D2 | c = +1))/2 is formed by a restoring
 divider, followed by 1/G for the recombination, about 130 clocks in all.
 
-The calibration fails, leaves G at 2 and raises cal_fail when either sign reached fewer than three
-flash codes, when D1 summed over blocks of 16 samples spans less than 16 (the input did not move by
-one delta1 of block mean), or when G falls outside 1 to 3. A DC input fails in this way, so a
-calibration needs a signal at the input, such as the -6 dBFS tone of the benches. While cal_en is
-high the recombination removes the step and the dither from D2 before the noise transfer function,
-with the G in use and the dither units' nominal G/16 and G/8 LSB2, so y carries no forced step when
-the calibration ends.
+The calibration fails, leaves G where it was and raises cal_fail when G falls outside 1.8 to 2.2,
+the range that the residue gain covers with mismatch, or when pd aborts it. With the input held it
+does not depend on the input: over the model bench's nine calibrations on DC at −1, −0.5, 0, +0.5
+and +1 of full scale, at ±2 of full scale and on tones of −40 and −1 dBFS, G is within 0.79% of Ga
+at every corner (table below). Without noise the held loop keeps its charges on a lattice of
+delta1/16 and G was 3.0% off at Ga = 1.95; INT1's own noise (1.3e-9 to 2.4e-9 V² in band, make
+noise) takes it off that lattice with about 13 times the noise needed, and the model carries it. In
+the circuit the hold leaks at most 0.54 mV of X1 step between +2 and −2 of full scale on the pins,
+and INT1's dither steps lie within 7.1% of their codes (int1_hold, every corner, schematic). While
+cal_en is high the recombination removes the step and the dither from D2 before the noise transfer
+function, with the G in use and the dither units' nominal G/16 and G/8 LSB2, so y carries no forced
+step when the calibration ends. y follows the held input during a calibration.
 
 The drawn residue amplifier does not give exactly the plan's calibration step. Its calibration
-unit's step at the residue is 0.16% (tt) to 0.47% (ss_hot) larger than the residue gain implies,
-which G follows, and its dither steps are 22.0 to 22.9 mV and 23.9 to 29.4 mV against the nominal
-16.7 and 33.3 mV (deterministic block run of the model bench, extracted). The bottom plate of the
-p-side calibration unit couples 2.9 fF to its summing node against 1.4 fF for every other plate,
-and the unused calibration and dither plates float in normal cycles and carry part of the DAC
-swing, which raises the residue gain by about 0.8% outside a calibration. The dither error in y
-during a calibration averages to zero.
+unit's step at the residue is 0.54% (tt) to 0.06% (ss_cold) smaller than the residue gain implies,
+which G follows, and its dither steps are 18.6 to 20.2 mV and 34.0 to 37.3 mV against the nominal
+16.7 and 33.3 mV (deterministic block run of the model bench, extracted). Wiring next to the summing
+nodes moves these figures: with the calibration plates' tracks beside them the step read 0.67%
+small, and the tracks of the summing nodes now run between steady nets or empty tracks. The dither
+error in y during a calibration averages to zero.
 
 .. list-table::
    :header-rows: 1
@@ -396,37 +445,43 @@ during a calibration averages to zero.
    * - Corner
      - Residue gain Ga
      - Calibration step over Ga
-     - Calibrated G
+     - Calibrated G, −6 dBFS
      - abs(G − Ga)/Ga
+     - Worst over the nine other inputs
    * - tt
-     - 1.9715
-     - 1.0016
-     - 1.9776
-     - 0.31%
+     - 1.9691
+     - 0.9946
+     - 1.9535
+     - 0.79%
+     - 0.79%
    * - ss_hot
-     - 1.9571
-     - 1.0047
-     - 1.9677
-     - 0.54%
+     - 1.9541
+     - 0.9989
+     - 1.9492
+     - 0.25%
+     - 0.48%
    * - ss_cold
-     - 1.9751
-     - 1.0046
-     - 1.9850
-     - 0.50%
+     - 1.9728
+     - 0.9995
+     - 1.9739
+     - 0.05%
+     - 0.39%
    * - ff_hot
-     - 1.9575
-     - 1.0021
-     - 1.9638
-     - 0.32%
+     - 1.9549
+     - 0.9940
+     - 1.9443
+     - 0.54%
+     - 0.69%
 
 G is the model's calibration under the logic's RTL, with the parameters of each corner's block runs
-(model bench, signoff run). The gain_calibration row holds it within 1% of Ga.
+(model bench, `signoff sim` of the four corners at the final commit, model). The gain_calibration
+row holds it within 1% of Ga, and gain_calibration_any_input the nine other inputs.
 
 The logic testbench (benches/logic.py, Icarus, model with its parameters set by each case) runs the
 calibration with sub-ADC offsets at the 67 mV budget (three sigma) and flash offsets at 5.5 mV
-sigma. It is self-checking and counts failures. The figures below are from its run in `make
-typical` on a fresh clone. With the same seeds, the spread of G between cases (up to 0.54%, 0.31%
-with no offsets at all) is the estimator's own over 2^17 samples, above the plan's 0.2%.
+sigma. It is self-checking and counts failures. The figures below are from its run through
+`signoff sim` at the final commit. With the same seeds, the spread of G between cases (up to 0.50%)
+is the estimator's own over 2^17 samples, above the plan's 0.2%.
 
 .. list-table::
    :header-rows: 1
@@ -436,24 +491,33 @@ with no offsets at all) is the estimator's own over 2^17 samples, above the plan
      - Result
    * - gain_1.8, gain_2.0, gain_2.2
      - -6 dBFS tone, Ga = 1.8, 2.0, 2.2
-     - G 1.8026, 1.9939, 2.1881 (within 0.54%)
+     - G 1.8090, 2.0035, 2.1994 (within 0.50%)
    * - known_answer
      - ideal model, Ga = 2, no offsets, y after calibration, 2^14 samples
-     - 70.25 dB against at least 70 dB (G 2.0062)
+     - 70.58 dB against at least 70 dB (G 1.9931)
    * - gain_2.0 SNDR (listed miss)
      - y after calibration with offsets at budget, 2^14 samples
-     - 69.76 dB, under the 70 dB that this case was first held to. The SNDR bound now sits on
+     - 69.71 dB, under the 70 dB that this case was first held to. The SNDR bound now sits on
        known_answer. The testbench prints this case as a listed miss (listed_misses = 1), which
        does not count as a failure
    * - dc_zero, dc_plus_half, dc_minus_half
-     - DC at 0, +0.5 and -0.5 of full scale from rest
-     - cal_fail raised, G kept at 2
+     - DC at 0, +0.5 and -0.5 of full scale from rest, Ga = 1.82, 2.1 and 1.9
+     - G within 0.24% of Ga, no cal_fail
+   * - dc_over, dc_under, tone_small
+     - +2 and −2 of full scale and a −40 dBFS tone, Ga = 2.05, 1.95 and 1.95
+     - G within 0.24% of Ga, no cal_fail
+   * - gain_outside
+     - Ga = 1.7
+     - cal_fail raised, G kept
+   * - abort, pd_calibration
+     - abort forced in the settling samples and in the sums; pd during a calibration
+     - cal_done and cal_fail raised, G kept
    * - reset_mid
      - rst_n pulsed 50000 clocks into a calibration, then a new one
-     - every output at its reset value, then G within 0.14% of 2.1
+     - every output at its reset value, then G within 0.29% of 2.1
    * - exit
      - y against an uncalibrated twin through a calibration and 32 samples after
-     - at most 7168 LSB apart, one dithered flash code through the NTF
+     - at most 6656 LSB apart, one dithered flash code through the NTF
    * - reset
      - outputs with rst_n low before and after a clock, and after release
      - no unknown output bit
