@@ -474,13 +474,13 @@ error in y during a calibration averages to zero.
      - 0.69%
 
 G is the model's calibration under the logic's RTL, with the parameters of each corner's block runs
-(model bench, `signoff sim` of the four corners at the final commit, model). The gain_calibration
+(model bench, `signoff sim` of the four corners on the tree of a5fd8fe, model). The gain_calibration
 row holds it within 1% of Ga, and gain_calibration_any_input the nine other inputs.
 
 The logic testbench (benches/logic.py, Icarus, model with its parameters set by each case) runs the
 calibration with sub-ADC offsets at the 67 mV budget (three sigma) and flash offsets at 5.5 mV
 sigma. It is self-checking and counts failures. The figures below are from its run through
-`signoff sim` at the final commit. With the same seeds, the spread of G between cases (up to 0.50%)
+`signoff sim` on the tree of a5fd8fe. With the same seeds, the spread of G between cases (up to 0.50%)
 is the estimator's own over 2^17 samples, above the plan's 0.2%.
 
 .. list-table::
@@ -597,6 +597,105 @@ integrators for two samples after ten at their limits and then integrates a know
 21.2 mV of hold residue and 35.0 mV of release error there against 10 mV (CI run at 50f7c3f), and these two rows stand
 open (doc/failures/int-reset-common-mode.md). The whole converter still recovers within the
 overload_recovery row at ss_cold, as the table shows.
+
+Power-down
+----------
+
+pd is taken through two registers in the logic, and its output pd_s drives the converter. While
+pd_s is high the clock input is blocked so that phi1 stays high and phi2 and both strobes low,
+bias_gen grounds the reference diode's gate and lifts the three OTA bias pins to vdda, a 100/0.15
+nfet opens the ladder at its vrefn end and a 40/0.15 nfet opens the vcm string at its vss end, so
+every tap rests at vrefp or at vcm, both integrators are held at zero through their reset switches,
+and each OTA parks its common-mode node at vrefn. The source of ibias must be switched off with pd.
+The ladder switch (about 16 ohm) narrows the ladder's span by 0.10% and the vcm-string switch lifts
+vcmi by 0.6 mV at tt. A calibration running when pd_s rises ends with cal_done and cal_fail, and G
+is kept. y_valid and y_dec_valid stay low while pd_s is high and for 24 clocks after it falls.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Current in power-down (vdda, vddd, vrefp, vrefn, vcm and ibias)
+     - Wake-up error, 32-code mean by 2 µs after pd falls
+     - Samples to settle after pd falls
+   * - tt
+     - 0.355 µA (0.323 µA of it vdda)
+     - 0
+     - 7
+   * - ss_hot
+     - 1.67 µA
+     - 0
+     - 7
+   * - ss_cold
+     - 0.340 µA
+     - 0
+     - 21
+   * - ff_hot
+     - 43.2 µA (35.9 µA of it vddd leakage at 125 °C)
+     - 0
+     - 7
+
+The current is each pin's mean, taken as a magnitude, over the last 5 of 40 cycles in power-down,
+from a transient of the whole circuit at +0.5 of full scale (power_down bench, transistors,
+extracted residue amplifier). The wake-up error is the mean of the 32 codes whose decisions are
+held by 2 µs after pd falls against the ideal code. The tt figures are from `signoff sim` on the
+tree of a5fd8fe, the other corners from `make power-down` on the power-down circuit before the
+input hold was added (commit 5c82cdc; its figures at tt were 0.347 µA and 0.13%). The drawn residue amplifier has no
+power-down switches of its own yet, so its bias nodes discharge through themselves and the current
+at tt still falls as the record ends. The pd_current row holds 1 µA at tt; the other corners are
+printed against it and gate nothing. On the model the 32-code mean is within 0.28% of full scale of
+its settled value at every corner (model_wake, model bench).
+
+Decimation
+----------
+
+A sinc³ filter (three integrators at fs and three combs at fs/OSR) decimates y to the ratio that
+osr selects, and its output is divided by OSR³ so that y_dec keeps the full scale of y. It takes y
+only while y_valid is high. A change of ratio, after its two registers, empties the filter, and
+y_dec_valid then stays low until the first output whose whole window follows the change, three
+output periods at the new ratio. The filter is also emptied while pd_s is high and through the
+wake-up.
+
+.. list-table::
+   :header-rows: 1
+
+   * - OSR
+     - Output rate
+     - Band (0.4·fs/OSR)
+     - SNDR of y over the band
+     - SNDR of y_dec
+     - Group delay, y to y_dec
+     - Droop at the band edge
+   * - 8
+     - 2.5 MS/s
+     - 1000 kHz
+     - 59.88 dB
+     - 63.26 dB
+     - 0.575 µs
+     - 7.15 dB
+   * - 16
+     - 1.25 MS/s
+     - 500 kHz
+     - 73.52 dB
+     - 75.68 dB
+     - 1.175 µs
+     - 7.23 dB
+   * - 32
+     - 0.625 MS/s
+     - 250 kHz
+     - 79.87 dB
+     - 81.60 dB
+     - 2.375 µs
+     - 7.25 dB
+
+Figures from the decimation bench (`signoff sim signoff/weyhybrid.toml decimation` at the final
+commit, model). The model runs under the logic's RTL in Icarus with a residue gain of 1.97
+calibrated first, offsets at the plan's budgets, the lowest OTA gains of the four corners and
+INT1's in-band noise at tt. The tone is −6 dBFS at 50.7 kHz, inside the smallest band. The group
+delay is the filter's alone, 3·(OSR − 1)/2 clocks plus its output register, from the phase of y_dec
+against y at 50.7 kHz and at the band edge; capture and recombination add their own 3 clocks before
+y. The droop is the loss of y_dec against y for a tone at 0.4·fs/OSR. The 1 MHz band at OSR 8
+holds more shaped noise than the 625 kHz band of the specification, so its SNDR is below 64 dB.
 
 Model
 -----
@@ -906,13 +1005,15 @@ Residue amplifier layout
 .. image:: plots/residue_amp_layout.png
 
 The residue amplifier is drawn by layout/residue_amp.py (`make gds`; the picture comes from
-`make layout-plot`). It measures 117.4 by 216.2 um (25,391 um², signoff run
-signoff/residue_amp.toml), passes the kit's KLayout deck and Magic's full rules with no error, and
+`make layout-plot`). It measures 147.8 by 224.2 um (33,143 um², `signoff run
+signoff/residue_amp.toml --only drc,lvs` on the tree of fb58fac; the input-hold switches widened its
+switch rows), passes the kit's KLayout deck and Magic's full rules with no error, and
 matches its schematic. The transistors sit in rows over channels of metal-2 tracks, joined by
 metal-3 risers. The PMOS input pair is one interdigitated row of 20 fingers (abba order, a dummy
 at each end, in its own well on the tail). The MIM capacitors form one 14 by 7 array with a ring
 of dummy units shorted and tied to vss, the p half mirrored into the n half, and the summing-node
-top plates joined on metal 4. The switch drivers and the calibration and dither gates stay in the
+top plates joined on metal 4. In every channel the summing nodes, gates and outputs run between
+steady tracks (supplies, references, bias) or empty ones, never beside a plate or phase track. The switch drivers and the calibration and dither gates stay in the
 schematic leaf residue_drive.
 
 The benches simulate Magic's extracted netlist with each transistor's parallel fingers written as
