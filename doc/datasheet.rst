@@ -688,8 +688,8 @@ wake-up.
      - 2.375 µs
      - 7.25 dB
 
-Figures from the decimation bench (`signoff sim signoff/weyhybrid.toml decimation` at the final
-commit, model). The model runs under the logic's RTL in Icarus with a residue gain of 1.97
+Figures from the decimation bench (`signoff sim signoff/weyhybrid.toml decimation` on the tree of
+a5fd8fe, model). The model runs under the logic's RTL in Icarus with a residue gain of 1.97
 calibrated first, offsets at the plan's budgets, the lowest OTA gains of the four corners and
 INT1's in-band noise at tt. The tone is −6 dBFS at 50.7 kHz, inside the smallest band. The group
 delay is the filter's alone, 3·(OSR − 1)/2 clocks plus its output register, from the phase of y_dec
