@@ -1124,3 +1124,16 @@ SNDR + 10·log10(band/power) of the -6.02 dBFS record is 152.2 dB, transistors.
 
 The earlier record before the flash repair (f6493f9 and earlier, 69.72 dB at -6 dBFS on an older
 drawing, third harmonic -68.7 dBc) is superseded by these.
+
+.. image:: plots/tone_spectrum_tt_1024_3periods.png
+
+To read the third harmonic above the shaped noise, a third record puts 3 periods of a -6.02 dBFS
+tone into the 1024 samples (58.6 kHz, make tone CYCLES=1024 PERIODS=3, tree of commit 84849de,
+which has the same circuit as 50f7c3f). Its third harmonic at 175.8 kHz sits where the shaped
+quantization noise is about 20 dB lower than at 586 kHz. The third harmonic of y reads -89.5 dBc
+(-92.8 dBc less the quantization part), against -86.3 dBc for the ideal loop on the same input, so
+the circuit's own third harmonic lies below the record's floor there. The record's SNDR is
+64.26 dB against 66.82 dB for the ideal loop on its input: with the tone in bin 3, the band's error
+is dominated by the slowly varying patterns of the loop at a small input slope, which the ideal loop
+shares, and the residue part (-68.5 dB) is larger than in the 195.3 kHz record (-73.0 dB). That
+difference was not examined further. The run took 3.87 s of CPU a cycle.
