@@ -1133,7 +1133,6 @@ which has the same circuit as 50f7c3f). Its third harmonic at 175.8 kHz sits whe
 quantization noise is about 20 dB lower than at 586 kHz. The third harmonic of y reads -89.5 dBc
 (-92.8 dBc less the quantization part), against -86.3 dBc for the ideal loop on the same input, so
 the circuit's own third harmonic lies below the record's floor there. The record's SNDR is
-64.26 dB against 66.82 dB for the ideal loop on its input: with the tone in bin 3, the band's error
-is dominated by the slowly varying patterns of the loop at a small input slope, which the ideal loop
-shares, and the residue part (-68.5 dB) is larger than in the 195.3 kHz record (-73.0 dB). That
+64.26 dB against 66.82 dB for the ideal loop on its input, which also reads lower than at 195.3 kHz
+(70.18 dB). The residue part (-68.5 dB) is larger than in the 195.3 kHz record (-73.0 dB); that
 difference was not examined further. The run took 3.87 s of CPU a cycle.
