@@ -68,9 +68,7 @@ def input_lines(levels):
 
 
 def logic_lines(image, vddd):
-    # any XSPICE bridge in the deck about doubles ngspice's time points, with or without Icarus behind it
-    # (12 cycles at tt: 145 s of CPU bare, 255 s with the bridges alone, 266 s with the logic), so the
-    # logic takes only the clock, rst_n and the held decisions, and drives int_reset alone
+    # the logic takes only the clock, rst_n and the held decisions, and drives int_reset alone
     return f"""* the logic in the loop, in Icarus: the clock and held decisions in, int_reset out
 * rst_n pulses low once the supplies are up, so that the logic sees its falling edge
 vrst_n rst_n_source 0 pwl(0 0 100n {vddd} 110n {vddd} 110.1n 0 {RESET_RELEASE * 1e9:.1f}n 0 {RESET_RELEASE * 1e9 + 0.1:.1f}n {vddd})
