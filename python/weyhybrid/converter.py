@@ -83,7 +83,7 @@ xdut vinp vinn vrefp vrefn vcm ibias clk cal_en cal_up dither0 dither1 int_reset
 * one thread a run: ngspice's default second thread takes about a third more CPU for a fifth less wall time
 set num_threads=1
 * ngspice drops trtol from 7 to 1 in any deck with an xspice device (the overload bench's bridges and logic),
-* which more than doubles the time points; this keeps the trtol of every other whole-circuit run
+* which more than doubles the time points, so such a deck keeps the trtol of every other whole-circuit run
 set xtrtol=7
 run
 set wr_singlescale
