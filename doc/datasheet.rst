@@ -587,9 +587,11 @@ within 512 codes of its ideal value. The model runs the same input with the bloc
      - 7, 7
 
 Figures from `make overload` (transistors with the extracted residue amplifier, the logic in the loop,
-tree of commit 50f7c3f). CI runs the same bench at tt and ss_cold. It takes 15 to 20 s of CPU a cycle,
-because any XSPICE bridge in the deck about doubles ngspice's time points (12 cycles of the same deck
-at tt took 145 s of CPU without the bridges and 255 s with the bridges and no logic behind them).
+tree of commit 50f7c3f). CI runs the same bench at tt and ss_cold. It took 15 to 20 s of CPU a cycle
+while ngspice lowered trtol to 1 for the deck's XSPICE devices. The deck now keeps trtol at 7, as every
+other whole-circuit deck does, and takes about half that (3.86 s a cycle at tt and 3.83 s at ss_cold,
+`signoff sim`, against 7.96 and 6.97 s on the same machine), with recovery, wrong-sign codes and every
+decision unchanged (doc/failures/xspice-trtol.md).
 
 At ss_cold the integrators' switched-capacitor common-mode loops wind up while the outputs clip, and
 the reset clears INT1 only in its second held phase. The int_reset bench, which holds both
