@@ -69,6 +69,6 @@ meas dc x1_high_v max x1
 meas dc x1_low_v min x1
 meas dc x2_high_v max x2
 meas dc x2_low_v min x2
-print x1_high_v x1_low_v x2_high_v x2_low_v
+print x1_high_v x1_low_v x2_high_v x2_low_v > swing.txt
 .endc
 .end

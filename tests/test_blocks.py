@@ -335,35 +335,102 @@ def test_calibration_controls_change_in_phi1():
     assert lines[3] == "vdither1 dither1 0 pwl(0n 0 781.2n 0 781.3n {vdd} 900n {vdd} 900.1n 0)"
 
 
-def test_residue_deck_sources_run_forward_in_time():
-    deck = blocks.residue_deck("header.spice", "cells.spice")
-    sources = re.findall(r"^(v\S+) .*pwl\((.*)\)$", deck, re.M)
-    assert {"vcal_en", "vcal_up", "vdither0", "vdither1", "vphi2", "vdpa", "vdnb", "vup"} <= {name for name, _ in sources}
-    for name, body in sources:
-        times = [float(point[:-1]) for point in body.split()[::2]]
-        assert all(later > earlier for earlier, later in zip(times, times[1:])), name
-    phi2 = dict(sources)["vphi2"].split()[::2]
+def pwl_sources(text):
+    return dict(re.findall(r"^(v\S+) .*pwl\((.*)\)$", text, re.M))
+
+
+def pwl_instants(body):
+    return [float(point[:-1]) if point.endswith("n") else float(point) * 1e9 for point in body.split()[::2]]
+
+
+def test_residue_sources_run_forward_in_time():
+    sources = pwl_sources(blocks.residue_sources())
+    assert {"vcal_en", "vcal_up", "vdither0", "vdither1", "vphi2", "vdpa", "vdnb", "vup"} <= set(sources)
+    for name, body in sources.items():
+        instants = pwl_instants(body)
+        assert all(later > earlier for earlier, later in zip(instants, instants[1:])), name
+    phi2 = sources["vphi2"].split()[::2]
     assert "425.75n" in phi2 and "625.75n" in phi2 and "651.95n" in phi2 and "825.75n" in phi2
-    assert "vcal_en cal_en 0 0" not in deck
+
+
+def test_residue_sources_give_every_read_instant():
+    found = dict(re.findall(r"^\.csparam (\S+)=(\S+)$", blocks.residue_sources(), re.M))
+    times = blocks.residue_timing()
+    assert set(found) == {f"{name}_at" for name in blocks.RESIDUE_READS} | {"residue_stop"}
+    for name in blocks.RESIDUE_READS:
+        assert float(found[f"{name}_at"]) == pytest.approx(times[name] * 1e-9, rel=1e-9)
+    assert float(found["residue_stop"]) == pytest.approx(826e-9)
+
+
+def deck_text(name):
+    return (blocks.ROOT / "benches" / f"{name}.sp").read_text()
+
+
+def test_residue_deck_reads_at_the_instants_it_is_given():
+    deck = deck_text("block_residue")
+    assert ".include residue_sources.cir" in deck
+    reads = re.findall(r"^meas tran (\S+) find r at=\$(\S+)_at$", deck, re.M)
+    assert reads == [(name, name) for name in blocks.RESIDUE_READS]
+    for name in blocks.RESIDUE_READS:
+        assert f"set {name}_at = $&{name}_at" in deck
+    assert re.search(r"^print (.*) > residue\.txt$", deck, re.M).group(1).split() == blocks.RESIDUE_READS
+    assert "vcal_en" not in deck
+
+
+def test_integrator_deck_prints_each_read():
+    deck = deck_text("block_integrators")
+    assert re.search(r"^print (.*) > integrators\.txt$", deck, re.M).group(1).split() == blocks.STEP_READS
+    reads = dict(re.findall(r"^meas tran (\S+) find x[12] at=(\S+)n$", deck, re.M))
+    # each read pair spans the integrating phase of one cycle, the step's after the inputs move at 130 ns
+    for signal in ("x1", "x2"):
+        for label, cycle in (("base", 2), ("step", 3)):
+            assert float(reads[f"{signal}_{label}_start"]) == pytest.approx(50 * cycle + 25.6)
+            assert float(reads[f"{signal}_{label}_end"]) == pytest.approx(50 * cycle + 49.4)
+    steps = pwl_sources(deck)
+    assert float(steps["vup"].split()[-1]) - float(steps["vun"].split()[-1]) == pytest.approx(blocks.INT1_STEP, rel=1e-4)
+    assert float(steps["vx1dp"].split()[-1]) - float(steps["vx1dn"].split()[-1]) == pytest.approx(blocks.INT2_STEP, rel=1e-9)
 
 
 def test_range_deck_drives_each_sign_before_its_read():
-    times = blocks.range_timing()
-    assert times["residue_high_v"] == pytest.approx(199.4) and times["residue_low_v"] == pytest.approx(399.4)
-    assert times["stop"] == pytest.approx(400.0)
-    deck = blocks.residue_range_deck("header.spice", "cells.spice")
-    sources = dict(re.findall(r"^(v\S+) .*pwl\((.*)\)$", deck, re.M))
+    deck = deck_text("block_residue_range")
+    reads = dict(re.findall(r"^meas tran (\S+) find r at=(\S+)n$", deck, re.M))
+    assert float(reads["residue_high_v"]) == pytest.approx(199.4) and float(reads["residue_low_v"]) == pytest.approx(399.4)
+    assert "tran 0.05n 400n 0 0.2n" in deck
+    sources = pwl_sources(deck)
     # u is +0.8 from the phi2 of cycle 0 and -0.8 from the phi2 of cycle 4, after the positive read
-    assert sources["vup"] == "0n 0.9 30n 0.9 31n 1.3 230n 1.3 231n 0.5"
-    assert sources["vun"] == "0n 0.9 30n 0.9 31n 0.5 230n 0.5 231n 1.3"
-    assert not any(times[name] - 25 < 230 < times[name] for name in ("residue_high_v", "residue_low_v"))
-    for name, body in sources.items():
-        instants = [float(point[:-1]) for point in body.split()[::2]]
-        assert all(later > earlier for earlier, later in zip(instants, instants[1:])), name
+    assert sources["vup"] == "0 0.9 30n 0.9 31n 1.3 230n 1.3 231n 0.5"
+    assert sources["vun"] == "0 0.9 30n 0.9 31n 0.5 230n 0.5 231n 1.3"
+    assert not any(float(time) - 25 < 230 < float(time) for time in reads.values())
     # d1 = 0: three positive units and three negative ones switched, the others tied low
     assert "rdp0 dpa_source dp0 100" in deck and "rdp3 dp3 0 100" in deck
     assert "rdn0 dn0 0 100" in deck and "rdn5 dnb_source dn5 100" in deck
     assert "vcal_en cal_en 0 0" in deck
+
+
+def test_comparator_deck_matches_its_measurement():
+    deck = deck_text("block_comparators")
+    channels = re.findall(r"^xchannel(\d+) strobe_source cm vddd outp(\d+) outn(\d+) ramp_comparator$", deck, re.M)
+    assert [tuple(map(int, channel)) for channel in channels] == [(index, index, index) for index in range(blocks.COMPARATORS)]
+    inputs = blocks.comparator_ramp(blocks.header_param(deck, "span"), blocks.header_param(deck, "ramp_step"))
+    assert inputs.size == 25 and inputs[0] == pytest.approx(-12e-3) and inputs[-1] == pytest.approx(12e-3)
+    start, width = blocks.STROBE
+    assert f"vstrobe strobe_source 0 pulse(0 {{vddd}} {start:g}n 100p 100p {width:g}n 50n)" in deck
+    outputs = " ".join(f"v(outp{index}) v(outn{index})" for index in range(blocks.COMPARATORS))
+    assert f"save {outputs}" in deck and f"wrdata comparators.txt {outputs}" in deck
+
+
+def test_bench_deck_includes_the_corner_after_its_title(tmp_path, monkeypatch):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "good.sp").write_text("title line\n.include $ROOT/spice/a.spice\nr1 a 0 1k\n.control\nop\n.endc\n.end\n")
+    (tmp_path / "benches" / "bad.sp").write_text("title line\nr1 a 0 1k\n.end\n")
+    monkeypatch.setattr(blocks, "ROOT", tmp_path)
+    deck = blocks.bench_deck("good", "header.spice", "cells.spice")
+    assert deck == (f'title line\n.include "header.spice"\n.include "cells.spice"\n.include {tmp_path}/spice/a.spice\n'
+                    "r1 a 0 1k\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(ValueError, match="no .control"):
+        blocks.bench_deck("bad", "header.spice", "cells.spice")
+    with pytest.raises(OSError):
+        blocks.bench_deck("absent", "header.spice", "cells.spice")
 
 
 def test_swing_deck_is_a_plain_bench():

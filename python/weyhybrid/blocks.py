@@ -20,15 +20,13 @@ PHI2 = (25.75, 49.55)
 PHI2D = (25.95, 49.85)
 DECISION = (28.75, 50.15)
 SWITCH = 30.0
-PHASE_START = 25.6
 PHASE_END = 49.4
 
-# integrators: two cycles to settle, one with no step, then the step
+# integrator steps, as the integrator testbench applies them
 CS_OVER_CI = 1.0
 INT1_STEP = 0.8 / 3
 INT2_STEP = 0.4
-BASELINE_CYCLE = 2
-STEP_CYCLE = 3
+STEP_READS = [f"{signal}_{label}_{edge}" for signal in ("x1", "x2") for label in ("base", "step") for edge in ("start", "end")]
 
 # residue amplifier: the gain testbench's cycles, then the settling testbench's worst dac step
 GAIN_INPUTS = (-0.1, 0.1)
@@ -36,15 +34,6 @@ GAIN_CYCLES = 7
 STEP_INPUTS = ({"u": 0.8, "x1": 0.1, "x2": 0.0667}, {"u": -0.8, "x1": -0.1, "x2": -0.0667})
 SETTLE_AFTER = 22.0
 HOLD = 200.0
-
-# output limits: the otas' dc sweep of drive at the summing nodes, then the residue at d1 = 0 with w at
-# twice a flash range in each sign, read in the third cycle of each sign
-# A step from rest to the positive limit takes the residue amplifier's output common mode to 1.75 V at
-# ff_hot, and the differential output reaches its limit only in the third cycle.
-SWING_DRIVE = 0.3
-SWING_STEP = 0.01
-RANGE_INPUT = 0.8
-RANGE_CYCLES = 3
 
 # calibration cycles after the held phi2, at w = 0 and d1 = 0 with cal_en high, and the controls high in each
 # They follow the held phi2 with the gaps that follow a normal one, so the first starts 0.45 ns after it ends.
@@ -54,6 +43,7 @@ CONTROLS = ("cal_up", "dither0", "dither1")
 CAL_CYCLES = {"r_up": {"cal_up", "dither0"}, "r_down": {"dither0"}, "r_dither0_low": set(), "r_dither1_high": {"dither0", "dither1"}}
 CAL_START = GAIN_CYCLES + 1 + (PHI2[0] + HOLD + PERIOD - PHI2[1]) / PERIOD
 CONTROL_AT = 5.0
+RESIDUE_READS = ["r1", "r2", "r_early", "r_final", *CAL_CYCLES]
 
 # in-band noise of int1
 FS = 20e6
@@ -65,8 +55,6 @@ OTA_PATH = "xint.xota."
 # comparator mismatch run
 # A 1 mV ramp step adds 1/12 mV^2 to the variance of the trip points, under 1% of a 2.5 mV sigma.
 COMPARATORS = 16
-SPAN = 12e-3
-RAMP_STEP = 1e-3
 STROBE = (26.4, 23.7)
 DECISION_DELAY = 15.0
 SEED = 1
@@ -278,6 +266,14 @@ def bench_circuit(name):
     return "\n".join(lines[: controls[0]]).replace("$ROOT", str(ROOT)) + "\n"
 
 
+def bench_deck(name, header, netlist):
+    """A plain testbench whole, with the corner's header and the netlist included after its title line."""
+    lines = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
+    if not any(line.strip().lower() == ".control" for line in lines):
+        raise ValueError(f"the {name} testbench has no .control section")
+    return lines[0] + "\n" + includes(header, netlist) + "\n".join(lines[1:]).replace("$ROOT", str(ROOT)) + "\n"
+
+
 def includes(header, netlist, levels=()):
     lines = [f'.include "{header}"', f'.include "{netlist}"']
     lines += [f'.include "{ROOT / "spice" / level}.spice"' for level in levels]
@@ -343,130 +339,6 @@ def differential(name, common, values, switch_at, resistance):
     return "\n".join(lines) + "\n"
 
 
-INTEGRATORS = """
-* supplies, references and bias
-vdda vdda 0 {vdd}
-vrefp vrefp_source 0 1.3
-rrefp vrefp_source vrefp 10
-vrefn vrefn_source 0 0.5
-rrefn vrefn_source vrefn 10
-vcm vcm 0 0.9
-iibias vdda ibias 10u
-xbias ibias vcm ib_int1 ib_int2 ib_res vcmi vcmo_int vcmo_res 0 vdda 0 bias_gen
-vsink ib_res vdda 0
-
-* int1 at d1 = 0, three units to each reference
-rdp0 decision dp0 100
-rdp1 decision dp1 100
-rdp2 decision dp2 100
-rdp3 dp3 0 100
-rdp4 dp4 0 100
-rdp5 dp5 0 100
-rdn0 dn0 0 100
-rdn1 dn1 0 100
-rdn2 dn2 0 100
-rdn3 decision dn3 100
-rdn4 decision dn4 100
-rdn5 decision dn5 100
-xint1 up un dp0 dp1 dp2 dp3 dp4 dp5 dn0 dn1 dn2 dn3 dn4 dn5 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db
-+ vrefp vrefn vcmi vcmo_int ib_int1 0 0 0 0 0 phi1db 0 vdda vcm x1p x1n vdda 0 integrator1
-
-* next stages on x1, sampling in phi1
-cw1 x1p 0 60f
-cw2 x1n 0 60f
-xsint2p x1p phi1d int2p 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcint2p int2p vcmi sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xsint2n x1n phi1d int2n 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcint2n int2n vcmi sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xsadd1p x1p phi1d add1p 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=6
-xcadd1p add1p vcm sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 m=6
-xsadd1n x1n phi1d add1n 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=6
-xcadd1n add1n vcm sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 m=6
-xsres1p x1p phi1d res1p 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcres1p res1p vcmi sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
-xsres1n x1n phi1d res1n 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcres1n res1n vcmi sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
-
-* int2 from a driven x1
-xint2 x1dp x1dn phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vcmi vcmo_int ib_int2 0 0 vrefn x2p x2n vdda 0 integrator2
-
-* next stages on x2, sampling in phi1
-cw3 x2p 0 40f
-cw4 x2n 0 40f
-xsadd2p x2p phi1d add2p 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=6
-xcadd2p add2p vcm sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=6
-xsadd2n x2n phi1d add2n 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=6
-xcadd2n add2n vcm sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=6
-xsres2p x2p phi1d res2p 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsres2n x2n phi1d res2n 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xshort2 res2p phi2d res2n 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcres2p res2p vcmi sky130_fd_pr__cap_mim_m3_1 w=14.0 l=14.0
-xcres2n res2n vcmi sky130_fd_pr__cap_mim_m3_1 w=14.0 l=14.0
-
-* summing and cmfb nodes start at their switched-capacitor balance
-* Neither has a dc path, so switches hold them there for the operating point and open before phi1 first rises.
-vrelease release 0 pwl(0 1 0.4n 1 0.5n 0)
-.model release_switch sw vt=0.5 vh=0.1 ron=10 roff=1e14
-s1p xint1.gp vcmi release 0 release_switch
-s1n xint1.gn vcmi release 0 release_switch
-bcm1 cm1 0 v=(v(x1p)+v(x1n))/2-v(vcmo_int)+v(xint1.xota.vbnref)
-s1cm xint1.xota.cmfb cm1 release 0 release_switch
-s2p xint2.gp vcmi release 0 release_switch
-s2n xint2.gn vcmi release 0 release_switch
-bcm2 cm2 0 v=(v(x2p)+v(x2n))/2-v(vcmo_int)+v(xint2.xota.vbnref)
-s2cm xint2.xota.cmfb cm2 release 0 release_switch
-"""
-
-
-def integrator_deck(header, netlist):
-    cycles = range(STEP_CYCLE + 1)
-    switch_at = [PERIOD * BASELINE_CYCLE + SWITCH]
-    return ("integrators stepped in their integrating phase\n"
-            + includes(header, netlist, ("integrator1", "integrator2"))
-            + INTEGRATORS
-            + "\n* phases, and decisions 3 ns into phi2 until phi2d has fallen\n" + clock(cycles)
-            + pwl("vdecision", "decision_source", pulses(cycle_windows(DECISION, cycles))) + "\n"
-            + "rdecision decision_source decision 100\n"
-            + "\n* steps taken in the phi2 before the step cycle, while the sampling switches are open\n"
-            + differential("u", 0.9, [0.0, INT1_STEP], switch_at, 50)
-            + differential("x1d", 0.6, [0.0, INT2_STEP], switch_at, 100)
-            + ".end\n")
-
-
-RESIDUE = """
-xdrive dp0 dp1 dp2 dp3 dp4 dp5 dn0 dn1 dn2 dn3 dn4 dn5 cal_en cal_up dither0 dither1 phi2d
-+ dpb0 dpb1 dpb2 dpb3 dpb4 dpb5 dnb0 dnb1 dnb2 dnb3 dnb4 dnb5 cal_hi cal_hi_b cal_lo cal_lo_b d0_hi_b d0_lo d1_hi_b d1_lo vdda 0 residue_drive
-xdut up un x1p x1n x2p x2n dp0 dp1 dp2 dp3 dp4 dp5 dn0 dn1 dn2 dn3 dn4 dn5
-+ dpb0 dpb1 dpb2 dpb3 dpb4 dpb5 dnb0 dnb1 dnb2 dnb3 dnb4 dnb5
-+ cal_hi cal_hi_b cal_lo cal_lo_b d0_hi_b d0_lo d1_hi_b d1_lo phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db
-+ phi1d phi1db 0 vdda vrefp vrefn vcm vcmi vcmo_res ib resp resn vdda 0 residue_amp
-
-* supplies and references
-vdda vdda 0 {vdd}
-vrefp vrefp_source 0 1.3
-rrefp vrefp_source vrefp 10
-vrefn vrefn_source 0 0.5
-rrefn vrefn_source vrefn 10
-vcm vcm 0 0.9
-vcmi vcmi 0 0.3
-vcmo vcmo_res 0 0.7
-iib ib 0 10u
-"""
-
-
-def flash_load():
-    lines = ["* flash load, seven 40 fF samplers a side"]
-    for side in ("p", "n"):
-        for index in range(7):
-            node = f"flash_{side}{index}"
-            lines += [
-                f"xflash_n_{side}{index} res{side} phi2 {node} 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-                f"xflash_p_{side}{index} res{side} phi2b {node} vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-                f"xflash_c_{side}{index} {node} vcm sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32",
-            ]
-    return "\n".join(lines) + "\n"
-
-
 def residue_timing():
     """Read instants (ns): w1 and w2 as the gain cycles end, 22 ns into the held phi2 and at its end, then as each calibration cycle ends."""
     held = PERIOD * (GAIN_CYCLES + 1) + PHI2[0]
@@ -494,7 +366,8 @@ def calibration_controls(calibration, end):
     return "\n".join(lines) + "\n"
 
 
-def residue_deck(header, netlist):
+def residue_sources():
+    """Read instants, calibration controls, inputs, phases and decisions that the residue testbench includes."""
     previous, measured = GAIN_CYCLES, GAIN_CYCLES + 1
     gain_cycles = list(range(GAIN_CYCLES))
     calibration = [CAL_START + index for index in range(len(CAL_CYCLES))]
@@ -517,95 +390,26 @@ def residue_deck(header, netlist):
     inputs = (differential("u", 0.9, [*GAIN_INPUTS, before["u"], after["u"], 0.0], switch_at, 100)
               + differential("x1", 0.6, [0.0, 0.0, before["x1"], after["x1"], 0.0], switch_at, 100)
               + differential("x2", 0.6, [0.0, 0.0, before["x2"], after["x2"], 0.0], switch_at, 100))
-    return ("residue amplifier gain at d1 = 0, then the worst dac step, then the calibration and dither steps\n"
-            + includes(header, netlist)
-            + RESIDUE
+    times = residue_timing()
+    instants = [f".csparam {name}_at={times[name] * 1e-9:.6g}" for name in RESIDUE_READS]
+    instants.append(f".csparam residue_stop={times['stop'] * 1e-9:.6g}")
+    return ("* read instants\n"
+            + "\n".join(instants) + "\n"
             + "\n* calibration controls, low until the calibration cycles\n"
-            + calibration_controls(calibration, residue_timing()["stop"] + PERIOD)
+            + calibration_controls(calibration, times["stop"] + PERIOD)
             + "\n* inputs move 4.25 ns into a phi2, while the u plates hold the references and the x plates are shorted\n"
             + "* w = 0 for the calibration cycles is set early in the first one's phi1, after the held phi2 has been read\n"
             + inputs
             + "\n* phases, phi2 held in the measured cycle for the final value\n"
             + clock([*range(measured + 1), *calibration], hold=HOLD, held=measured)
             + "\n* decisions: d1 = 0 in the gain cycles, then +3, then -3 held with phi2, then 0 in the calibration cycles\n"
-            + "\n".join(decision_lines) + "\n\n"
-            + flash_load()
-            + ".end\n")
+            + "\n".join(decision_lines) + "\n")
 
 
-def range_timing():
-    """Read instants (ns) after RANGE_CYCLES cycles of each sign, each in a phase in which u stays still, and the stop."""
-    return {
-        "residue_high_v": PERIOD * RANGE_CYCLES + PHASE_END,
-        "residue_low_v": PERIOD * (2 * RANGE_CYCLES + 1) + PHASE_END,
-        "stop": PERIOD * (2 * RANGE_CYCLES + 2),
-    }
-
-
-def residue_range_deck(header, netlist):
-    cycles = range(2 * RANGE_CYCLES + 2)
-    spans = cycle_windows(DECISION, cycles)
-    decision_lines = [pwl("vdpa", "dpa_source", pulses(spans)), pwl("vdnb", "dnb_source", pulses(spans))]
-    decision_lines += [f"rdp{index} dpa_source dp{index} 100" for index in range(3)]
-    decision_lines += [f"rdp{index} dp{index} 0 100" for index in range(3, 6)]
-    decision_lines += [f"rdn{index} dn{index} 0 100" for index in range(3)]
-    decision_lines += [f"rdn{index} dnb_source dn{index} 100" for index in range(3, 6)]
-    switch_at = [SWITCH, PERIOD * (RANGE_CYCLES + 1) + SWITCH]
-    inputs = (differential("u", 0.9, [0.0, RANGE_INPUT, -RANGE_INPUT], switch_at, 100)
-              + differential("x1", 0.6, [0.0, 0.0, 0.0], switch_at, 100)
-              + differential("x2", 0.6, [0.0, 0.0, 0.0], switch_at, 100))
-    return ("residue amplifier driven past its output range in each sign at d1 = 0\n"
-            + includes(header, netlist)
-            + RESIDUE
-            + "\n* calibration controls low\n"
-            + "\n".join(f"v{control} {control} 0 0" for control in ("cal_en", *CONTROLS)) + "\n"
-            + f"\n* u moves 4.25 ns into a phi2, positive from cycle 1 and negative from cycle {RANGE_CYCLES + 2}\n"
-            + inputs
-            + "\n* phases\n"
-            + clock(cycles)
-            + "\n* decisions: d1 = 0 in every cycle\n"
-            + "\n".join(decision_lines) + "\n\n"
-            + flash_load()
-            + ".end\n")
-
-
-def comparator_ramp(span=SPAN, step=RAMP_STEP):
+def comparator_ramp(span, step):
     """Differential input at each strobe, from -span to +span in steps of step."""
     strobes = int(round(2 * span / step)) + 1
     return -span + step * np.arange(strobes)
-
-
-def comparator_deck(header, netlist, count=COMPARATORS, span=SPAN, step=RAMP_STEP):
-    inputs = comparator_ramp(span, step)
-    slope = step / PERIOD
-    stop = STROBE[0] + EDGE / 2 + PERIOD * (len(inputs) - 1) + DECISION_DELAY + 5
-    start = -span - slope * (STROBE[0] + EDGE / 2)
-    end = start + slope * stop
-    lines = [
-        f"{count} comparators, each with its own slow differential ramp",
-        includes(header, netlist).rstrip(),
-        "",
-        "* the digital supply follows vdd at every corner",
-        "vsupply vddd 0 {vdd}",
-        "vcm cm 0 0.9",
-        f"vstrobe strobe_source 0 pulse(0 {{vddd}} {STROBE[0]}n 100p 100p {STROBE[1]}n {PERIOD}n)",
-    ]
-    for index in range(count):
-        lines += [
-            "",
-            f"vdiffp{index} srcp{index} cm pwl(0 {start / 2:.6g} {stop:.6g}n {end / 2:.6g})",
-            f"vdiffn{index} srcn{index} cm pwl(0 {-start / 2:.6g} {stop:.6g}n {-end / 2:.6g})",
-            f"rinp{index} srcp{index} inp{index} 2k",
-            f"rinn{index} srcn{index} inn{index} 2k",
-            f"xcinp{index} inp{index} 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2",
-            f"xcinn{index} inn{index} 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2",
-            f"rstrobe{index} strobe_source strobe{index} 300",
-            f"xdut{index} inp{index} inn{index} strobe{index} outp{index} outn{index} valid{index} vddd 0 comparator",
-            f"xcoutp{index} outp{index} 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7",
-            f"xcoutn{index} outn{index} 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7",
-            f"xcvalid{index} valid{index} 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7",
-        ]
-    return "\n".join(lines) + "\n.end\n", stop, inputs
 
 
 def corner_files(folder, header, netlist):
@@ -648,10 +452,6 @@ let ota{number}_phi1_db = db((outpb-outnb)/(inpb-innb))
 print ota{number}_phi2_db ota{number}_phi1_db {'>' if number == 1 else '>>'} ota.txt"""
 
 
-def reads(signal, names, times):
-    return "\n".join(f"meas tran {name} find {signal} at={times[name]:.6g}n" for name in names)
-
-
 def deterministic(folder=None, header=None, netlist=None):
     """OTA gains, integrator steps, residue gain, settling, calibration and dither steps and the output limits at the corner of the header, without mismatch."""
     folder, header_text, netlist = corner_files(folder, header, netlist)
@@ -660,63 +460,23 @@ def deterministic(folder=None, header=None, netlist=None):
 
     circuits = {f"ota_int{number}_ac.cir": f"ota_int{number} ac loop\n{includes(nominal, netlist)}{bench_circuit(f'ota_int{number}_ac')}.end\n"
                 for number in (1, 2)}
-    circuits["integrators.cir"] = integrator_deck(nominal, netlist)
-    circuits["residue.cir"] = residue_deck(nominal, netlist)
-    circuits["ota_swing.cir"] = f"ota swing\n{includes(nominal, netlist)}{bench_circuit('block_ota_swing')}.end\n"
-    circuits["residue_range.cir"] = residue_range_deck(nominal, netlist)
+    circuits["integrators.cir"] = bench_deck("block_integrators", nominal, netlist)
+    circuits["residue.cir"] = bench_deck("block_residue", nominal, netlist)
+    circuits["residue_sources.cir"] = residue_sources()
+    circuits["ota_swing.cir"] = bench_deck("block_ota_swing", nominal, netlist)
+    circuits["residue_range.cir"] = bench_deck("block_residue_range", nominal, netlist)
 
-    step_times = {}
-    for cycle, label in ((BASELINE_CYCLE, "base"), (STEP_CYCLE, "step")):
-        for signal in ("x1", "x2"):
-            step_times[f"{signal}_{label}_start"] = PERIOD * cycle + PHASE_START
-            step_times[f"{signal}_{label}_end"] = PERIOD * cycle + PHASE_END
-    residue_times = residue_timing()
-    residue_names = ["r1", "r2", "r_early", "r_final", *CAL_CYCLES]
-    range_times = range_timing()
-    range_names = ["residue_high_v", "residue_low_v"]
-
-    control = "\n\n".join([
-        ota_control(1),
-        ota_control(2),
-        f"""source integrators.cir
-save v(x1p) v(x1n) v(x2p) v(x2n)
-tran 0.05n {PERIOD * (STEP_CYCLE + 1):g}n 0 0.2n
-let x1 = v(x1p)-v(x1n)
-let x2 = v(x2p)-v(x2n)
-{reads('x1', [name for name in step_times if name.startswith('x1')], step_times)}
-{reads('x2', [name for name in step_times if name.startswith('x2')], step_times)}
-print {' '.join(step_times)} > integrators.txt""",
-        f"""source residue.cir
-save v(resp) v(resn)
-* tmax 0.2 ns, where the settling testbench uses 0.05 ns, moves the ss_hot settling error by 0.5% of itself in a third of the time
-tran 0.05n {residue_times['stop']:g}n 0 0.2n
-let r = v(resp)-v(resn)
-{reads('r', residue_names, residue_times)}
-print {' '.join(residue_names)} > residue.txt""",
-        f"""source ota_swing.cir
-dc vdrive -{SWING_DRIVE:g} {SWING_DRIVE:g} {SWING_STEP:g}
-let x1 = v(x1p)-v(x1n)
-let x2 = v(x2p)-v(x2n)
-meas dc x1_high_v max x1
-meas dc x1_low_v min x1
-meas dc x2_high_v max x2
-meas dc x2_low_v min x2
-print x1_high_v x1_low_v x2_high_v x2_low_v > swing.txt""",
-        f"""source residue_range.cir
-save v(resp) v(resn)
-tran 0.05n {range_times['stop']:g}n 0 0.2n
-let r = v(resp)-v(resn)
-{reads('r', range_names, range_times)}
-print {' '.join(range_names)} > residue_range.txt""",
-    ])
+    # each testbench runs its own .control section when sourced and writes its own results file
+    control = "\n\n".join([ota_control(1), ota_control(2), "source integrators.cir", "source residue.cir",
+                            "source ota_swing.cir", "source residue_range.cir"])
     results = simulate(folder, "deterministic", circuits, control,
                        ["ota.txt", "integrators.txt", "residue.txt", "swing.txt", "residue_range.txt"])
 
     ota = read_values(results["ota.txt"], ["ota1_phi2_db", "ota1_phi1_db", "ota2_phi2_db", "ota2_phi1_db"])
-    steps = read_values(results["integrators.txt"], list(step_times))
-    residue = read_values(results["residue.txt"], residue_names)
+    steps = read_values(results["integrators.txt"], STEP_READS)
+    residue = read_values(results["residue.txt"], RESIDUE_READS)
     swing = read_values(results["swing.txt"], ["x1_high_v", "x1_low_v", "x2_high_v", "x2_low_v"])
-    residue_range = read_values(results["residue_range.txt"], range_names)
+    residue_range = read_values(results["residue_range.txt"], ["residue_high_v", "residue_low_v"])
 
     def change(signal, label):
         return steps[f"{signal}_{label}_end"] - steps[f"{signal}_{label}_start"]
@@ -734,7 +494,7 @@ print {' '.join(range_names)} > residue_range.txt""",
     }
 
 
-def noise_and_mismatch(folder=None, header=None, netlist=None, seed=SEED, count=COMPARATORS):
+def noise_and_mismatch(folder=None, header=None, netlist=None, seed=SEED):
     """INT1's in-band noise estimate without mismatch, and the comparator offset sigma of one mismatch run."""
     folder, header_text, netlist = corner_files(folder, header, netlist)
     if re.search(r"\bklu\b", header_text, re.I):
@@ -745,16 +505,17 @@ def noise_and_mismatch(folder=None, header=None, netlist=None, seed=SEED, count=
     # mismatch switched on in a copy of the header, with a fixed ngspice seed so that every run at every corner takes the same draws
     mismatch = folder / "header_mismatch.spice"
     mismatch.write_text(corner_header(header_text, mismatch=True, seed=seed))
-    comparators, stop, inputs = comparator_deck(mismatch, netlist, count)
+    comparators = bench_deck("block_comparators", mismatch, netlist)
+    inputs = comparator_ramp(header_param(comparators, "span"), header_param(comparators, "ramp_step"))
 
     circuits = {
         "int1_noise.cir": f"int1 noise in the integrating phase\n{includes(nominal, netlist)}{bench_circuit('int1_noise')}.end\n",
         "comparators.cir": comparators,
     }
-    outputs = " ".join(f"v(outp{index}) v(outn{index})" for index in range(count))
     lowest_bin = FS / RECORD
 
     # transient devices are silent, so the noise is an estimate from .noise of the Cs1 top plates in phi2
+    # The comparators follow the noise runs in the same ngspice session, because the mismatch draws depend on what the session ran before them.
     control = f"""source int1_noise.cir
 noise v(xint.sp,xint.sn) vup dec 20 1k 10g 1
 setplot noise2
@@ -763,19 +524,13 @@ noise v(xint.sp,xint.sn) vup dec 40 {lowest_bin:.8g} {BAND:g} 1
 setplot noise4
 print all > noise_band.txt
 
-source comparators.cir
-save {outputs}
-option reltol=1e-3
-tran 50p {stop:.6g}n 0 2n
-set wr_singlescale
-set wr_vecnames
-wrdata comparators.txt {outputs}"""
+source comparators.cir"""
     results = simulate(folder, "noise_mismatch", circuits, control, ["noise_wide.txt", "noise_band.txt", "comparators.txt"])
 
     noise = inband_noise(read_values(results["noise_wide.txt"]), read_values(results["noise_band.txt"]), header_temperature(header_text) + 273.15)
-    names = [f"v(out{side}{index})" for index in range(count) for side in "pn"]
+    names = [f"v(out{side}{index})" for index in range(COMPARATORS) for side in "pn"]
     columns = decisions.read_columns(folder / "comparators.txt", names)
-    trips = comparator_trips(columns, count, inputs, header_param(header_text, "vdd"))
+    trips = comparator_trips(columns, COMPARATORS, inputs, header_param(header_text, "vdd"))
     return {"noise_inband_v2": noise["total_v2"], "comparator_sigma_v": offset_sigma(trips)}
 
 
