@@ -718,7 +718,12 @@ fired:
 The model takes the controls 1 ns after the rise of clk, as cal_sync does in phi1, and hands d1 and
 d2 to the logic with the converter's own delays. Its parameters come from block runs that the model
 bench makes at the same corner through the kit's models and the cells' netlists, the residue
-amplifier extracted (python/weyhybrid/blocks.py).
+amplifier extracted. The runs are the plain testbenches benches/block_integrators.sp,
+block_residue.sp, block_residue_range.sp, block_ota_swing.sp and block_comparators.sp, with
+ota_int1_ac, ota_int2_ac, int1_noise and flash_operation; python/weyhybrid/blocks.py includes the
+corner's header and netlist in each and writes the residue testbench's phases, decisions and read
+instants. The model also carries the input hold and INT1's dither of a calibration, and power-down:
+while pd_s is high the decisions are held and both integrators are at zero.
 
 .. list-table::
    :header-rows: 1
