@@ -102,6 +102,7 @@ Other recorded runs:
 | `bash .ci/run` on a fresh clone of fc57ba5, empty HOME | status 0: SIGNOFF PASS for residue_amp.toml, SIGNOFF OPEN for weyhybrid.toml (52 of 54 rows, the two open rows on signoff/pending; 7 of 7 faults caught). 39.4 minutes on 8 cores and 3.01 hours of CPU (178.5 min user, 2.0 min sys), inside the 3.5 hours that keep a 2-core machine within 120 minutes. The same CI on a fresh clone of 5835f42, before this version's modes, took 2.64 hours of CPU (156.8 min user, 1.9 min sys) and 54.2 minutes with other runs sharing the machine. 50f7c3f had read 4.83 hours, on a machine that two 1024-cycle records and four overload runs shared throughout |
 | `bash .ci/run` (`make test`) on a fresh clone, empty HOME, earlier versions | status 0, SIGNOFF PASS for both configurations; 24.4 minutes on 8 cores with the machine to itself and 2.24 hours of CPU (131.9 min user, 2.2 min sys, commit 22feed8), inside the 3.5 hours that keep a 2-core machine within 120 minutes. A second run on the final code (639f430) gave the same figures in 26.1 minutes and 2.56 hours of CPU (151.3 min user, 2.2 min sys), with every adc_dc run taking about 15% more CPU a cycle, so the total varies by that much between runs. On the same machine the signoff run alone took 2.56 hours of CPU at 20dadf6, before the whole-converter deck was held to one ngspice thread and KLU went into the mismatch decks. Runs of 316d0e2 on an earlier machine took 40.8 minutes and 3.83 hours |
 | `make typical` on a fresh clone, empty HOME | SIGNOFF PASS, 24 of 24 items at tt; 7.9 minutes and 41.8 minutes of CPU with the machine to itself (commit f422d7b) |
+| `make typical`, tree of 0f0e594 | SIGNOFF FAIL on one item: 33 of 34 rows met at tt, and int_reset_hold went unread because typical.toml's int_reset bench lacked the as_printed that weyhybrid.toml has (0.30 mV read as not in mV). With that key added the row reads 0.30 mV (`signoff sim signoff/typical/typical.toml int_reset`); the whole configuration was not run again |
 | `make model-record`, tt, before the flash repair | the model with its noise off on the input of the 1024-cycle transistor tone read 72.46 dB, beside the transistor record's 69.72 dB (model) |
 | `make cal-sequence`, tt (tree of a5fd8fe) | the whole circuit through 16 converting cycles, 64 with the input held and INT1 dithered, and 24 calibration cycles, driven by the logic's own sequence: every held cycle's plates on vcm, X1 stepping by −D1·delta1 plus the dither within 4.45 mV, no window error, no clipped count, D2 shifting by the step (doc/cal_sequence.rst; extracted residue amplifier, 5.0 s of CPU a cycle) |
 
