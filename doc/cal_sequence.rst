@@ -74,7 +74,8 @@ row of adc_dc.
 Results
 -------
 
-The figures come from one run of benches/cal_sequence.py through signoff sim at tt, the run that
+The figures come from one run of benches/cal_sequence.py through signoff sim at tt on the tree of
+8d84925, the run that
 `make cal-sequence` makes, with the controls from the RTL of the logic, the extracted residue
 amplifier and every other block as schematic.
 

@@ -1135,7 +1135,8 @@ drawing, third harmonic -68.7 dBc) is superseded by these.
 .. image:: plots/tone_spectrum_tt_1024_3periods.png
 
 To read the third harmonic above the shaped noise, a third record puts 3 periods of a -6.02 dBFS
-tone into the 1024 samples (58.6 kHz, make tone CYCLES=1024 PERIODS=3, tree of commit 84849de,
+tone into the 1024 samples (58.6 kHz, make tone CYCLES=1024 PERIODS=3, extracted residue amplifier and
+every other block as schematic, tree of commit 84849de,
 which has the same circuit as 50f7c3f). Its third harmonic at 175.8 kHz sits where the shaped
 quantization noise is about 20 dB lower than at 586 kHz. The third harmonic of y reads -89.5 dBc
 (-92.8 dBc less the quantization part), against -86.3 dBc for the ideal loop on the same input, so

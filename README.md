@@ -77,7 +77,7 @@ The project holds rows of its own, each met at the corners named unless it says 
 | pd_current: current into vdda, vddd, vrefp, vrefn, vcm and ibias in power-down, tt | at most 1 µA | 0.355 µA; printed at the other corners (stretch pd_current_corners): 0.346 (ss_cold), 1.76 (ss_hot), 45.8 µA (ff_hot, leakage at 125 °C) | power_down, transistors |
 | wake_up: 32-code mean by 2 µs after pd falls against the ideal code, +0.5 of full scale, tt and ss_cold | at most 0.5% | 0, 0 | power_down, transistors |
 | decimation_sndr_osr8, 16, 32: SNDR of y_dec over 0 to 0.4·fs/OSR less that of y over the same band, -6 dBFS at 50.7 kHz | at least -1 dB | +3.38, +2.16, +1.72 dB | decimation bench, model |
-| decimation_delay and decimation_droop: group delay of the decimator alone at OSR 16, droop at its band edge | at most 1.2 µs; 6.5 to 8 dB | 1.175 µs; 7.23 dB | decimation bench |
+| decimation_delay and decimation_droop: group delay of the decimator alone at OSR 16, droop at its band edge | at most 1.2 µs; 6.5 to 8 dB | 1.175 µs; 7.23 dB | decimation bench, model under the RTL |
 
 The two open rows are on signoff/pending with their three recorded attempts: at ss_cold the integrators' switched-capacitor common-mode loops wind up while the outputs clip, and the reset clears INT1 only in its second held phase (doc/failures/int-reset-common-mode.md). signoff/pending also lists one part not yet built: power-down switches inside the drawn residue amplifier, whose bias nodes discharge through themselves in power-down; a trial that drew them moved the amplifier's plate risers and its calibration step (doc/failures/residue-plate-riser-coupling.md). The stretch rows flash_threshold_sigma (6.71 mV against 5.5 mV, the cost of the flash's joined plates) and pd_current_corners (1.76 µA at ss_hot and 45.8 µA at ff_hot, leakage) are missed and gate nothing; sndr_stretch is met at every corner.
 
