@@ -125,7 +125,7 @@ dc-plot:
 	$(PYTHON) benches/plot_model.py dc build/signoff/weyhybrid/spec/adc_dc doc/plots/dc_codes.png \
 	  "adc_dc, signoff run, extracted residue amplifier"
 
-# residue settling of the worst step at both slow corners, extracted residue amplifier
+# residue settling of the residue_step cases at both slow corners, extracted residue amplifier
 settling-plot: gds
 	$(SIM) residue_step --corner ss_hot,ss_cold
 	mkdir -p doc/plots

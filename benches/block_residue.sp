@@ -1,4 +1,4 @@
-block_residue residue amplifier gain at d1 = 0, then the worst dac step, then the calibration and dither steps
+block_residue residue amplifier gain at d1 = 0, then a residue formed by the dac step, then the calibration and dither steps
 
 xdrive dp0 dp1 dp2 dp3 dp4 dp5 dn0 dn1 dn2 dn3 dn4 dn5 cal_en cal_up dither0 dither1 phi2d
 + dpb0 dpb1 dpb2 dpb3 dpb4 dpb5 dnb0 dnb1 dnb2 dnb3 dnb4 dnb5 cal_hi cal_hi_b cal_lo cal_lo_b d0_hi_b d0_lo d1_hi_b d1_lo vdda 0 residue_drive

@@ -26,11 +26,11 @@ FULL_SCALE_CODE = plot_tone.FULL_SCALE_CODE
 CORNERS = {"tt": "tab:blue", "ss_hot": "tab:red", "ss_cold": "tab:purple", "ff_hot": "tab:orange"}
 RUN = re.compile(r"^(tt|ss_hot|ss_cold|ff_hot)_vin_fs_(-?[\d.]+)$")
 
-# the measured phi2 of residue_step, its read instant and its final value
-PHI2_RISE = 225.8e-9
+# residue_step's read instant after each measured phi2 rises, and its case lines
 READ_AFTER = 22e-9
-FINAL_AT = 425e-9
 SETTLING_LIMIT_PCT = 0.5
+CASE = re.compile(r"^case (\d+) d1 (-?\d+) phi2 (\S+) final (\S+) mV error (\S+) %$", re.M)
+SLOW = ("ss_hot", "ss_cold")
 
 
 def spectrum(codes_path, caption):
@@ -84,29 +84,31 @@ def dc(runs_path, caption):
 
 def settling(runs_path, caption):
     records = {}
-    for run in sorted(Path(runs_path).iterdir()):
-        if run.name in CORNERS and (run / "residue_step.txt").is_file():
-            columns = np.loadtxt(run / "residue_step.txt", skiprows=1, ndmin=2)
-            records[run.name] = columns[:, 0], columns[:, 1]
+    for corner in SLOW:
+        run = Path(runs_path) / corner
+        if not (run / "residue_step.txt").is_file() or not (run / "run.log").is_file():
+            continue
+        cases = [(int(n), int(d1), float(phi2), float(final) / 1000) for n, d1, phi2, final, _ in CASE.findall((run / "run.log").read_text())]
+        if not cases:
+            raise SystemExit(f"{run}/run.log holds no case lines")
+        columns = np.loadtxt(run / "residue_step.txt", skiprows=1, ndmin=2)
+        records[corner] = columns[:, 0], columns[:, 1], cases
     if not records:
-        raise SystemExit(f"{runs_path} holds no residue_step waveform")
-    figure, (level, error) = plt.subplots(1, 2, figsize=(7, 3.0), dpi=90)
-    for corner, (t, r) in records.items():
-        final = np.interp(FINAL_AT, t, r)
-        shown = (t >= PHI2_RISE) & (t <= PHI2_RISE + 40e-9)
-        after = (t[shown] - PHI2_RISE) * 1e9
-        level.plot(after, r[shown], color=CORNERS[corner], linewidth=1, label=corner)
-        error.semilogy(after, 100 * np.abs(r[shown] - final) / abs(final), color=CORNERS[corner], linewidth=1,
-                       label=corner)
-    for axes in (level, error):
+        raise SystemExit(f"{runs_path} holds no residue_step run at a slow corner")
+    figure, panels = plt.subplots(1, len(records), figsize=(7, 3.0), dpi=90, squeeze=False)
+    for axes, (corner, (t, r, cases)) in zip(panels[0], records.items()):
+        for number, d1, phi2, final in cases:
+            shown = (t >= phi2) & (t <= phi2 + 40e-9)
+            axes.semilogy((t[shown] - phi2) * 1e9, 100 * np.abs(r[shown] - final) / abs(final), linewidth=1,
+                          label=f"{number}: D1 {d1:+d}, {1000 * final:+.0f} mV")
         axes.axvline(READ_AFTER * 1e9, color="0.4", linewidth=0.8, linestyle=":")
+        axes.axhline(SETTLING_LIMIT_PCT, color="0.4", linewidth=0.8, linestyle="--")
+        axes.set_ylim(1e-3, 300)
         axes.set_xlabel("time after phi2 rises (ns)")
+        axes.set_title(corner, fontsize=9)
         axes.grid(alpha=0.3, which="both")
-    error.axhline(SETTLING_LIMIT_PCT, color="0.4", linewidth=0.8, linestyle="--")
-    error.set_ylim(1e-3, 200)
-    level.set_ylabel("residue (V)")
-    error.set_ylabel("|residue - final| / |final| (%)")
-    level.legend(fontsize=7)
+        axes.legend(fontsize=5.5, loc="upper right")
+    panels[0][0].set_ylabel("|residue - final| / |final| (%)")
     figure.suptitle(f"{caption}; dotted: read at 22 ns, dashed: 0.5%", fontsize=9)
     return figure
 

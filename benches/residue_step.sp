@@ -1,164 +1,158 @@
-residue_amp settling of the worst dac step, decisions 3 ns late
+residue_amp settling in the converter's wiring, worst of four residues that the dac step forms
 
-.param u_prev=0.8 x1_prev=0.1 x2_prev=0.0667
-.param u_meas=-0.8 x1_meas=-0.1 x2_meas=-0.0667
-.param d1_meas=-3 delta1={0.8/3}
-.csparam r_expected={2*(u_meas+2*x1_meas+x2_meas-d1_meas*delta1)}
+.include $ROOT/spice/cal_sync.spice
+.include $ROOT/spice/input_hold.spice
+.include $ROOT/spice/integrator1.spice
+.include $ROOT/spice/subadc.spice
+.include $ROOT/spice/flash.spice
 
-xdrive dp0 dp1 dp2 dp3 dp4 dp5 dn0 dn1 dn2 dn3 dn4 dn5 cal_en cal_up dither0 dither1 phi2d
+* one block a case: a cycle at the previous input and the measured cycle, whose phi2 lasts 200 ns longer
+* for the final value; block 0 only starts the loops
+.param t0=20n tb=300n
+.csparam t0_c={t0}
+.csparam tb_c={tb}
+.csparam half_vddd={vddd/2}
+
+* supplies, references and bias
+vvdda vdda 0 {vdd}
+vvddd vddd 0 {vddd}
+vvrefp vrefp_src 0 1.3
+rrefp vrefp_src vrefp 10
+vvrefn vrefn_src 0 0.5
+rrefn vrefn_src vrefn 10
+vvcm vcm_src 0 0.9
+rcm vcm_src vcm 10
+iibias 0 ibias 10u
+
+xclk clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db strobe1 strobe2 0 vddd 0 clock_gen
+xbias ibias vcm ib_spare ib_spare ib_res vcmi vcmo_int vcmo_res 0 vdda 0 bias_gen
+xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 0 vdda 0 ref_ladder
+xsync 0 0 0 0 0 0 0 0 phi1 phi1b cal_en_s cal_up_s dither0_s dither1_s int_reset_s cal_hold_s fine_dither0_s fine_dither1_s 0 vddd 0 cal_sync
+xhold phi1d phi2 phi2b cal_hold_s phi1du phi1dub phi1dh phi1dhb vddd 0 input_hold
+
+* the two integrator bias lines sink into a spare node
+vspare ib_spare 0 0.9
+
+* first stage as the converter wires it
+xsub up un x1p x1n x2p x2n t1 t3 t5 t7 t9 t11 vcm phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db phi1du phi1dub phi1dh phi1dhb
++ strobe1 dp0 dp1 dp2 dp3 dp4 dp5 dn0 dn1 dn2 dn3 dn4 dn5 vdda vddd 0 subadc
+xdrive dp0 dp1 dp2 dp3 dp4 dp5 dn0 dn1 dn2 dn3 dn4 dn5 cal_en_s cal_up_s dither0_s dither1_s phi2d
 + dpb0 dpb1 dpb2 dpb3 dpb4 dpb5 dnb0 dnb1 dnb2 dnb3 dnb4 dnb5 cal_hi cal_hi_b cal_lo cal_lo_b d0_hi_b d0_lo d1_hi_b d1_lo vdda 0 residue_drive
 xdut up un x1p x1n x2p x2n dp0 dp1 dp2 dp3 dp4 dp5 dn0 dn1 dn2 dn3 dn4 dn5
 + dpb0 dpb1 dpb2 dpb3 dpb4 dpb5 dnb0 dnb1 dnb2 dnb3 dnb4 dnb5
 + cal_hi cal_hi_b cal_lo cal_lo_b d0_hi_b d0_lo d1_hi_b d1_lo phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db
-+ phi1d phi1db 0 vdda vrefp vrefn vcm vcmi vcmo_res ib resp resn vdda 0 residue_amp
++ phi1du phi1dub phi1dh phi1dhb vrefp vrefn vcm vcmi vcmo_res ib_res resp resn vdda 0 residue_amp
+xflash resp resn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 vcmo_res cal_en_s cal_up_s phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db
++ strobe2 d2p0 d2p1 d2p2 d2p3 d2p4 d2p5 d2p6 d2n0 d2n1 d2n2 d2n3 d2n4 d2n5 d2n6 0 vdda vddd 0 flash
 
-* supplies and references
-vdda vdda 0 {vdd}
-vrefp vrefp_src 0 1.3
-rrefp vrefp_src vrefp 10
-vrefn vrefn_src 0 0.5
-rrefn vrefn_src vrefn 10
-vcm vcm 0 0.9
-vcmi vcmi 0 0.3
-vcmo vcmo_res 0 0.7
-iib ib 0 10u
+* the decisions also switch integrator1's dac units, whose plates sample u and share the references
+xu0 up un int_sum int_sum dp0 dn0 phi1d phi1db vrefp vrefn vdda 0 integrator1_unit
+xu1 up un int_sum int_sum dp1 dn1 phi1d phi1db vrefp vrefn vdda 0 integrator1_unit
+xu2 up un int_sum int_sum dp2 dn2 phi1d phi1db vrefp vrefn vdda 0 integrator1_unit
+xu3 up un int_sum int_sum dp3 dn3 phi1d phi1db vrefp vrefn vdda 0 integrator1_unit
+xu4 up un int_sum int_sum dp4 dn4 phi1d phi1db vrefp vrefn vdda 0 integrator1_unit
+xu5 up un int_sum int_sum dp5 dn5 phi1d phi1db vrefp vrefn vdda 0 integrator1_unit
+vint_sum int_sum 0 0.3
 
-* inputs, switched to the measured values during the previous phi2
-vup up_src 0 pwl(0 {0.9+u_prev/2} 180n {0.9+u_prev/2} 181n {0.9+u_meas/2})
+* held decisions
+xl1_0 dp0 dn0 d1_0 vddd 0 decision_latch
+xl1_1 dp1 dn1 d1_1 vddd 0 decision_latch
+xl1_2 dp2 dn2 d1_2 vddd 0 decision_latch
+xl1_3 dp3 dn3 d1_3 vddd 0 decision_latch
+xl1_4 dp4 dn4 d1_4 vddd 0 decision_latch
+xl1_5 dp5 dn5 d1_5 vddd 0 decision_latch
+xl2_0 d2p0 d2n0 d2_0 vddd 0 decision_latch
+xl2_1 d2p1 d2n1 d2_1 vddd 0 decision_latch
+xl2_2 d2p2 d2n2 d2_2 vddd 0 decision_latch
+xl2_3 d2p3 d2n3 d2_3 vddd 0 decision_latch
+xl2_4 d2p4 d2n4 d2_4 vddd 0 decision_latch
+xl2_5 d2p5 d2n5 d2_5 vddd 0 decision_latch
+xl2_6 d2p6 d2n6 d2_6 vddd 0 decision_latch
+
+* the converter's reference decoupling and wire loads
+xcrp1 vrefp 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcrp2 vrefp 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcrn1 vrefn 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcrn2 vrefn 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+cw1 vrefp 0 100f
+cw2 vrefn 0 100f
+cw3 vcm 0 80f
+cw4 x1p 0 60f
+cw5 x1n 0 60f
+cw6 x2p 0 40f
+cw7 x2n 0 40f
+cw8 resp 0 40f
+cw9 resn 0 40f
+
+* clock, 100 ps edges through 50 ohm, two cycles a block with the last clock low, and so phi2, 225 ns long
+vclk clk_src 0 pwl(0 0 0.1n {vddd} 25n {vddd} 25.1n 0 50n 0 50.1n {vddd} 75n {vddd} 75.1n 0 {tb} 0) r=0 td={t0}
+rclk clk_src clk 50
+
+* differential inputs, each taking its value 2 ns into the phi2 before the cycle that samples it:
+* the measured input 28 ns into its block and the next block's previous input 78 ns in
+* cases: u = -0.67, u = -0.37, u = +0.37 after -0.37, and u = -0.4 with x1 = -0.135, where the x units
+* form part of w with the opposite sign and the dac step is larger than the residue
+vu u 0 pwl(0 0
++ {t0+1*tb+28n} 0 {t0+1*tb+28.1n} -0.670 {t0+1*tb+78n} -0.670 {t0+1*tb+78.1n} 0
++ {t0+2*tb+28n} 0 {t0+2*tb+28.1n} -0.370 {t0+2*tb+78n} -0.370
++ {t0+3*tb+28n} -0.370 {t0+3*tb+28.1n} 0.370 {t0+3*tb+78n} 0.370 {t0+3*tb+78.1n} 0
++ {t0+4*tb+28n} 0 {t0+4*tb+28.1n} -0.400 {t0+4*tb+78n} -0.400 {t0+4*tb+78.1n} 0)
+vx1 x1 0 pwl(0 0 {t0+4*tb+28n} 0 {t0+4*tb+28.1n} -0.135 {t0+4*tb+78n} -0.135 {t0+4*tb+78.1n} 0)
+vx2 x2 0 0
+
+* u through 100 ohm a side around 0.9 V, x1 and x2 through 200 ohm around a copy of vcmo_int
+vin_cm in_cm 0 0.9
+ex_cm x_cm 0 vcmo_int 0 1
+eup up_src in_cm u 0 0.5
 rup up_src up 100
-vun un_src 0 pwl(0 {0.9-u_prev/2} 180n {0.9-u_prev/2} 181n {0.9-u_meas/2})
+eun un_src in_cm u 0 -0.5
 run un_src un 100
-vx1p x1p_src 0 pwl(0 {0.6+x1_prev/2} 180n {0.6+x1_prev/2} 181n {0.6+x1_meas/2})
-rx1p x1p_src x1p 100
-vx1n x1n_src 0 pwl(0 {0.6-x1_prev/2} 180n {0.6-x1_prev/2} 181n {0.6-x1_meas/2})
-rx1n x1n_src x1n 100
-vx2p x2p_src 0 pwl(0 {0.6+x2_prev/2} 180n {0.6+x2_prev/2} 181n {0.6+x2_meas/2})
-rx2p x2p_src x2p 100
-vx2n x2n_src 0 pwl(0 {0.6-x2_prev/2} 180n {0.6-x2_prev/2} 181n {0.6-x2_meas/2})
-rx2n x2n_src x2n 100
+ex1p x1p_src x_cm x1 0 0.5
+rx1p x1p_src x1p 200
+ex1n x1n_src x_cm x1 0 -0.5
+rx1n x1n_src x1n 200
+ex2p x2p_src x_cm x2 0 0.5
+rx2p x2p_src x2p 200
+ex2n x2n_src x_cm x2 0 -0.5
+rx2n x2n_src x2n 200
 
-* clock phases
-* four cycles at d1 = +3, then the measured cycle with phi2 held for 200 ns to give the final value
-vphi1 phi1_src 0 pwl(0n 0 0.75n 0 0.85n {vdd} 24.55n {vdd} 24.65n 0 50.75n 0 50.85n {vdd} 74.55n
-+ {vdd} 74.65n 0 100.75n 0 100.85n {vdd} 124.55n {vdd} 124.65n 0 150.75n 0 150.85n {vdd} 174.55n
-+ {vdd} 174.65n 0 200.75n 0 200.85n {vdd} 224.55n {vdd} 224.65n 0)
-rphi1 phi1_src phi1 100
-vphi1b phi1b_src 0 pwl(0n {vdd} 0.75n {vdd} 0.85n 0 24.55n 0 24.65n {vdd} 50.75n {vdd} 50.85n 0
-+ 74.55n 0 74.65n {vdd} 100.75n {vdd} 100.85n 0 124.55n 0 124.65n {vdd} 150.75n {vdd} 150.85n 0
-+ 174.55n 0 174.65n {vdd} 200.75n {vdd} 200.85n 0 224.55n 0 224.65n {vdd})
-rphi1b phi1b_src phi1b 100
-vphi1d phi1d_src 0 pwl(0n 0 0.95n 0 1.05n {vdd} 24.85n {vdd} 24.95n 0 50.95n 0 51.05n {vdd} 74.85n
-+ {vdd} 74.95n 0 100.95n 0 101.05n {vdd} 124.85n {vdd} 124.95n 0 150.95n 0 151.05n {vdd} 174.85n
-+ {vdd} 174.95n 0 200.95n 0 201.05n {vdd} 224.85n {vdd} 224.95n 0)
-rphi1d phi1d_src phi1d 100
-vphi1db phi1db_src 0 pwl(0n {vdd} 0.95n {vdd} 1.05n 0 24.85n 0 24.95n {vdd} 50.95n {vdd} 51.05n 0
-+ 74.85n 0 74.95n {vdd} 100.95n {vdd} 101.05n 0 124.85n 0 124.95n {vdd} 150.95n {vdd} 151.05n 0
-+ 174.85n 0 174.95n {vdd} 200.95n {vdd} 201.05n 0 224.85n 0 224.95n {vdd})
-rphi1db phi1db_src phi1db 100
-vphi2 phi2_src 0 pwl(0n 0 25.75n 0 25.85n {vdd} 49.55n {vdd} 49.65n 0 75.75n 0 75.85n {vdd} 99.55n
-+ {vdd} 99.65n 0 125.75n 0 125.85n {vdd} 149.55n {vdd} 149.65n 0 175.75n 0 175.85n {vdd} 199.55n
-+ {vdd} 199.65n 0 225.75n 0 225.85n {vdd} 425.75n {vdd} 425.85n 0)
-rphi2 phi2_src phi2 100
-vphi2b phi2b_src 0 pwl(0n {vdd} 25.75n {vdd} 25.85n 0 49.55n 0 49.65n {vdd} 75.75n {vdd} 75.85n 0
-+ 99.55n 0 99.65n {vdd} 125.75n {vdd} 125.85n 0 149.55n 0 149.65n {vdd} 175.75n {vdd} 175.85n 0
-+ 199.55n 0 199.65n {vdd} 225.75n {vdd} 225.85n 0 425.75n 0 425.85n {vdd})
-rphi2b phi2b_src phi2b 100
-vphi2d phi2d_src 0 pwl(0n 0 25.95n 0 26.05n {vdd} 49.85n {vdd} 49.95n 0 75.95n 0 76.05n {vdd} 99.85n
-+ {vdd} 99.95n 0 125.95n 0 126.05n {vdd} 149.85n {vdd} 149.95n 0 175.95n 0 176.05n {vdd} 199.85n
-+ {vdd} 199.95n 0 225.95n 0 226.05n {vdd} 426.05n {vdd} 426.15n 0)
-rphi2d phi2d_src phi2d 100
-vphi2db phi2db_src 0 pwl(0n {vdd} 25.95n {vdd} 26.05n 0 49.85n 0 49.95n {vdd} 75.95n {vdd} 76.05n 0
-+ 99.85n 0 99.95n {vdd} 125.95n {vdd} 126.05n 0 149.85n 0 149.95n {vdd} 175.95n {vdd} 176.05n 0
-+ 199.85n 0 199.95n {vdd} 225.95n {vdd} 226.05n 0 426.05n 0 426.15n {vdd})
-rphi2db phi2db_src phi2db 100
-
-* decisions, d1 = +3 before the measured cycle and -3 in it
-vdp dp_src 0 pwl(0n 0 28.75n 0 28.85n {vdd} 50.15n {vdd} 50.25n 0 78.75n 0 78.85n {vdd} 100.15n {vdd}
-+ 100.25n 0 128.75n 0 128.85n {vdd} 150.15n {vdd} 150.25n 0 178.75n 0 178.85n {vdd} 200.15n {vdd}
-+ 200.25n 0)
-vdn dn_src 0 pwl(0n 0 228.75n 0 228.85n {vdd} 426.35n {vdd} 426.45n 0)
-rdp0 dp_src dp0 100
-rdn0 dn_src dn0 100
-rdp1 dp_src dp1 100
-rdn1 dn_src dn1 100
-rdp2 dp_src dp2 100
-rdn2 dn_src dn2 100
-rdp3 dp_src dp3 100
-rdn3 dn_src dn3 100
-rdp4 dp_src dp4 100
-rdn4 dn_src dn4 100
-rdp5 dp_src dp5 100
-rdn5 dn_src dn5 100
-vcal_en cal_en 0 0
-vcal_up cal_up 0 0
-vdither0 dither0 0 0
-vdither1 dither1 0 0
-
-* flash load, seven 40 fF samplers a side
-xflash_n_p0 resp phi2 flash_p0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xflash_p_p0 resp phi2b flash_p0 vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xflash_c_p0 flash_p0 vcm sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
-xflash_n_p1 resp phi2 flash_p1 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xflash_p_p1 resp phi2b flash_p1 vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xflash_c_p1 flash_p1 vcm sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
-xflash_n_p2 resp phi2 flash_p2 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xflash_p_p2 resp phi2b flash_p2 vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xflash_c_p2 flash_p2 vcm sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
-xflash_n_p3 resp phi2 flash_p3 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xflash_p_p3 resp phi2b flash_p3 vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xflash_c_p3 flash_p3 vcm sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
-xflash_n_p4 resp phi2 flash_p4 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xflash_p_p4 resp phi2b flash_p4 vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xflash_c_p4 flash_p4 vcm sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
-xflash_n_p5 resp phi2 flash_p5 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xflash_p_p5 resp phi2b flash_p5 vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xflash_c_p5 flash_p5 vcm sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
-xflash_n_p6 resp phi2 flash_p6 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xflash_p_p6 resp phi2b flash_p6 vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xflash_c_p6 flash_p6 vcm sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
-xflash_n_n0 resn phi2 flash_n0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xflash_p_n0 resn phi2b flash_n0 vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xflash_c_n0 flash_n0 vcm sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
-xflash_n_n1 resn phi2 flash_n1 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xflash_p_n1 resn phi2b flash_n1 vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xflash_c_n1 flash_n1 vcm sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
-xflash_n_n2 resn phi2 flash_n2 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xflash_p_n2 resn phi2b flash_n2 vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xflash_c_n2 flash_n2 vcm sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
-xflash_n_n3 resn phi2 flash_n3 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xflash_p_n3 resn phi2b flash_n3 vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xflash_c_n3 flash_n3 vcm sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
-xflash_n_n4 resn phi2 flash_n4 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xflash_p_n4 resn phi2b flash_n4 vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xflash_c_n4 flash_n4 vcm sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
-xflash_n_n5 resn phi2 flash_n5 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xflash_p_n5 resn phi2b flash_n5 vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xflash_c_n5 flash_n5 vcm sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
-xflash_n_n6 resn phi2 flash_n6 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xflash_p_n6 resn phi2b flash_n6 vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xflash_c_n6 flash_n6 vcm sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+.options klu
 
 .control
 set num_threads=1
-save v(resp) v(resn) i(vdda)
-* a 0.2 ns step limit reads 0.1501% at ss_hot against 0.1509% at 0.05 ns, in a third of the time
-tran 0.05n 426n 0 0.2n
+save v(resp) v(resn) v(phi2) v(dp0) v(dp1) v(dp2) v(dp3) v(dp4) v(dp5) v(dn0) v(dn1) v(dn2) v(dn3) v(dn4) v(dn5)
+* a 0.5 ns step limit reads 0.003% below a 0.2 ns one in 10% less time, and 1 ns reads 0.01% below
+tran 0.05n 1520n 0 0.5n
 let r = v(resp) - v(resn)
 
-* waveform for the datasheet's settling curve
+* waveform for the datasheet's settling curves
 set wr_singlescale
 set wr_vecnames
 wrdata residue_step.txt r
+let d1 = ((v(dp0) gt half_vddd) + (v(dp1) gt half_vddd) + (v(dp2) gt half_vddd) + (v(dp3) gt half_vddd) + (v(dp4) gt half_vddd)
++ + (v(dp5) gt half_vddd) - (v(dn0) gt half_vddd) - (v(dn1) gt half_vddd) - (v(dn2) gt half_vddd) - (v(dn3) gt half_vddd)
++ - (v(dn4) gt half_vddd) - (v(dn5) gt half_vddd)) / 2
 
-* phi2 of the measured cycle rises at 225.8 ns
-meas tran r_22 find r at=247.8n
-meas tran r_end find r at=425n
-meas tran idd avg i(vdda) from=150n to=200n
-let settle_error_pct = 100 * abs(r_22 - r_end) / abs(r_end)
-let r_final_mv = 1000 * r_end
-let r_expected_mv = 1000 * r_expected
-let idd_ua = -1e6 * idd
-print settle_error_pct r_final_mv r_expected_mv idd_ua
+* error 22 ns after the measured phi2 rises, against the residue at the end of its 225 ns
+let settle_error_pct = 0
+let block = 1
+repeat 4
+  let t_search = t0_c + block * tb_c + 60n
+  meas tran t_phi2 when v(phi2)=half_vddd rise=1 td=$&t_search
+  let t_22 = t_phi2 + 22n
+  let t_end = t0_c + (block + 1) * tb_c - 1n
+  meas tran r_22 find r at=$&t_22
+  meas tran r_end find r at=$&t_end
+  meas tran d1_case find d1 at=$&t_22
+  let error_pct = 100 * abs(r_22 - r_end) / abs(r_end)
+  let r_end_mv = 1000 * r_end
+  echo case $&block d1 $&d1_case phi2 $&t_phi2 final $&r_end_mv mV error $&error_pct %
+  if error_pct > settle_error_pct
+    let settle_error_pct = error_pct
+  end
+  let block = block + 1
+end
+print settle_error_pct
 .endc
 
 .end

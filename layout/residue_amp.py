@@ -191,21 +191,30 @@ class Stack:
             y = row_y + cell.dbbox().top + 1.0
 
         # met3 risers join a net's channels, each near the middle of its own pins
-        risers, placed = {}, []
+        # the summing nodes' and gates' risers run between two vss bars, so no plate riser lands beside them
+        risers, placed, shields = {}, [], []
         for net in sorted({net for tracks, _ in channels for net in tracks}):
             ys = [tracks[net] for tracks, _ in channels if net in tracks]
             if len(ys) < 2:
                 continue
             xs = sorted(x for _, pins in channels for x, _, pin_net in pins if pin_net == net)
             width = 2 * WIDE.get(net, 0.2)
+            span = width + 2 * (SHIELD_GAP + SHIELD) if net in SHIELDED else width
             for step in range(400):
                 x = snap(xs[len(xs) // 2] + 0.5 * ((step + 1) // 2) * (-1) ** step)
-                if all(abs(x - other) >= (width + other_width) / 2 + 0.4 or low > max(ys) + 1 or high < min(ys) - 1
-                       for other, other_width, low, high in placed):
+                if all(abs(x - other) >= (span + other_span) / 2 + 0.4 or low > max(ys) + 1 or high < min(ys) - 1
+                       for other, other_span, low, high in placed):
                     break
-            placed.append((x, width, min(ys), max(ys)))
+            else:
+                raise RuntimeError(f"no room for the riser of {net}")
+            placed.append((x, span, min(ys), max(ys)))
             risers[net] = x
             d.box("met3", x - width / 2, min(ys) - 0.25, x + width / 2, max(ys) + 0.25)
+            if net in SHIELDED:
+                for side in (-1, 1):
+                    bar = snap(x + side * (width / 2 + SHIELD_GAP + SHIELD / 2))
+                    d.box("met3", bar - SHIELD / 2, min(ys) - 0.25, bar + SHIELD / 2, max(ys) + 0.25)
+                    shields.append([bar, min(ys), max(ys), 0])
 
         for tracks, pins in channels:
             for net, track_y in tracks.items():
@@ -213,11 +222,19 @@ class Stack:
                 if net in risers:
                     xs.append(risers[net])
                     d.via2(risers[net], track_y)
+                if net == "vss":
+                    for shield in shields:
+                        if shield[1] <= track_y <= shield[2]:
+                            xs.append(shield[0])
+                            d.via2(shield[0], track_y)
+                            shield[3] += 1
                 half = WIDE.get(net, 0.32) / 2
                 d.box("met2", min(xs) - 0.16, track_y - half, max(xs) + 0.16, track_y + half)
             for x, pin_y, net in pins:
                 d.box("met1", x - 0.13, tracks[net], x + 0.13, pin_y)
                 d.via1(x, tracks[net])
+        if any(joins == 0 for *_, joins in shields):
+            raise RuntimeError("a riser shield crosses no vss track")
         for net in ports:
             tracks, pins = next((tracks, pins) for tracks, pins in channels if net in tracks)
             d.label(min(x for x, _, pin_net in pins if pin_net == net), tracks[net], net)
@@ -227,6 +244,8 @@ class Stack:
 # a plate or phase track beside a summing node adds its step to the residue: a few fF from the calibration
 # plates' tracks moved the calibration step by 0.8%
 WIDE = {"vdda": 0.8, "vss": 0.8}
+SHIELDED = {"gp", "gn", "sump", "sumn"}
+SHIELD, SHIELD_GAP = 0.4, 0.6
 STEADY = {"vdda", "vss", "vcm", "vcmi", "vrefp", "vrefn", "vcmo_res", "ib", "vbn", "vbnc", "vbpc", "vbcm"}
 SENSITIVE = ["gp", "gn", "sump", "sumn", "fold_p", "fold_n", "resp", "resn"]
 
@@ -380,11 +399,12 @@ def top_pin(d, pins, x, base, net):
 
 def cmfb_caps(d, pins, x, base):
     """the two common-mode capacitor sets, 2 x 2 to the left of the array"""
-    side = 4.32
+    # capm keeps 1.34 from the next plate's met3 on every side
+    side, pitch_x, pitch_y = 5.71, 7.2, 7.8
     caps = [("cm_a_out_p", "cm_a"), ("cm_a_out_n", "cm_a"), ("cm_b_out_p", "cm_b"), ("cm_b_out_n", "cm_b")]
     for k, (top, bottom) in enumerate(caps):
         column, row = k % 2, k // 2
-        left, y = x + column * 6.2, base + row * PITCH_Y
+        left, y = x + column * pitch_x, base + row * pitch_y
         tab = d.mim(left, y, side, plate=side)
         d.top_vias(left, y, side, plate=side)
         pin_x = left + 0.5 + row
@@ -392,11 +412,12 @@ def cmfb_caps(d, pins, x, base):
         d.box("met2", pin_x - 0.16, tab - 0.6, pin_x + 0.16, tab)
         d.via1(pin_x, tab - 0.6)
         pins.append((pin_x, tab - 0.6 + 0.16, bottom))
-        strap = left + 2.3 + 1.2 * row
-        d.box("met4", left + 1.6, y + 1.6, max(left + 2.7, strap + 0.3), y + 2.7)
-        d.box("met4", strap - 0.3, base - 2.25, strap + 0.3, y + 2.7)
+        centre_x, centre_y = left + side / 2, y + side / 2
+        strap = centre_x + 0.14 + 1.2 * row
+        d.box("met4", centre_x - 0.56, centre_y - 0.56, max(centre_x + 0.54, strap + 0.3), centre_y + 0.54)
+        d.box("met4", strap - 0.3, base - 2.25, strap + 0.3, centre_y + 0.54)
         top_pin(d, pins, strap, base, top)
-    return x + 6.2 + side
+    return x + pitch_x + side
 
 
 def place(d, pins, devices, x=0.0):
@@ -478,7 +499,7 @@ def main(path):
     # tail, bias mirrors, input pair and pmos cascodes
     pins = stack.row("ota_pmos")
     x = place(d, pins, [
-        pfet(112, 0.5, "ib", "vdda", "tail", nf=56),
+        pfet(196, 0.5, "ib", "vdda", "tail", nf=98),
         pfet(2, 0.5, "ib", "vdda", "ib"),
         pfet(4, 0.5, "ib", "vdda", "vbn", nf=2),
         pfet(2, 0.5, "vbcm", "vdda", "vbcm"),
@@ -487,23 +508,26 @@ def main(path):
     ])
     x = pair(d, pins, x + 1.6, "abbaabbaab", 10, 0.2) + 2.2
     place(d, pins, [
-        pfet(60, 0.5, "vbpc", "top_p", "resp", nf=10, bulk="top_p"),
-        pfet(60, 0.5, "vbpc", "top_n", "resn", nf=10, bulk="top_n"),
+        pfet(108, 0.5, "vbpc", "top_p", "resp", nf=18, bulk="top_p"),
+        pfet(108, 0.5, "vbpc", "top_n", "resn", nf=18, bulk="top_n"),
     ], x)
 
     pins = stack.row("ota_sources")
-    place(d, pins, [pfet(76, 0.5, "ncm", "vdda", "top_p", nf=38), pfet(76, 0.5, "ncm", "vdda", "top_n", nf=38)])
+    place(d, pins, [pfet(136, 0.5, "ncm", "vdda", "top_p", nf=68), pfet(136, 0.5, "ncm", "vdda", "top_n", nf=68)])
 
     pins = stack.row("ota_nmos")
     place(d, pins, [
-        nfet(78, 0.5, "vbn", "vss", "fold_p", nf=26),
-        nfet(40, 0.25, "vbnc", "fold_p", "resp", nf=8),
-        nfet(40, 0.25, "vbnc", "fold_n", "resn", nf=8),
-        nfet(78, 0.5, "vbn", "vss", "fold_n", nf=26),
-        nfet(3, 0.5, "vbn", "vss", "vbn"),
-        nfet(1, 0.5, "vbn", "vss", "vbcm"),
+        # each sink in two halves, each with its tap, so no finger is 15 um from one
+        nfet(92, 0.5, "vbn", "vss", "fold_p", nf=23),
+        nfet(92, 0.5, "vbn", "vss", "fold_p", nf=23),
+        nfet(70, 0.25, "vbnc", "fold_p", "resp", nf=14),
+        nfet(70, 0.25, "vbnc", "fold_n", "resn", nf=14),
+        nfet(92, 0.5, "vbn", "vss", "fold_n", nf=23),
+        nfet(92, 0.5, "vbn", "vss", "fold_n", nf=23),
+        nfet(4, 0.5, "vbn", "vss", "vbn"),
+        nfet(1.335, 0.5, "vbn", "vss", "vbcm"),
         nfet(0.42, 0.95, "vbnc", "vss", "vbnc"),
-        nfet(1.5, 0.5, "vbn", "vss", "vbpc"),
+        nfet(2, 0.5, "vbn", "vss", "vbpc"),
     ])
 
     # common mode, resets and joins
@@ -527,7 +551,7 @@ def main(path):
     pins = stack.row("capacitors")
     base = 1.3
     array(d, pins, base)
-    cmfb_caps(d, pins, -12.5, base)
+    cmfb_caps(d, pins, -14.9, base)
 
     stack.build(PORTS)
     d.write(path)

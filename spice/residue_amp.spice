@@ -8,36 +8,40 @@
 * mirrors share one finger width with their diodes to keep the ratios
 xbias ib ib vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbias_n_source vbn ib vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xbias_n vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xbias_n vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * trimmed so that the output common mode lands on vcmo_res
-xbias_cm_sink vbcm vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbias_cm_sink vbcm vbn vss vss sky130_fd_pr__nfet_01v8 w=1.335 l=0.5 ad=0.387 as=0.387 pd=3.25 ps=3.25
 xbias_cm vbcm vbcm vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbias_nc_source vbnc ib vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * long diode, so the cascode gate sits about 0.3 V above the cascode's own vgs
 xbias_nc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.95 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbias_pc_sink vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xbias_pc_sink vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbias_pc vbpc vbpc vdda vdda sky130_fd_pr__pfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
 * folded cascode
-xtail tail ib vdda vdda sky130_fd_pr__pfet_01v8 w=112 l=0.5 nf=56 ad=16.24 as=16.82 pd=128.2 ps=132.8
+* 980 uA of tail, so that the residue that the dac step forms 2 to 5 ns into phi2 settles to 0.5% by 22 ns
+* at ss_hot. Every branch scales with the tail, which keeps the bias chain's voltages.
+xtail tail ib vdda vdda sky130_fd_pr__pfet_01v8 w=196 l=0.5 nf=98 ad=28.42 as=29 pd=224.4 ps=229
 * pair in its own well, tied to the tail, to keep the tail out of triode at ss_cold
 xin_p fold_p gp tail tail sky130_fd_pr__pfet_01v8 w=100 l=0.2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
 xin_n fold_n gn tail tail sky130_fd_pr__pfet_01v8 w=100 l=0.2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
-xsink_p fold_p vbn vss vss sky130_fd_pr__nfet_01v8 w=78 l=0.5 nf=26 ad=11.31 as=12.18 pd=85.54 ps=92.12
-xsink_n fold_n vbn vss vss sky130_fd_pr__nfet_01v8 w=78 l=0.5 nf=26 ad=11.31 as=12.18 pd=85.54 ps=92.12
-xcasn_p resp vbnc fold_p vss sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xcasn_n resn vbnc fold_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+* 4 um fingers, as on the vbn diode, keep the sinks clear of triode under mismatch at ff_hot
+xsink_p fold_p vbn vss vss sky130_fd_pr__nfet_01v8 w=184 l=0.5 nf=46 ad=26.68 as=27.84 pd=197.3 ps=205.9
+xsink_n fold_n vbn vss vss sky130_fd_pr__nfet_01v8 w=184 l=0.5 nf=46 ad=26.68 as=27.84 pd=197.3 ps=205.9
+xcasn_p resp vbnc fold_p vss sky130_fd_pr__nfet_01v8 w=70 l=0.25 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64
+xcasn_n resn vbnc fold_n vss sky130_fd_pr__nfet_01v8 w=70 l=0.25 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64
 * cascode wells on their sources, which lifts vbpc clear of its sink at ss
-xcasp_p resp vbpc top_p top_p sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
-xcasp_n resn vbpc top_n top_n sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
-xsource_p top_p ncm vdda vdda sky130_fd_pr__pfet_01v8 w=76 l=0.5 nf=38 ad=11.02 as=11.6 pd=87.02 ps=91.6
-xsource_n top_n ncm vdda vdda sky130_fd_pr__pfet_01v8 w=76 l=0.5 nf=38 ad=11.02 as=11.6 pd=87.02 ps=91.6
+xcasp_p resp vbpc top_p top_p sky130_fd_pr__pfet_01v8 w=108 l=0.5 nf=18 ad=15.66 as=17.4 pd=113.2 ps=125.8
+xcasp_n resn vbpc top_n top_n sky130_fd_pr__pfet_01v8 w=108 l=0.5 nf=18 ad=15.66 as=17.4 pd=113.2 ps=125.8
+xsource_p top_p ncm vdda vdda sky130_fd_pr__pfet_01v8 w=136 l=0.5 nf=68 ad=19.72 as=20.3 pd=155.7 ps=160.3
+xsource_n top_n ncm vdda vdda sky130_fd_pr__pfet_01v8 w=136 l=0.5 nf=68 ad=19.72 as=20.3 pd=155.7 ps=160.3
 
 * common-mode feedback, two capacitor sets taking turns
+* 70 fF units, scaled with the source gates that they drive so that each phase moves ncm as far
 * drive switches run on the early phases and sense switches on the delayed ones, so the ac
 * testbench can open the loop at the drive switch with the sense side still loading the output
-xcm_a_p cm_a_out_p cm_a sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
-xcm_a_n cm_a_out_n cm_a sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xcm_a_p cm_a_out_p cm_a sky130_fd_pr__cap_mim_m3_1 w=5.71 l=5.71
+xcm_a_n cm_a_out_n cm_a sky130_fd_pr__cap_mim_m3_1 w=5.71 l=5.71
 xcm_a_sense_p_n cm_a_out_p phi1d resp vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcm_a_sense_p_p cm_a_out_p phi1db resp vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcm_a_sense_n_n cm_a_out_n phi1d resn vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -50,8 +54,8 @@ xcm_a_ref_n_n cm_a_out_n phi2d vcmo_res vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=
 xcm_a_ref_n_p cm_a_out_n phi2db vcmo_res vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcm_a_bias_n cm_a phi2 vbcm vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcm_a_bias_p cm_a phi2b vbcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcm_b_p cm_b_out_p cm_b sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
-xcm_b_n cm_b_out_n cm_b sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xcm_b_p cm_b_out_p cm_b sky130_fd_pr__cap_mim_m3_1 w=5.71 l=5.71
+xcm_b_n cm_b_out_n cm_b sky130_fd_pr__cap_mim_m3_1 w=5.71 l=5.71
 xcm_b_sense_p_n cm_b_out_p phi2d resp vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcm_b_sense_p_p cm_b_out_p phi2db resp vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcm_b_sense_n_n cm_b_out_n phi2d resn vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

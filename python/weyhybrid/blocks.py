@@ -28,10 +28,11 @@ INT1_STEP = 0.8 / 3
 INT2_STEP = 0.4
 STEP_READS = [f"{signal}_{label}_{edge}" for signal in ("x1", "x2") for label in ("base", "step") for edge in ("start", "end")]
 
-# residue amplifier: the gain testbench's cycles, then the settling testbench's worst dac step
+# residue amplifier: the gain testbench's cycles, then a residue that the dac step alone forms, after one of the
+# opposite sign
 GAIN_INPUTS = (-0.1, 0.1)
 GAIN_CYCLES = 7
-STEP_INPUTS = ({"u": 0.8, "x1": 0.1, "x2": 0.0667}, {"u": -0.8, "x1": -0.1, "x2": -0.0667})
+STEP_INPUTS = ({"u": 0.67, "x1": 0.0, "x2": 0.0}, {"u": -0.67, "x1": 0.0, "x2": 0.0})
 SETTLE_AFTER = 22.0
 HOLD = 200.0
 
