@@ -253,21 +253,26 @@ schematic with estimated wire loads.
      - Value
      - Source
    * - Mean code error, 32 codes after 16 settling cycles
-     - DC at -0.5, 0 and +0.5 of full scale, every corner
-     - 0.13% of full scale at most (ss_cold), 0 at tt
-     - adc_dc, extracted residue amplifier
+     - DC at -0.5, 0 and +0.5 of full scale, every corner, from a start with every supply,
+       reference and ibias ramped from zero over 100 ns and the clock started 100 ns later
+     - 0.13% of full scale at most (ss_cold and ff_hot at +0.5), 0 at tt. A start with the
+       supplies already up and the clock running reads higher at ss_cold (0.39% at -0.5 and
+       +0.5), still within the specification's 0.5%
+     - adc_dc, extracted residue amplifier (signoff sim on the tree of 54bc72e; the start with the supplies up is the adc_dc
+       deck without its ramps and with an operating point, run outside signoff at ss_cold)
    * - Mean code of the model against the transistors
-     - the same DC inputs and corners, model with each run's own block runs
-     - 0.13% of full scale at most (ss_cold, where the transistors read 64 codes high), 0 elsewhere
-     - adc_dc, model and extracted residue amplifier
+     - the same DC inputs, start and corners, model with each run's own block runs
+     - 0.13% of full scale at most (ss_cold and ff_hot at +0.5, where the transistors read 64
+       codes low and high), 0 elsewhere
+     - adc_dc, model and extracted residue amplifier (signoff sim on the tree of 54bc72e)
    * - SNDR after calibration, -6 dBFS at 199.0 kHz, 625 kHz band
      - every corner
-     - 67.60 dB at least (ss_hot), 69.23 dB at tt
-     - model bench, model
+     - 68.88 dB at least (tt), 69.71 dB at most (ss_cold)
+     - model bench, model (signoff sim on the tree of 54bc72e)
    * - Calibrated G against the extracted residue gain
      - every corner
-     - 0.56% at most (ss_cold)
-     - model bench, model
+     - 0.86% at most (tt), 0.04% at least (ss_cold)
+     - model bench, model (signoff sim on the tree of 54bc72e)
    * - Logic testbench failures, unknown outputs after reset
      - fourteen cases in Icarus, one listed miss
      - 0, 0
@@ -282,8 +287,8 @@ schematic with estimated wire loads.
      - adc_dc
    * - Analog supply power
      - tt, converting at 0 V
-     - 2.51 mW on vdda, 2.80 mW with vddd, the references and ibias
-     - adc_dc
+     - 3.79 mW on vdda, 4.10 mW with vddd, the references and ibias
+     - adc_dc (signoff sim on the tree of 54bc72e)
    * - INT1 OTA gain, phase margin, CMFB phase margin
      - every corner, with its switched-capacitor load
      - 60.6 dB, 84.6 deg, 99.2 deg at worst
@@ -294,16 +299,17 @@ schematic with estimated wire loads.
      - ota_int2_ac, schematic
    * - Residue amplifier OTA, the same
      - every corner
-     - 51.1 dB, 93.4 deg, 81.7 deg at worst
-     - residue_ac, extracted
+     - 49.8 dB, 94.9 deg, 89.6 deg at worst
+     - residue_ac, extracted (signoff sim on the tree of 54bc72e)
    * - Residue amplifier unity-gain frequency
      - with beta from the drawn summing node
-     - 587 MHz (ss_hot), 849 MHz (ss_cold), 718 MHz (tt)
-     - residue_ac, extracted
+     - 889 MHz (ss_hot), 1230 MHz (ss_cold), 1022 MHz (tt)
+     - residue_ac, extracted (signoff sim on the tree of 54bc72e)
    * - Residue settling error 22 ns into phi2
-     - worst step after the opposite code, decisions 3 ns late
-     - 0.150% (ss_hot), 0.0014% (ss_cold)
-     - residue_step, extracted
+     - worst of four residues that the DAC step forms, in the converter's wiring with the
+       sub-ADC's own decisions
+     - 0.366% (ss_hot), 0.146% (ss_cold)
+     - residue_step, extracted (signoff sim on the tree of 54bc72e)
    * - Comparator offset sigma
      - 30 mismatch samples, every corner
      - 2.55 mV at most
@@ -321,7 +327,7 @@ schematic with estimated wire loads.
      - 5.2 to 7.2 s a cycle (CI run at 22feed8)
      - adc_dc
 
-Every source's delivered power at tt, converting at 0 V (adc_dc, CI run at 50f7c3f), is below. vrefn
+Every source's delivered power at tt, converting at 0 V (adc_dc, signoff sim on the tree of 54bc72e), is below. vrefn
 takes the ladder current back, so its share is negative.
 
 .. list-table::
@@ -330,29 +336,36 @@ takes the ladder current back, so its share is negative.
    * - Source
      - Power at tt
    * - vdda
-     - 2.515 mW
+     - 3.795 mW
    * - vddd, vrefp, vrefn, vcm and ibias together
-     - 0.288 mW (the references and ibias 0.121 mW)
+     - 0.306 mW (the references and ibias 0.121 mW)
    * - Total
-     - 2.802 mW (2.565 to 3.167 mW over the four corners)
+     - 4.101 mW (3.760 to 4.568 mW over the four corners)
 
-The figure of merit SNDR + 10·log10(band/power) is 152.7 dB with the model's SNDR at tt (69.23 dB)
-and the total power from transistors.
+The residue amplifier takes about 1.7 mA of the vdda current. The figure of merit
+SNDR + 10·log10(band/power) is 150.7 dB with the model's SNDR at tt (68.88 dB) and the total power
+from transistors.
 
 .. image:: plots/dc_codes.png
 
 The mean codes against DC input come from the adc_dc runs of the signoff run (`make dc-plot`).
 
-The residue amplifier's unity-gain frequency at ss_hot is below the 650 MHz that the plan set as a
-means to settling. The drawn output nodes carry about 94 fF of wiring each, against the 15 fF that
-the schematic estimated. The settling itself, which is the specification's row, is 0.150% at
-ss_hot against the 0.5% limit.
+The residue that the DAC forms arrives only when the sub-ADC's comparators switch its units, 2.0 to
+2.7 ns into phi2, and up to 5 ns into it when W lies near a threshold. residue_step therefore drives
+and loads the extracted amplifier as the converter does (clock_gen, bias_gen, the ladder, the
+sub-ADC with its own decisions through residue_drive and INT1's DAC units, the whole flash, the
+reference decoupling and the 40 fF wire loads on resp and resn) and judges four residues that the
+DAC step forms: u = -0.67 V (D1 = -3), u = -0.37 V, u = +0.37 V after -0.37 V, and u = -0.4 V with
+x1 = -0.135 V, where the X units form part of W with the opposite sign and the DAC step is larger
+than the residue. The last is the worst at ss_hot (0.366%), and the third at ss_cold (0.146%),
+whose near-threshold decision arrives late. The amplifier draws about 1.7 mA at tt for this, with a
+unity-gain frequency of 889 MHz at ss_hot with beta from the drawn summing node.
 
 .. image:: plots/residue_settling.png
 
 The settling curves come from the residue_step runs at both slow corners (`make settling-plot`,
-extracted residue amplifier). The residue is read 22 ns after phi2 rises (dotted) and compared
-with its value at the end of a phi2 held for 200 ns.
+extracted residue amplifier, signoff sim on the tree of 54bc72e). Each case's residue is read 22 ns after its phi2 rises
+(dotted) and compared with its value at the end of the same phi2 held 200 ns longer.
 
 Matching
 --------
@@ -432,9 +445,9 @@ function, with the G in use and the dither units' nominal G/16 and G/8 LSB2, so 
 step when the calibration ends. y follows the held input during a calibration.
 
 The drawn residue amplifier does not give exactly the plan's calibration step. Its calibration
-unit's step at the residue is 0.54% (tt) to 0.06% (ss_cold) smaller than the residue gain implies,
-which G follows, and its dither steps are 18.6 to 20.2 mV and 34.0 to 37.3 mV against the nominal
-16.7 and 33.3 mV (deterministic block run of the model bench, extracted). Wiring next to the summing
+unit's step at the residue is 0.68% (ff_hot) to 0.14% (ss_cold) smaller than the residue gain implies,
+which G follows, and its dither steps are 18.5 to 20.0 mV and 33.9 to 37.2 mV against the nominal
+16.7 and 33.3 mV (deterministic block run of the model bench, extracted, signoff sim on the tree of 54bc72e). Wiring next to the summing
 nodes moves these figures: with the calibration plates' tracks beside them the step read 0.67%
 small, and the tracks of the summing nodes now run between steady nets or empty tracks. The dither
 error in y during a calibration averages to zero.
@@ -621,17 +634,17 @@ is kept. y_valid and y_dec_valid stay low while pd_s is high and for 24 clocks a
      - Wake-up error, 32-code mean by 2 µs after pd falls
      - Samples to settle after pd falls
    * - tt
-     - 0.355 µA (0.323 µA of it vdda)
-     - 0
-     - 7
+     - 0.979 µA (0.945 µA of it vdda)
+     - 0.13%
+     - 9
    * - ss_hot
      - 1.67 µA
      - 0
      - 7
    * - ss_cold
-     - 0.340 µA
+     - 0.866 µA
      - 0
-     - 21
+     - 20
    * - ff_hot
      - 43.2 µA (35.9 µA of it vddd leakage at 125 °C)
      - 0
@@ -640,11 +653,12 @@ is kept. y_valid and y_dec_valid stay low while pd_s is high and for 24 clocks a
 The current is each pin's mean, taken as a magnitude, over the last 5 of 40 cycles in power-down,
 from a transient of the whole circuit at +0.5 of full scale (power_down bench, transistors,
 extracted residue amplifier). The wake-up error is the mean of the 32 codes whose decisions are
-held by 2 µs after pd falls against the ideal code. The tt figures are from `signoff sim` on the
-tree of a5fd8fe, the other corners from `make power-down` on the power-down circuit before the
-input hold was added (commit 5c82cdc; its figures at tt were 0.347 µA and 0.13%). The drawn residue amplifier has no
-power-down switches of its own yet, so its bias nodes discharge through themselves and the current
-at tt still falls as the record ends. The pd_current row holds 1 µA at tt; the other corners are
+held by 2 µs after pd falls against the ideal code. The tt and ss_cold figures are from `signoff
+sim` on the tree of 54bc72e, the other corners from `make power-down` on the power-down circuit
+before the input hold was added and before the residue amplifier's widening (commit 5c82cdc). The
+drawn residue amplifier has no power-down switches of its own yet, so its bias nodes discharge
+through themselves and the current at tt still falls as the record ends. Since its branches were
+widened that current is most of the tt figure, 2% inside the row's 1 µA. The pd_current row holds 1 µA at tt; the other corners are
 printed against it and gate nothing. On the model the 32-code mean is within 0.28% of full scale of
 its settled value at every corner (model_wake, model bench).
 
@@ -739,16 +753,17 @@ while pd_s is high the decisions are held and both integrators are at zero.
      - 0.9947, 0.9977
    * - Ga, k
      - residue amplifier, two-point DC transfer at D1 = 0, and the calibration unit's step at W = 0
-     - 1.9715, 1.0016
+     - 1.9661, 0.9940 (signoff sim on the tree of 54bc72e)
    * - e_r
-     - residue amplifier, worst DAC step 22 ns into phi2, against its final value
-     - 0.023%
+     - residue amplifier, a residue that the DAC step alone forms (u = -0.67 V after +0.67 V,
+       decisions 3 ns into phi2), 22 ns into phi2 against its final value
+     - 0.015% (0.124% at ss_hot, the same run)
    * - d0, d1
      - residue amplifier, each dither unit's step with cal_en high
-     - 22.8 mV, 26.2 mV
+     - 19.4 mV, 34.9 mV (the same run)
    * - X1, X2 and residue limits
      - each OTA driven to its differential limits with its own load (benches/block_ota_swing.sp), and the residue amplifier's output range
-     - ±1.29 V, ±1.28 V, +1.23 to −1.21 V (ss_hot figures of the residue; tt for the OTAs)
+     - ±1.29 V, ±1.28 V, +1.21 to −1.22 V (ss_hot figures of the residue, the same run; tt for the OTAs)
    * - s_0 to s_6
      - the flash_operation deck, each slice bisected after residues of either sign, 4 mV either side in four steps
      - −0.75 to +0.75 mV at tt, −1.25 to +1.25 mV at ff_hot (CI run at 50f7c3f)
@@ -764,7 +779,7 @@ while pd_s is high the decisions are held and both integrators are at zero.
      - INT1's .noise run, white floor folded and in-band flicker integrated directly, plus kT/C,
        added as seeded white noise of 16 times the in-band power. It is an estimate, because
        transient devices are silent
-     - 1.75e-9 V²
+     - 1.70e-9 V² (the same run)
 
 .. image:: plots/model_spectrum_tt.png
 
@@ -779,23 +794,23 @@ in the record) and computes the SNDR over the 625 kHz band with a four-term Blac
      - In-band noise estimate
      - Comparator sigma
    * - tt
-     - 69.73 dB
-     - 1.75e-9 V²
+     - 68.88 dB
+     - 1.70e-9 V²
      - 2.55 mV
    * - ss_hot
-     - 69.20 dB
-     - 2.28e-9 V²
+     - 68.98 dB
+     - 2.22e-9 V²
      - 2.63 mV
    * - ss_cold
-     - 70.10 dB
-     - 1.33e-9 V²
-     - 2.63 mV
+     - 69.71 dB
+     - 1.31e-9 V²
+     - 2.55 mV
    * - ff_hot
-     - 69.00 dB
-     - 2.40e-9 V²
+     - 69.34 dB
+     - 2.33e-9 V²
      - 2.71 mV
 
-Figures from the model bench at each locked corner (signoff run, model with block runs of the
+Figures from the model bench at each locked corner (signoff sim on the tree of 54bc72e, model with block runs of the
 schematic and the extracted residue amplifier). The specification's row asks for 64 dB and its
 stretch row for 68 dB.
 
@@ -885,7 +900,8 @@ Crossed corners
 
 `make crossed` runs each block's shortest bench at six crossings of process, supply, temperature
 and passives that the locked corners do not hold (signoff/crossed/crossed.toml, schematic, residue
-amplifier included). Every row was met in the run below. Before their repairs, the bootstrap
+amplifier included). Every row was met in the run below. That run predates the residue
+amplifier's widening and residue_step's converter wiring, and has not been repeated since. Before their repairs, the bootstrap
 switch (beyond 1.95 V at ff, 1.89 V) and the non-overlap gap (0.25 ns at ff, 1.89 V, -40 C) failed
 there. The worst value of each row and its crossing:
 
@@ -1012,15 +1028,16 @@ Residue amplifier layout
 .. image:: plots/residue_amp_layout.png
 
 The residue amplifier is drawn by layout/residue_amp.py (`make gds`; the picture comes from
-`make layout-plot`). It measures 147.8 by 224.2 um (33,143 um², `signoff run
-signoff/residue_amp.toml --only drc,lvs` on the tree of fb58fac; the input-hold switches widened its
-switch rows), passes the kit's KLayout deck and Magic's full rules with no error, and
-matches its schematic. The transistors sit in rows over channels of metal-2 tracks, joined by
+`make layout-plot`). It measures 167.4 by 224.2 um (37,533 um², `signoff run
+signoff/residue_amp.toml` on the tree of 54bc72e), passes the kit's KLayout deck and Magic's full
+rules with no error, and matches its schematic. The transistors sit in rows over channels of metal-2 tracks, joined by
 metal-3 risers. The PMOS input pair is one interdigitated row of 20 fingers (abba order, a dummy
-at each end, in its own well on the tail). The MIM capacitors form one 14 by 7 array with a ring
+at each end, in its own well on the tail). Each sink is drawn as two halves, each with its own substrate tap,
+so that no finger lies 15 um from a tap. The MIM capacitors form one 14 by 7 array with a ring
 of dummy units shorted and tied to vss, the p half mirrored into the n half, and the summing-node
 top plates joined on metal 4. In every channel the summing nodes, gates and outputs run between
-steady tracks (supplies, references, bias) or empty ones, never beside a plate or phase track. The switch drivers and the calibration and dither gates stay in the
+steady tracks (supplies, references, bias) or empty ones, never beside a plate or phase track, and
+the metal-3 risers of sump, sumn, gp and gn run between two vss bars. The switch drivers and the calibration and dither gates stay in the
 schematic leaf residue_drive.
 
 The benches simulate Magic's extracted netlist with each transistor's parallel fingers written as
@@ -1126,7 +1143,7 @@ It includes the residue amplifier's gain of 1.97 against the 2 that the split as
 
 The transistors convert a -1 dBFS tone stably at 73.55 dB, so the largest stable input read from
 transistors is at least -1 dBFS. No larger level was run. Against the model's 75.65 dB on the same
-input, the record is 2.1 dB lower. With the total power of 2.80 mW at tt (adc_dc) the figure of merit
+input, the record is 2.1 dB lower. With the total power of 2.80 mW at tt that the converter of that tree drew (adc_dc) the figure of merit
 SNDR + 10·log10(band/power) of the -6.02 dBFS record is 152.2 dB, transistors.
 
 The earlier record before the flash repair (f6493f9 and earlier, 69.72 dB at -6 dBFS on an older

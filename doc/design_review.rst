@@ -65,17 +65,17 @@ it. A case marked open is on the pending list (signoff/pending) and is not yet c
      - serious
      - Return-to-zero comparator outputs. Every DAC switch is driven by its own
        comparator output, which is low until the decision and low again after phi2d.
-     - residue_step (decisions 3 ns late after the opposite extreme code) and the
-       DAC gates in the adc_dc waveforms.
+     - residue_step (the sub-ADC's own decisions, and u = +0.37 V after -0.37 V, so a residue
+       after one of the opposite sign) and the DAC gates in the adc_dc waveforms.
    * - DR-6
      - With beta = 0.1 and 550 MHz the residue needs 22.3 ns to settle to 0.5%, and a
        60 degree phase margin rings past the limit.
      - serious
      - Unity-gain frequency at least 650 MHz and 65 to 75 degrees at both slow corners,
        with beta from the real capacitors.
-     - residue_ac and residue_step on the extracted amplifier: 0.151% at ss_hot and 0.0014% at
-       ss_cold. The drawn amplifier reaches 587 MHz at ss_hot, under the 650 MHz aimed for,
-       because its outputs carry about 94 fF of wiring each. The settling row holds with that.
+     - residue_ac and residue_step on the extracted amplifier in the converter's wiring: 0.366%
+       at ss_hot and 0.146% at ss_cold, and 889 MHz at ss_hot (signoff sim on the tree of
+       54bc72e).
    * - DR-7
      - The thermometer DAC of INT1 is unshaped, and the SNDR budget had no line for
        its unit mismatch.
@@ -298,6 +298,12 @@ below are its faults. Their rows are the project's own, in signoff/weyhybrid.tom
      - adc_dc prints the power delivered by vdda, vddd, vrefp, vrefn, vcm and ibias, and their
        total.
      - adc_dc (power_total_mw), and the figure of merit in the datasheet.
+   * - R4-7
+     - A residue formed by the DAC step, switched 2 to 5 ns into phi2, settled to 1.42% at
+       ss_hot in the converter's wiring.
+     - serious
+     - OTA branches 1.75 times wider, their current with them.
+     - residue_step in the converter's wiring.
 
 Review of the modes plan
 ------------------------

@@ -35,16 +35,16 @@ Every figure below comes from the whole `signoff run signoff/weyhybrid.toml` tha
 
 | Row (specification) | Limit | Result | Source and run |
 |---|---|---|---|
-| SNDR after calibration, -6 dBFS near 200 kHz, 625 kHz band (model), every corner | at least 64 dB (stretch 68 dB) | 68.84 dB worst (tt), 69.81 dB best (ss_cold); the stretch row is met at every corner | model bench, model |
-| Calibrated G against the extracted residue gain at the same corner (model) | at most 1% | 0.79% worst (tt), 0.05% (ss_cold) | model bench, model |
-| Mean of 32 codes after 16 settling cycles, DC at -0.5, 0 and +0.5 of full scale, every corner | at most 0.5% of full scale | 0.13% worst (tt at -0.5) | adc_dc, extracted residue amplifier |
-| Mean code of the model against the transistors, same DC input and corner | at most 0.5% | 0.13% worst (tt at -0.5) | adc_dc, model and extracted residue amplifier |
-| The same at the typical corner alone | at most 0.5% | 0.13% | adc_dc |
-| Analog supply power, typical corner, converting | at most 6 mW | 2.51 mW (2.80 mW with vddd, the references and ibias, `signoff sim adc_dc` at tt) | adc_dc |
+| SNDR after calibration, -6 dBFS near 200 kHz, 625 kHz band (model), every corner | at least 64 dB (stretch 68 dB) | 68.88 dB worst (tt), 69.71 dB best (ss_cold); the stretch row is met at every corner | model bench, model, signoff sim on the tree of 54bc72e |
+| Calibrated G against the extracted residue gain at the same corner (model) | at most 1% | 0.86% worst (tt), 0.04% (ss_cold) | model bench, model, signoff sim on the tree of 54bc72e |
+| Mean of 32 codes after 16 settling cycles, DC at -0.5, 0 and +0.5 of full scale, every corner, from a start with every supply, reference and ibias ramped from zero over 100 ns and the clock started 100 ns later | at most 0.5% of full scale | 0.13% worst (ss_cold and ff_hot at +0.5), 0 at tt. A start with the supplies already up and the clock running reads higher at ss_cold (0.39% at ±0.5, the adc_dc deck without its ramps, run outside signoff), still within the limit | adc_dc, extracted residue amplifier, signoff sim on the tree of 54bc72e |
+| Mean code of the model against the transistors, same DC input and corner | at most 0.5% | 0.13% worst (ss_cold and ff_hot at +0.5) | adc_dc, model and extracted residue amplifier, signoff sim on the tree of 54bc72e |
+| The same at the typical corner alone | at most 0.5% | 0 | adc_dc, signoff sim on the tree of 54bc72e |
+| Analog supply power, typical corner, converting | at most 6 mW | 3.79 mW (4.10 mW with vddd, the references and ibias) | adc_dc, signoff sim on the tree of 54bc72e |
 | INT1 OTA with its SC load: DC gain, phase margin, CMFB phase margin | at least 40 dB, 60 deg, 60 deg | 60.6 dB, 84.6 deg, 99.2 deg (worst corners) | ota_int1_ac, schematic |
 | INT2 OTA, the same | at least 40 dB, 60 deg, 60 deg | 58.8 dB, 87.0 deg, 97.0 deg | ota_int2_ac, schematic |
-| Residue amplifier OTA, the same | at least 40 dB, 60 deg, 60 deg | 51.1 dB, 93.4 deg, 81.7 deg | residue_ac, extracted |
-| Residue 22 ns into phi2 against its final value, slow corners | at most 0.5%, extracted | 0.131% (ss_hot), 0.0037% (ss_cold) | residue_step, extracted; also in `signoff run signoff/residue_amp.toml` with DRC and LVS |
+| Residue amplifier OTA, the same | at least 40 dB, 60 deg, 60 deg | 49.8 dB, 94.9 deg, 89.6 deg | residue_ac, extracted, signoff sim on the tree of 54bc72e |
+| Residue 22 ns into phi2 against its final value, slow corners, worst of four residues that the DAC step forms, in the converter's wiring | at most 0.5%, extracted | 0.366% (ss_hot), 0.146% (ss_cold) | residue_step, extracted, signoff sim on the tree of 54bc72e; also in `signoff run signoff/residue_amp.toml` with DRC and LVS |
 | Comparator offset sigma, 30 mismatch samples | at most 8 mV | 2.55 mV worst (tt); 2.49 to 2.55 mV over the corners | comparator_offset, schematic |
 | Self-checking testbench of the logic around the model | 0 failures | 0 of 25 cases, one listed miss (gain_2.0 at 69.71 dB against 70 dB) | logic bench, Icarus |
 | Outputs of the logic unknown after reset | 0 | 0 | logic bench, Icarus |
@@ -57,13 +57,13 @@ The project holds rows of its own, each met at the corners named unless it says 
 |---|---|---|---|
 | residue_consistency: cycles whose D2 is not the flash code of the residue that U, X1, X2 and D1 call for, outside 30 mV of a threshold | 0 | 0 at every corner | adc_dc |
 | int2_cm_recovery: INT2 summing nodes against vcmi 30 cycles after a 0.6 V start | at most 10 mV | 0.77 mV (ff_hot) | schematic |
-| calibration_window: flash counts that move with a toggling calibration step | 0 | 0 at every corner | cal_step, extracted residue amplifier |
+| calibration_window: flash counts that move with a toggling calibration step | 0 | 0 at every corner | cal_step, extracted residue amplifier, signoff sim on the tree of 54bc72e |
 | bootstrap_stress: worst voltage on any terminal pair of any bootstrap_switch device, INT1 sampling-unit switch or INT1 input-hold switch, inputs 0.1 to 1.7 V | at most 1.95 V | 1.939 V (ff_hot, a sampling-unit pfet; the hold switches 1.836 V) | schematic |
 | clock_nonoverlap: smaller non-overlap gap, 10% to 10% | at least 0.4 ns | 0.496 ns (ff_hot) | clock_timing, schematic |
 | subadc_threshold: sub-ADC threshold error in W, mean ± 3 sigma of 30 samples, tt and ss_hot | within ±67 mV | -54.6 mV worst (tt) | schematic |
 | flash_threshold: flash threshold error at the residue, the whole flash after residues of either sign, the same | within ±67 mV | +21.6 mV worst (tt), six bisection steps over ±40 mV | schematic |
 | flash_threshold_nominal: the same without mismatch, every corner | within ±5 mV | ±0.63 mV, the bracket of the bisection | schematic |
-| residue_gain_range and residue_gain_spread: residue gain of 30 samples, tt and ff_hot | 1.8 to 2.2, sigma at most 0.01 | 1.944 to 1.981, sigma 0.0068 (ff_hot) | extracted |
+| residue_gain_range and residue_gain_spread: residue gain of 30 samples, tt and ff_hot | 1.8 to 2.2, sigma at most 0.01 | 1.922 to 1.975, sigma 0.0079 (ff_hot) | extracted, signoff sim on the tree of 54bc72e |
 | overload_recovery and overload_sign: the whole circuit with the logic in the loop, +1.25 → +0.5 and -2 → -0.1 of full scale, tt and ss_cold | at most 10 cycles, 0 codes | 7 cycles, 0 | overload bench, transistors, 3.9 s of CPU a cycle |
 | overload_model_agreement: the model's recovery on the same input against the transistors, tt | at most 2 cycles | 0 | overload bench |
 | ovr_tone and ovr_dc: ovr on a -1 dBFS tone of 2^14 samples and on DC at 19 levels inside ±0.9 of full scale, every corner | 0 samples | 0 | model bench, model |
@@ -71,19 +71,19 @@ The project holds rows of its own, each met at the corners named unless it says 
 | int_reset_hold: X1 and X2 in held samples, every corner | at most 10 mV | 5.8 mV (ss_hot); open at ss_cold, 20.4 mV | int_reset, schematic |
 | int_release: X1 and X2 two samples after the release against a clean start, every corner | at most 10 mV | 5.5 mV (ss_hot); open at ss_cold, 37.6 mV | int_reset, schematic |
 | int_release_step: one integration step after the release, u = 100 mV, every corner | 95 to 105 mV | 98.4 mV (ff_hot) to 100.0 mV | int_reset, schematic |
-| gain_calibration_any_input and calibration_fail_any_input: G against Ga for calibrations on DC at -1, -0.5, 0, +0.5, +1 and ±2 of full scale and on tones of -40 and -1 dBFS, every corner | at most 1%, no cal_fail | 0.79% (tt), 0 | model bench, model |
+| gain_calibration_any_input and calibration_fail_any_input: G against Ga for calibrations on DC at -1, -0.5, 0, +0.5, +1 and ±2 of full scale and on tones of -40 and -1 dBFS, every corner | at most 1%, no cal_fail | 0.86% (tt), 0 | model bench, model, signoff sim on the tree of 54bc72e |
 | model_wake: 32-code mean by 2 µs after pd falls against its settled value, every corner | at most 0.5% of full scale | 0.28% (ff_hot) | model bench, model |
 | int1_hold_leak and int1_dither_step: INT1's step with the input held, +2 against -2 of full scale on the pins, and its dither steps against their codes, every corner | at most 1 mV, 10% | 0.55 mV, 7.1% (ss_cold) | int1_hold, schematic |
-| pd_current: current into vdda, vddd, vrefp, vrefn, vcm and ibias in power-down, tt | at most 1 µA | 0.355 µA; printed at the other corners (stretch pd_current_corners): 0.346 (ss_cold), 1.76 (ss_hot), 45.8 µA (ff_hot, leakage at 125 °C) | power_down, transistors |
-| wake_up: 32-code mean by 2 µs after pd falls against the ideal code, +0.5 of full scale, tt and ss_cold | at most 0.5% | 0, 0 | power_down, transistors |
+| pd_current: current into vdda, vddd, vrefp, vrefn, vcm and ibias in power-down, tt | at most 1 µA | 0.979 µA, 0.945 µA of it vdda (signoff sim on the tree of 54bc72e); printed at the other corners (stretch pd_current_corners), before the residue amplifier's widening: 0.346 (ss_cold), 1.76 (ss_hot), 45.8 µA (ff_hot, leakage at 125 °C) | power_down, transistors |
+| wake_up: 32-code mean by 2 µs after pd falls against the ideal code, +0.5 of full scale, tt and ss_cold | at most 0.5% | 0.13% (tt), 0 (ss_cold) | power_down, transistors, signoff sim on the tree of 54bc72e |
 | decimation_sndr_osr8, 16, 32: SNDR of y_dec over 0 to 0.4·fs/OSR less that of y over the same band, -6 dBFS at 50.7 kHz | at least -1 dB | +3.38, +2.16, +1.72 dB | decimation bench, model |
 | decimation_delay and decimation_droop: group delay of the decimator alone at OSR 16, droop at its band edge | at most 1.2 µs; 6.5 to 8 dB | 1.175 µs; 7.23 dB | decimation bench, model under the RTL |
 
-The two open rows are on signoff/pending with their three recorded attempts: at ss_cold the integrators' switched-capacitor common-mode loops wind up while the outputs clip, and the reset clears INT1 only in its second held phase (doc/failures/int-reset-common-mode.md). signoff/pending also lists one part not yet built: power-down switches inside the drawn residue amplifier, whose bias nodes discharge through themselves in power-down; a trial that drew them moved the amplifier's plate risers and its calibration step (doc/failures/residue-plate-riser-coupling.md). The stretch rows flash_threshold_sigma (6.71 mV against 5.5 mV, the cost of the flash's joined plates) and pd_current_corners (1.76 µA at ss_hot and 45.8 µA at ff_hot, leakage) are missed and gate nothing; sndr_stretch is met at every corner.
+The two open rows are on signoff/pending with their three recorded attempts: at ss_cold the integrators' switched-capacitor common-mode loops wind up while the outputs clip, and the reset clears INT1 only in its second held phase (doc/failures/int-reset-common-mode.md). signoff/pending also lists one part not yet built: power-down switches inside the drawn residue amplifier, whose bias nodes discharge through themselves in power-down. That current is most of pd_current's 0.979 µA at tt since the amplifier's branches were widened, 2% inside the row's 1 µA. The stretch rows flash_threshold_sigma (6.71 mV against 5.5 mV, the cost of the flash's joined plates) and pd_current_corners (1.76 µA at ss_hot and 45.8 µA at ff_hot, leakage) are missed and gate nothing; sndr_stretch is met at every corner.
 
 The planted faults are: a cascode bias resistor of ota_int1 drawn ten times too long (integrator1_gain), a wiring slip in residue_drive's calibration gate, which leaves the converter converting and only the model's calibration wrong (gain_calibration), a wrong window-shift sign in calibration.sv (logic_bench), an overload state that is never cleared (logic_bench), a reset latch that takes vddd in place of int_reset (int_release_step), a ladder switch on vdda that leaves the ladder drawing in power-down (pd_current, 129.7 µA), and an OSR change that leaves the decimator running (logic_bench). Each was caught in the CI run.
 
-The drawn residue amplifier passes DRC (the kit's KLayout deck and Magic's full rules) and LVS, measures 147.8 by 224.2 um, and its planted fault (a feedback unit's top plate left off its via) is caught by LVS (`signoff run signoff/residue_amp.toml`, SIGNOFF PASS in the same CI run).
+The drawn residue amplifier passes DRC (the kit's KLayout deck and Magic's full rules) and LVS, measures 167.4 by 224.2 um, and its planted fault (a feedback unit's top plate left off its via) is caught by LVS (`signoff run signoff/residue_amp.toml`, SIGNOFF PASS in the same CI run).
 
 Other recorded runs:
 
@@ -91,7 +91,7 @@ Other recorded runs:
 |---|---|
 | `make crossed` | every row met at the six crossings (schematic), table in doc/datasheet.rst |
 | `make noise` | INT1 in-band noise 1.75e-9 V^2 at tt, 2.28e-9 at ss_hot and 2.40e-9 at ff_hot against a budget of 2.6e-9, an estimate from .noise with in-band flicker counted directly (schematic) |
-| `make op` | smallest margin to saturation in either phase: 110, 100 and 25 mV at ss_cold and 84, 72 and 64 mV at ff_hot for the INT1, INT2 and residue OTAs (schematic) |
+| `make op` | smallest margin to saturation in either phase: 110, 100 and 31 mV at ss_cold and 84, 72 and 81 mV at ff_hot for the INT1, INT2 and residue OTAs (schematic; the residue OTA's figures from `signoff sim op_residue --schematic` on the tree of 54bc72e, its tail at ss_cold and a sink at ff_hot) |
 | `make overload`, four corners (tree of 50f7c3f) | recovery 7 cycles from +1.25 → +0.5 and from -2 → -0.1 of full scale at tt, ss_hot, ss_cold and ff_hot, no code of the wrong sign, the model's recovery equal at every corner; 15.4 to 19.5 s of CPU a cycle then, about 3.9 s now that the deck keeps trtol at 7 (transistors, logic in the loop) |
 | `make tone CYCLES=1024`, tt (tree of 50f7c3f) | -6.02 dBFS: SNDR 68.70 dB with G = 2 and 68.61 dB with the model's calibrated G of 1.9797, against 70.18 dB for the ideal loop on the same input; thresholds read from the record within 1 mV of their places; third harmonic -72.3 dBc (the ideal loop's own -72.9 dBc) and -82.9 dBc less the quantization part (doc/plots/tone_spectrum_tt_1024.png). -1 dBFS: 73.55 dB, third harmonic -81.1 dBc (doc/plots/tone_spectrum_tt_1024_m1dbfs.png). Split and method in the datasheet; extracted residue amplifier, every other block schematic, 6.8 to 6.9 s of CPU a cycle |
 | `make tone CYCLES=1024 PERIODS=3`, tt (tree of 84849de) | 3 periods of a -6.02 dBFS tone (58.6 kHz): third harmonic -89.5 dBc in y (-92.8 dBc less the quantization part), below the ideal loop's own -86.3 dBc on the same input; SNDR 64.26 dB against 66.82 dB for the ideal loop (doc/plots/tone_spectrum_tt_1024_3periods.png, 3.87 s of CPU a cycle) |
