@@ -359,7 +359,9 @@ DAC step forms: u = -0.67 V (D1 = -3), u = -0.37 V, u = +0.37 V after -0.37 V, a
 x1 = -0.135 V, where the X units form part of W with the opposite sign and the DAC step is larger
 than the residue. The last is the worst at ss_hot (0.366%), and the third at ss_cold (0.146%),
 whose near-threshold decision arrives late. The amplifier draws about 1.7 mA at tt for this, with a
-unity-gain frequency of 889 MHz at ss_hot with beta from the drawn summing node.
+unity-gain frequency of 889 MHz at ss_hot with beta from the drawn summing node. Alone, with ideal
+phases and decisions 3 ns into phi2, the amplifier settles the residue of u = -0.67 V after +0.67 V
+to 0.155% at ss_hot (residue_block_step, the settling row of signoff/residue_amp.toml).
 
 .. image:: plots/residue_settling.png
 

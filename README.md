@@ -44,7 +44,7 @@ Every figure below comes from the whole `signoff run signoff/weyhybrid.toml` tha
 | INT1 OTA with its SC load: DC gain, phase margin, CMFB phase margin | at least 40 dB, 60 deg, 60 deg | 60.6 dB, 84.6 deg, 99.2 deg (worst corners) | ota_int1_ac, schematic |
 | INT2 OTA, the same | at least 40 dB, 60 deg, 60 deg | 58.8 dB, 87.0 deg, 97.0 deg | ota_int2_ac, schematic |
 | Residue amplifier OTA, the same | at least 40 dB, 60 deg, 60 deg | 49.8 dB, 94.9 deg, 89.6 deg | residue_ac, extracted, signoff sim on the tree of 54bc72e |
-| Residue 22 ns into phi2 against its final value, slow corners, worst of four residues that the DAC step forms, in the converter's wiring | at most 0.5%, extracted | 0.366% (ss_hot), 0.146% (ss_cold) | residue_step, extracted, signoff sim on the tree of 54bc72e; also in `signoff run signoff/residue_amp.toml` with DRC and LVS |
+| Residue 22 ns into phi2 against its final value, slow corners, worst of four residues that the DAC step forms, in the converter's wiring | at most 0.5%, extracted | 0.366% (ss_hot), 0.146% (ss_cold) | residue_step, extracted, signoff sim on the tree of 54bc72e |
 | Comparator offset sigma, 30 mismatch samples | at most 8 mV | 2.55 mV worst (tt); 2.49 to 2.55 mV over the corners | comparator_offset, schematic |
 | Self-checking testbench of the logic around the model | 0 failures | 0 of 25 cases, one listed miss (gain_2.0 at 69.71 dB against 70 dB) | logic bench, Icarus |
 | Outputs of the logic unknown after reset | 0 | 0 | logic bench, Icarus |
@@ -83,7 +83,7 @@ The two open rows are on signoff/pending with their three recorded attempts: at 
 
 The planted faults are: a cascode bias resistor of ota_int1 drawn ten times too long (integrator1_gain), a wiring slip in residue_drive's calibration gate, which leaves the converter converting and only the model's calibration wrong (gain_calibration), a wrong window-shift sign in calibration.sv (logic_bench), an overload state that is never cleared (logic_bench), a reset latch that takes vddd in place of int_reset (int_release_step), a ladder switch on vdda that leaves the ladder drawing in power-down (pd_current, 129.7 µA), and an OSR change that leaves the decimator running (logic_bench). Each was caught in the CI run.
 
-The drawn residue amplifier passes DRC (the kit's KLayout deck and Magic's full rules) and LVS, measures 167.4 by 224.2 um, and its planted fault (a feedback unit's top plate left off its via) is caught by LVS (`signoff run signoff/residue_amp.toml`, SIGNOFF PASS in the same CI run).
+The drawn residue amplifier passes DRC (the kit's KLayout deck and Magic's full rules) and LVS, measures 167.4 by 224.2 um, and its planted fault (a feedback unit's top plate left off its via) is caught by LVS (`signoff run signoff/residue_amp.toml`, SIGNOFF PASS in the same CI run). That configuration also judges the amplifier alone, with ideal phases and decisions, on a residue that the DAC step forms (residue_block_step): 0.155% at ss_hot, the worst of the four corners, against the specification's 0.5%.
 
 Other recorded runs:
 

@@ -4,7 +4,7 @@ The residue_step bench had judged one case: u = -0.8 after +0.8, with x1 and x2 
 
 In the converter the part of the residue that the DAC forms arrives only when the sub-ADC's comparators switch the units, 2.0 to 2.7 ns into phi2, and near a threshold up to 5 ns into it at ss_cold. The residue then settled as one exponential with a time constant of about 3.9 ns at ss_hot, so 22 ns into phi2 it had had about five time constants. Where the X units form part of W with the opposite sign, the DAC step is larger than the residue and the error grows with the ratio.
 
-residue_step now drives and loads the extracted amplifier as the converter does (clock_gen, bias_gen, the ladder, the sub-ADC with its own decisions through residue_drive and INT1's DAC units, the whole flash, the reference decoupling and the wire loads cw8 and cw9) and judges four residues that the DAC step forms. On the amplifier as it was drawn it read:
+residue_step now drives and loads the extracted amplifier as the converter does (clock_gen, bias_gen, the ladder, the sub-ADC with its own decisions through residue_drive and INT1's DAC units, the whole flash, the reference decoupling and the wire loads cw8 and cw9) and judges four residues that the DAC step forms. signoff/residue_amp.toml, which holds the amplifier alone with ideal phases and decisions, now judges a residue that the DAC step forms (u = -0.67 V after +0.67 V) in place of the X-formed one. On the amplifier as it was drawn residue_step read:
 
 | Case | ss_hot | ss_cold |
 |---|---|---|
@@ -17,6 +17,6 @@ Moving the decisions earlier was not taken, because strobe1 waits for the adders
 
 Drawing the wider rows moved the metal-3 risers, and the vss riser that had sat between sump and the riser of bu_p5 went elsewhere. bu_p5 then coupled 3.05 fF to sump against 1.78 fF. The risers of sump, sumn, gp and gn now run between two vss bars, and the plate couplings to the summing nodes went back to 1.42 to 1.75 fF (bu_p5 to sumn from 1.05 to 0.09 fF).
 
-The amplifier draws about 1.7 mA at tt against 0.98 mA. The settling reads 0.366% at ss_hot and 0.146% at ss_cold.
+The amplifier draws about 1.7 mA at tt against 0.98 mA. The settling reads 0.366% at ss_hot and 0.146% at ss_cold in the converter's wiring, and 0.155% at ss_hot for the amplifier alone.
 
 Figures from signoff sim residue_step at ss_hot and ss_cold on the drawing before and after the change, signoff sim residue_gain with 30 samples at tt and ff_hot, signoff sim residue_ac, and the coupling capacitances of Magic's extracted netlist with fingers merged (all extracted residue amplifier).
