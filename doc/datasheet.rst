@@ -258,13 +258,14 @@ schematic with estimated wire loads.
      - 0.13% of full scale at most (ss_cold and ff_hot at +0.5), 0 at tt. A start with the
        supplies already up and the clock running reads higher at ss_cold (0.39% at -0.5 and
        +0.5), still within the specification's 0.5%
-     - adc_dc, extracted residue amplifier (signoff sim on the tree of 54bc72e; the start with the supplies up is the adc_dc
-       deck without its ramps and with an operating point, run outside signoff at ss_cold)
+     - adc_dc, extracted residue amplifier (CI run of 2048f60; the start with the supplies up is the
+       adc_dc deck without its ramps and with an operating point, run outside signoff at ss_cold on
+       the tree of 54bc72e)
    * - Mean code of the model against the transistors
      - the same DC inputs, start and corners, model with each run's own block runs
      - 0.13% of full scale at most (ss_cold and ff_hot at +0.5, where the transistors read 64
        codes low and high), 0 elsewhere
-     - adc_dc, model and extracted residue amplifier (signoff sim on the tree of 54bc72e)
+     - adc_dc, model and extracted residue amplifier (CI run of 2048f60)
    * - SNDR after calibration, -6 dBFS at 199.0 kHz, 625 kHz band
      - every corner
      - 68.88 dB at least (tt), 69.71 dB at most (ss_cold)
@@ -288,7 +289,7 @@ schematic with estimated wire loads.
    * - Analog supply power
      - tt, converting at 0 V
      - 3.79 mW on vdda, 4.10 mW with vddd, the references and ibias
-     - adc_dc (signoff sim on the tree of 54bc72e)
+     - adc_dc (CI run of 2048f60)
    * - INT1 OTA gain, phase margin, CMFB phase margin
      - every corner, with its switched-capacitor load
      - 60.6 dB, 84.6 deg, 99.2 deg at worst
@@ -299,11 +300,11 @@ schematic with estimated wire loads.
      - ota_int2_ac, schematic
    * - Residue amplifier OTA, the same
      - every corner
-     - 49.8 dB, 94.9 deg, 89.6 deg at worst
+     - 50.4 dB, 94.6 deg, 90.5 deg at worst
      - residue_ac, extracted (signoff sim on the tree of 54bc72e)
    * - Residue amplifier unity-gain frequency
      - with beta from the drawn summing node
-     - 889 MHz (ss_hot), 1230 MHz (ss_cold), 1022 MHz (tt)
+     - 887 MHz (ss_hot), 1220 MHz (ss_cold), 1018 MHz (tt)
      - residue_ac, extracted (signoff sim on the tree of 54bc72e)
    * - Residue settling error 22 ns into phi2
      - worst of four residues that the DAC step forms, in the converter's wiring with the
@@ -327,7 +328,7 @@ schematic with estimated wire loads.
      - 5.2 to 7.2 s a cycle (CI run at 22feed8)
      - adc_dc
 
-Every source's delivered power at tt, converting at 0 V (adc_dc, signoff sim on the tree of 54bc72e), is below. vrefn
+Every source's delivered power at tt, converting at 0 V (adc_dc, CI run of 2048f60), is below. vrefn
 takes the ladder current back, so its share is negative.
 
 .. list-table::
@@ -359,7 +360,7 @@ DAC step forms: u = -0.67 V (D1 = -3), u = -0.37 V, u = +0.37 V after -0.37 V, a
 x1 = -0.135 V, where the X units form part of W with the opposite sign and the DAC step is larger
 than the residue. The last is the worst at ss_hot (0.366%), and the third at ss_cold (0.146%),
 whose near-threshold decision arrives late. The amplifier draws about 1.7 mA at tt for this, with a
-unity-gain frequency of 889 MHz at ss_hot with beta from the drawn summing node. Alone, with ideal
+unity-gain frequency of 887 MHz at ss_hot with beta from the drawn summing node. Alone, with ideal
 phases and decisions 3 ns into phi2, the amplifier settles the residue of u = -0.67 V after +0.67 V
 to 0.155% at ss_hot (residue_block_step, the settling row of signoff/residue_amp.toml).
 
@@ -640,7 +641,7 @@ is kept. y_valid and y_dec_valid stay low while pd_s is high and for 24 clocks a
      - 0.13%
      - 9
    * - ss_hot
-     - 1.67 µA
+     - 2.86 µA
      - 0
      - 7
    * - ss_cold
@@ -648,16 +649,17 @@ is kept. y_valid and y_dec_valid stay low while pd_s is high and for 24 clocks a
      - 0
      - 20
    * - ff_hot
-     - 43.2 µA (35.9 µA of it vddd leakage at 125 °C)
+     - 50.8 µA (37.7 µA of it vddd leakage at 125 °C)
      - 0
      - 7
 
 The current is each pin's mean, taken as a magnitude, over the last 5 of 40 cycles in power-down,
 from a transient of the whole circuit at +0.5 of full scale (power_down bench, transistors,
 extracted residue amplifier). The wake-up error is the mean of the 32 codes whose decisions are
-held by 2 µs after pd falls against the ideal code. The tt and ss_cold figures are from `signoff
-sim` on the tree of 54bc72e, the other corners from `make power-down` on the power-down circuit
-before the input hold was added and before the residue amplifier's widening (commit 5c82cdc). The
+held by 2 µs after pd falls against the ideal code. The currents and the tt and ss_cold wake-up
+figures come from the CI run of 2048f60, and the ss_hot and ff_hot wake-up figures from `make
+power-down` on the circuit before the input hold and the residue amplifier's widening (commit
+5c82cdc). The
 drawn residue amplifier has no power-down switches of its own yet, so its bias nodes discharge
 through themselves and the current at tt still falls as the record ends. Since its branches were
 widened that current is most of the tt figure, 2% inside the row's 1 µA. The pd_current row holds 1 µA at tt; the other corners are

@@ -74,7 +74,7 @@ it. A case marked open is on the pending list (signoff/pending) and is not yet c
      - Unity-gain frequency at least 650 MHz and 65 to 75 degrees at both slow corners,
        with beta from the real capacitors.
      - residue_ac and residue_step on the extracted amplifier in the converter's wiring: 0.366%
-       at ss_hot and 0.146% at ss_cold, and 889 MHz at ss_hot (signoff sim on the tree of
+       at ss_hot and 0.146% at ss_cold, and 887 MHz at ss_hot (signoff sim on the tree of
        54bc72e).
    * - DR-7
      - The thermometer DAC of INT1 is unshaped, and the SNDR budget had no line for

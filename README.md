@@ -31,20 +31,20 @@ Every block is a hand-written SPICE subcircuit under spice/, one block a file, w
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/weyhybrid.toml` that `make test` ran in `bash .ci/run` on a fresh clone of commit fc57ba5 with an empty HOME, at the four locked corners, unless the run named says otherwise (the commits after it change documents only). Benches that hold the residue amplifier simulate its drawn and extracted netlist, and every other block is simulated as its schematic with estimated wire loads. The model takes its parameters from block runs of those same netlists at each corner. The run ended in SIGNOFF OPEN: every row of the specification and every planted fault passed, and the two rows of the project's own that stand on signoff/pending failed at ss_cold as listed there. residue_amp.toml ended in SIGNOFF PASS.
+Every figure below comes from the whole `signoff run signoff/weyhybrid.toml` that `make test` ran in `bash .ci/run` on a fresh clone of commit 2048f60 with an empty HOME, at the four locked corners, unless the run named says otherwise (the commit after it changes documents only). Benches that hold the residue amplifier simulate its drawn and extracted netlist, and every other block is simulated as its schematic with estimated wire loads. The model takes its parameters from block runs of those same netlists at each corner. The run ended in SIGNOFF OPEN: every row of the specification and every planted fault passed, and the two rows of the project's own that stand on signoff/pending failed at ss_cold as listed there. residue_amp.toml ended in SIGNOFF PASS.
 
 | Row (specification) | Limit | Result | Source and run |
 |---|---|---|---|
-| SNDR after calibration, -6 dBFS near 200 kHz, 625 kHz band (model), every corner | at least 64 dB (stretch 68 dB) | 68.88 dB worst (tt), 69.71 dB best (ss_cold); the stretch row is met at every corner | model bench, model, signoff sim on the tree of 54bc72e |
-| Calibrated G against the extracted residue gain at the same corner (model) | at most 1% | 0.86% worst (tt), 0.04% (ss_cold) | model bench, model, signoff sim on the tree of 54bc72e |
-| Mean of 32 codes after 16 settling cycles, DC at -0.5, 0 and +0.5 of full scale, every corner, from a start with every supply, reference and ibias ramped from zero over 100 ns and the clock started 100 ns later | at most 0.5% of full scale | 0.13% worst (ss_cold and ff_hot at +0.5), 0 at tt. A start with the supplies already up and the clock running reads higher at ss_cold (0.39% at ±0.5, the adc_dc deck without its ramps, run outside signoff), still within the limit | adc_dc, extracted residue amplifier, signoff sim on the tree of 54bc72e |
-| Mean code of the model against the transistors, same DC input and corner | at most 0.5% | 0.13% worst (ss_cold and ff_hot at +0.5) | adc_dc, model and extracted residue amplifier, signoff sim on the tree of 54bc72e |
-| The same at the typical corner alone | at most 0.5% | 0 | adc_dc, signoff sim on the tree of 54bc72e |
-| Analog supply power, typical corner, converting | at most 6 mW | 3.79 mW (4.10 mW with vddd, the references and ibias) | adc_dc, signoff sim on the tree of 54bc72e |
+| SNDR after calibration, -6 dBFS near 200 kHz, 625 kHz band (model), every corner | at least 64 dB (stretch 68 dB) | 68.88 dB worst (tt), 69.71 dB best (ss_cold); the stretch row is met at every corner | model bench, model |
+| Calibrated G against the extracted residue gain at the same corner (model) | at most 1% | 0.86% worst (tt), 0.04% (ss_cold) | model bench, model |
+| Mean of 32 codes after 16 settling cycles, DC at -0.5, 0 and +0.5 of full scale, every corner, from a start with every supply, reference and ibias ramped from zero over 100 ns and the clock started 100 ns later | at most 0.5% of full scale | 0.13% worst (ss_cold and ff_hot at +0.5), 0 at tt. A start with the supplies already up and the clock running reads higher at ss_cold (0.39% at ±0.5, the adc_dc deck without its ramps and with an operating point in place of uic, run outside signoff on the tree of 54bc72e), still within the limit | adc_dc, extracted residue amplifier |
+| Mean code of the model against the transistors, same DC input and corner | at most 0.5% | 0.13% worst (ss_cold and ff_hot at +0.5) | adc_dc, model and extracted residue amplifier |
+| The same at the typical corner alone | at most 0.5% | 0 | adc_dc |
+| Analog supply power, typical corner, converting | at most 6 mW | 3.79 mW (4.10 mW with vddd, the references and ibias) | adc_dc |
 | INT1 OTA with its SC load: DC gain, phase margin, CMFB phase margin | at least 40 dB, 60 deg, 60 deg | 60.6 dB, 84.6 deg, 99.2 deg (worst corners) | ota_int1_ac, schematic |
 | INT2 OTA, the same | at least 40 dB, 60 deg, 60 deg | 58.8 dB, 87.0 deg, 97.0 deg | ota_int2_ac, schematic |
-| Residue amplifier OTA, the same | at least 40 dB, 60 deg, 60 deg | 49.8 dB, 94.9 deg, 89.6 deg | residue_ac, extracted, signoff sim on the tree of 54bc72e |
-| Residue 22 ns into phi2 against its final value, slow corners, worst of four residues that the DAC step forms, in the converter's wiring | at most 0.5%, extracted | 0.366% (ss_hot), 0.146% (ss_cold) | residue_step, extracted, signoff sim on the tree of 54bc72e |
+| Residue amplifier OTA, the same | at least 40 dB, 60 deg, 60 deg | 50.4 dB, 94.6 deg, 90.5 deg | residue_ac, extracted |
+| Residue 22 ns into phi2 against its final value, slow corners, worst of four residues that the DAC step forms, in the converter's wiring | at most 0.5%, extracted | 0.366% (ss_hot), 0.146% (ss_cold) | residue_step, extracted |
 | Comparator offset sigma, 30 mismatch samples | at most 8 mV | 2.55 mV worst (tt); 2.49 to 2.55 mV over the corners | comparator_offset, schematic |
 | Self-checking testbench of the logic around the model | 0 failures | 0 of 25 cases, one listed miss (gain_2.0 at 69.71 dB against 70 dB) | logic bench, Icarus |
 | Outputs of the logic unknown after reset | 0 | 0 | logic bench, Icarus |
@@ -57,13 +57,13 @@ The project holds rows of its own, each met at the corners named unless it says 
 |---|---|---|---|
 | residue_consistency: cycles whose D2 is not the flash code of the residue that U, X1, X2 and D1 call for, outside 30 mV of a threshold | 0 | 0 at every corner | adc_dc |
 | int2_cm_recovery: INT2 summing nodes against vcmi 30 cycles after a 0.6 V start | at most 10 mV | 0.77 mV (ff_hot) | schematic |
-| calibration_window: flash counts that move with a toggling calibration step | 0 | 0 at every corner | cal_step, extracted residue amplifier, signoff sim on the tree of 54bc72e |
+| calibration_window: flash counts that move with a toggling calibration step | 0 | 0 at every corner | cal_step, extracted residue amplifier |
 | bootstrap_stress: worst voltage on any terminal pair of any bootstrap_switch device, INT1 sampling-unit switch or INT1 input-hold switch, inputs 0.1 to 1.7 V | at most 1.95 V | 1.939 V (ff_hot, a sampling-unit pfet; the hold switches 1.836 V) | schematic |
 | clock_nonoverlap: smaller non-overlap gap, 10% to 10% | at least 0.4 ns | 0.496 ns (ff_hot) | clock_timing, schematic |
 | subadc_threshold: sub-ADC threshold error in W, mean ± 3 sigma of 30 samples, tt and ss_hot | within ±67 mV | -54.6 mV worst (tt) | schematic |
 | flash_threshold: flash threshold error at the residue, the whole flash after residues of either sign, the same | within ±67 mV | +21.6 mV worst (tt), six bisection steps over ±40 mV | schematic |
 | flash_threshold_nominal: the same without mismatch, every corner | within ±5 mV | ±0.63 mV, the bracket of the bisection | schematic |
-| residue_gain_range and residue_gain_spread: residue gain of 30 samples, tt and ff_hot | 1.8 to 2.2, sigma at most 0.01 | 1.922 to 1.975, sigma 0.0079 (ff_hot) | extracted, signoff sim on the tree of 54bc72e |
+| residue_gain_range and residue_gain_spread: residue gain of 30 samples, tt and ff_hot | 1.8 to 2.2, sigma at most 0.01 | 1.922 to 1.975, sigma 0.0079 (ff_hot) | extracted |
 | overload_recovery and overload_sign: the whole circuit with the logic in the loop, +1.25 → +0.5 and -2 → -0.1 of full scale, tt and ss_cold | at most 10 cycles, 0 codes | 7 cycles, 0 | overload bench, transistors, 3.9 s of CPU a cycle |
 | overload_model_agreement: the model's recovery on the same input against the transistors, tt | at most 2 cycles | 0 | overload bench |
 | ovr_tone and ovr_dc: ovr on a -1 dBFS tone of 2^14 samples and on DC at 19 levels inside ±0.9 of full scale, every corner | 0 samples | 0 | model bench, model |
@@ -71,17 +71,17 @@ The project holds rows of its own, each met at the corners named unless it says 
 | int_reset_hold: X1 and X2 in held samples, every corner | at most 10 mV | 5.8 mV (ss_hot); open at ss_cold, 20.4 mV | int_reset, schematic |
 | int_release: X1 and X2 two samples after the release against a clean start, every corner | at most 10 mV | 5.5 mV (ss_hot); open at ss_cold, 37.6 mV | int_reset, schematic |
 | int_release_step: one integration step after the release, u = 100 mV, every corner | 95 to 105 mV | 98.4 mV (ff_hot) to 100.0 mV | int_reset, schematic |
-| gain_calibration_any_input and calibration_fail_any_input: G against Ga for calibrations on DC at -1, -0.5, 0, +0.5, +1 and ±2 of full scale and on tones of -40 and -1 dBFS, every corner | at most 1%, no cal_fail | 0.86% (tt), 0 | model bench, model, signoff sim on the tree of 54bc72e |
+| gain_calibration_any_input and calibration_fail_any_input: G against Ga for calibrations on DC at -1, -0.5, 0, +0.5, +1 and ±2 of full scale and on tones of -40 and -1 dBFS, every corner | at most 1%, no cal_fail | 0.86% (tt), 0 | model bench, model |
 | model_wake: 32-code mean by 2 µs after pd falls against its settled value, every corner | at most 0.5% of full scale | 0.28% (ff_hot) | model bench, model |
 | int1_hold_leak and int1_dither_step: INT1's step with the input held, +2 against -2 of full scale on the pins, and its dither steps against their codes, every corner | at most 1 mV, 10% | 0.55 mV, 7.1% (ss_cold) | int1_hold, schematic |
-| pd_current: current into vdda, vddd, vrefp, vrefn, vcm and ibias in power-down, tt | at most 1 µA | 0.979 µA, 0.945 µA of it vdda (signoff sim on the tree of 54bc72e); printed at the other corners (stretch pd_current_corners), before the residue amplifier's widening: 0.346 (ss_cold), 1.76 (ss_hot), 45.8 µA (ff_hot, leakage at 125 °C) | power_down, transistors |
-| wake_up: 32-code mean by 2 µs after pd falls against the ideal code, +0.5 of full scale, tt and ss_cold | at most 0.5% | 0.13% (tt), 0 (ss_cold) | power_down, transistors, signoff sim on the tree of 54bc72e |
+| pd_current: current into vdda, vddd, vrefp, vrefn, vcm and ibias in power-down, tt | at most 1 µA | 0.979 µA, 0.945 µA of it vdda; printed at the other corners (stretch pd_current_corners): 0.866 (ss_cold), 2.86 (ss_hot), 50.8 µA (ff_hot, leakage at 125 °C) | power_down, transistors |
+| wake_up: 32-code mean by 2 µs after pd falls against the ideal code, +0.5 of full scale, tt and ss_cold | at most 0.5% | 0.13% (tt), 0 (ss_cold) | power_down, transistors |
 | decimation_sndr_osr8, 16, 32: SNDR of y_dec over 0 to 0.4·fs/OSR less that of y over the same band, -6 dBFS at 50.7 kHz | at least -1 dB | +3.38, +2.16, +1.72 dB | decimation bench, model |
 | decimation_delay and decimation_droop: group delay of the decimator alone at OSR 16, droop at its band edge | at most 1.2 µs; 6.5 to 8 dB | 1.175 µs; 7.23 dB | decimation bench, model under the RTL |
 
-The two open rows are on signoff/pending with their three recorded attempts: at ss_cold the integrators' switched-capacitor common-mode loops wind up while the outputs clip, and the reset clears INT1 only in its second held phase (doc/failures/int-reset-common-mode.md). signoff/pending also lists one part not yet built: power-down switches inside the drawn residue amplifier, whose bias nodes discharge through themselves in power-down. That current is most of pd_current's 0.979 µA at tt since the amplifier's branches were widened, 2% inside the row's 1 µA. The stretch rows flash_threshold_sigma (6.71 mV against 5.5 mV, the cost of the flash's joined plates) and pd_current_corners (1.76 µA at ss_hot and 45.8 µA at ff_hot, leakage) are missed and gate nothing; sndr_stretch is met at every corner.
+The two open rows are on signoff/pending with their three recorded attempts: at ss_cold the integrators' switched-capacitor common-mode loops wind up while the outputs clip, and the reset clears INT1 only in its second held phase (doc/failures/int-reset-common-mode.md). signoff/pending also lists one part not yet built: power-down switches inside the drawn residue amplifier, whose bias nodes discharge through themselves in power-down. That current is most of pd_current's 0.979 µA at tt since the amplifier's branches were widened, 2% inside the row's 1 µA. The stretch rows flash_threshold_sigma (6.71 mV against 5.5 mV, the cost of the flash's joined plates) and pd_current_corners (2.86 µA at ss_hot and 50.8 µA at ff_hot, leakage) are missed and gate nothing; sndr_stretch is met at every corner.
 
-The planted faults are: a cascode bias resistor of ota_int1 drawn ten times too long (integrator1_gain), a wiring slip in residue_drive's calibration gate, which leaves the converter converting and only the model's calibration wrong (gain_calibration), a wrong window-shift sign in calibration.sv (logic_bench), an overload state that is never cleared (logic_bench), a reset latch that takes vddd in place of int_reset (int_release_step), a ladder switch on vdda that leaves the ladder drawing in power-down (pd_current, 129.7 µA), and an OSR change that leaves the decimator running (logic_bench). Each was caught in the CI run.
+The planted faults are: a cascode bias resistor of ota_int1 drawn ten times too long (integrator1_gain), a wiring slip in residue_drive's calibration gate, which leaves the converter converting and only the model's calibration wrong (gain_calibration), a wrong window-shift sign in calibration.sv (logic_bench), an overload state that is never cleared (logic_bench), a reset latch that takes vddd in place of int_reset (int_release_step), a ladder switch on vdda that leaves the ladder drawing in power-down (pd_current, 130.3 µA), and an OSR change that leaves the decimator running (logic_bench). Each was caught in the CI run.
 
 The drawn residue amplifier passes DRC (the kit's KLayout deck and Magic's full rules) and LVS, measures 167.4 by 224.2 um, and its planted fault (a feedback unit's top plate left off its via) is caught by LVS (`signoff run signoff/residue_amp.toml`, SIGNOFF PASS in the same CI run). That configuration also judges the amplifier alone, with ideal phases and decisions, on a residue that the DAC step forms (residue_block_step): 0.155% at ss_hot, the worst of the four corners, against the specification's 0.5%.
 
@@ -99,7 +99,7 @@ Other recorded runs:
 | `make model-record`, tt | the model with its noise off on the records' inputs: 70.24 dB at -6.02 dBFS and 75.65 dB at -1 dBFS (model) |
 | `make tone CYCLES=1024`, tt, before the flash repair (f6493f9 and earlier) | SNDR 69.72 dB over 1024 samples of a -6 dBFS tone at 195.3 kHz, with the extracted residue amplifier and every other block as schematic, without device noise and with G = 2 (doc/plots/tone_spectrum_tt_1024.png); 8.94 s of CPU a cycle, counted over the two threads that ngspice then ran |
 | `make tone CYCLES=128`, tt | the output follows a -6 dBFS tone at 156 kHz (doc/plots/tone_tt_128.png, schematic, before the repairs of the first review) |
-| `bash .ci/run` on a fresh clone of fc57ba5, empty HOME | status 0: SIGNOFF PASS for residue_amp.toml, SIGNOFF OPEN for weyhybrid.toml (52 of 54 rows, the two open rows on signoff/pending; 7 of 7 faults caught). 39.4 minutes on 8 cores and 3.01 hours of CPU (178.5 min user, 2.0 min sys), inside the 3.5 hours that keep a 2-core machine within 120 minutes. The same CI on a fresh clone of 5835f42, before this version's modes, took 2.64 hours of CPU (156.8 min user, 1.9 min sys) and 54.2 minutes with other runs sharing the machine. 50f7c3f had read 4.83 hours, on a machine that two 1024-cycle records and four overload runs shared throughout |
+| `bash .ci/run` on a fresh clone of 2048f60, empty HOME | status 0: SIGNOFF PASS for residue_amp.toml, SIGNOFF OPEN for weyhybrid.toml (52 of 54 rows, the two open rows on signoff/pending; 7 of 7 faults caught). 41.9 minutes on 8 cores and 3.34 hours of CPU (198.9 min user, 1.3 min sys), inside the 3.5 hours that keep a 2-core machine within 120 minutes. On the same machine the same evening, the CI of d0619a3, before the residue amplifier's widening and residue_step's converter wiring, took 40.5 minutes and 3.22 hours (191.8 min user, 1.2 min sys), and that of 27d69a0, whose residue_amp.toml still ran the converter-wired residue_step at four corners, 48.1 minutes and 3.94 hours (234.9 min user, 1.4 min sys). The CI of fc57ba5 had taken 39.4 minutes and 3.01 hours, and 50f7c3f had read 4.83 hours on a machine that two 1024-cycle records and four overload runs shared throughout |
 | `bash .ci/run` (`make test`) on a fresh clone, empty HOME, earlier versions | status 0, SIGNOFF PASS for both configurations; 24.4 minutes on 8 cores with the machine to itself and 2.24 hours of CPU (131.9 min user, 2.2 min sys, commit 22feed8), inside the 3.5 hours that keep a 2-core machine within 120 minutes. A second run on the final code (639f430) gave the same figures in 26.1 minutes and 2.56 hours of CPU (151.3 min user, 2.2 min sys), with every adc_dc run taking about 15% more CPU a cycle, so the total varies by that much between runs. On the same machine the signoff run alone took 2.56 hours of CPU at 20dadf6, before the whole-converter deck was held to one ngspice thread and KLU went into the mismatch decks. Runs of 316d0e2 on an earlier machine took 40.8 minutes and 3.83 hours |
 | `make typical` on a fresh clone, empty HOME | SIGNOFF PASS, 24 of 24 items at tt; 7.9 minutes and 41.8 minutes of CPU with the machine to itself (commit f422d7b) |
 | `make typical`, tree of 0f0e594 | SIGNOFF FAIL on one item: 33 of 34 rows met at tt, and int_reset_hold went unread because typical.toml's int_reset bench lacked the as_printed that weyhybrid.toml has (0.30 mV read as not in mV). With that key added the row reads 0.30 mV (`signoff sim signoff/typical/typical.toml int_reset`); the whole configuration was not run again |

@@ -13,7 +13,7 @@ residue_step now drives and loads the extracted amplifier as the converter does 
 | u = +0.37 after -0.37 | 0.678% | 0.582% |
 | u = -0.4, x1 = -0.135 (D1 = -3) | 1.424% | 0.395% |
 
-Moving the decisions earlier was not taken, because strobe1 waits for the adders' taps and the sub-ADC's threshold row has 12 mV of margin. A trial that widened only the input pair 1.5 times in the extracted netlist, at the same current, gave 1.07% in the last case at ss_hot. The OTA's current branches (tail, sinks, NMOS and PMOS cascodes, PMOS sources) are now 1.75 times wider and carry 1.75 times the current from the same bias chain, so every bias voltage and saturation margin stays where it was except the tail's, which loses the input pair's extra gate drive (35 mV left at ss_cold). The common-mode capacitors grew by the same factor to keep the common-mode loop's step per phase against the larger source gates. A first cut left the sinks at their old finger width, and one mismatch sample at ff_hot then read a residue gain of 1.909 (open-loop gain 46 dB against 50.5 dB), which took residue_gain_spread to 0.0101. The sinks and their diode now have 4 um fingers, which adds 15 to 20 mV to the sinks' margin.
+Moving the decisions earlier was not taken, because strobe1 waits for the adders' taps and the sub-ADC's threshold row has 12 mV of margin. A trial that widened only the input pair 1.5 times in the extracted netlist, at the same current, gave 1.07% in the last case at ss_hot. The OTA's current branches (tail, sinks, NMOS and PMOS cascodes, PMOS sources) are now 1.75 times wider and carry 1.75 times the current from the same bias chain, so every bias voltage and saturation margin stays where it was except the tail's, which loses the input pair's extra gate drive (31 mV left at ss_cold). The common-mode capacitors grew by the same factor to keep the common-mode loop's step per phase against the larger source gates. A first cut left the sinks at their old finger width, and one mismatch sample at ff_hot then read a residue gain of 1.909 (open-loop gain 46 dB against 50.5 dB), which took residue_gain_spread to 0.0101. The sinks and their diode now have 4 um fingers, which adds 15 to 21 mV to the sinks' margin.
 
 Drawing the wider rows moved the metal-3 risers, and the vss riser that had sat between sump and the riser of bu_p5 went elsewhere. bu_p5 then coupled 3.05 fF to sump against 1.78 fF. The risers of sump, sumn, gp and gn now run between two vss bars, and the plate couplings to the summing nodes went back to 1.42 to 1.75 fF (bu_p5 to sumn from 1.05 to 0.09 fF).
 
