@@ -343,7 +343,7 @@ takes the ladder current back, so its share is negative.
    * - Total
      - 4.101 mW (3.760 to 4.568 mW over the four corners)
 
-The residue amplifier takes about 1.7 mA of the vdda current. The figure of merit
+The residue amplifier takes about 1.7 mA of the vdda current (residue_ac, extracted). The figure of merit
 SNDR + 10·log10(band/power) is 150.7 dB with the model's SNDR at tt (68.88 dB) and the total power
 from transistors.
 
@@ -359,10 +359,12 @@ reference decoupling and the 40 fF wire loads on resp and resn) and judges four 
 DAC step forms: u = -0.67 V (D1 = -3), u = -0.37 V, u = +0.37 V after -0.37 V, and u = -0.4 V with
 x1 = -0.135 V, where the X units form part of W with the opposite sign and the DAC step is larger
 than the residue. The last is the worst at ss_hot (0.366%), and the third at ss_cold (0.146%),
-whose near-threshold decision arrives late. The amplifier draws about 1.7 mA at tt for this, with a
+whose near-threshold decision arrives late (CI run of 2048f60, extracted; the decision times were
+read from residue_step's waveforms at both slow corners). The amplifier draws about 1.7 mA at tt for this, with a
 unity-gain frequency of 887 MHz at ss_hot with beta from the drawn summing node. Alone, with ideal
 phases and decisions 3 ns into phi2, the amplifier settles the residue of u = -0.67 V after +0.67 V
-to 0.155% at ss_hot (residue_block_step, the settling row of signoff/residue_amp.toml).
+to 0.155% at ss_hot (residue_block_step, the settling row of signoff/residue_amp.toml, CI run of
+2048f60, extracted).
 
 .. image:: plots/residue_settling.png
 

@@ -300,10 +300,10 @@ below are its faults. Their rows are the project's own, in signoff/weyhybrid.tom
      - adc_dc (power_total_mw), and the figure of merit in the datasheet.
    * - R4-7
      - A residue formed by the DAC step, switched 2 to 5 ns into phi2, settled to 1.42% at
-       ss_hot in the converter's wiring.
+       ss_hot (residue_step, extracted, drawing of d0619a3).
      - serious
      - OTA branches 1.75 times wider, their current with them.
-     - residue_step in the converter's wiring.
+     - residue_step: 0.366% (CI run of 2048f60).
 
 Review of the modes plan
 ------------------------

@@ -83,7 +83,7 @@ The two open rows are on signoff/pending with their three recorded attempts: at 
 
 The planted faults are: a cascode bias resistor of ota_int1 drawn ten times too long (integrator1_gain), a wiring slip in residue_drive's calibration gate, which leaves the converter converting and only the model's calibration wrong (gain_calibration), a wrong window-shift sign in calibration.sv (logic_bench), an overload state that is never cleared (logic_bench), a reset latch that takes vddd in place of int_reset (int_release_step), a ladder switch on vdda that leaves the ladder drawing in power-down (pd_current, 130.3 µA), and an OSR change that leaves the decimator running (logic_bench). Each was caught in the CI run.
 
-The drawn residue amplifier passes DRC (the kit's KLayout deck and Magic's full rules) and LVS, measures 167.4 by 224.2 um, and its planted fault (a feedback unit's top plate left off its via) is caught by LVS (`signoff run signoff/residue_amp.toml`, SIGNOFF PASS in the same CI run). That configuration also judges the amplifier alone, with ideal phases and decisions, on a residue that the DAC step forms (residue_block_step): 0.155% at ss_hot, the worst of the four corners, against the specification's 0.5%.
+The drawn residue amplifier passes DRC (the kit's KLayout deck and Magic's full rules) and LVS, measures 167.4 by 224.2 um, and its planted fault (a feedback unit's top plate left off its via) is caught by LVS (`signoff run signoff/residue_amp.toml`, SIGNOFF PASS in the same CI run). That configuration also judges the amplifier alone, with ideal phases and decisions, on a residue that the DAC step forms (residue_block_step, extracted): 0.155% at ss_hot, the worst of the four corners, against the specification's 0.5%.
 
 Other recorded runs:
 

@@ -4,6 +4,6 @@ The residue amplifier's track order put the alphabetically first quiet nets, whi
 
 Each summing node, gate and output track now sits between steady tracks (supplies, references, bias) or an empty track, never beside a plate or phase track. The calibration step then read 0.9946 at tt and the calibration met the row at every corner (0.79% worst, tt).
 
-The risers were then still placed by their pins alone. In that drawing the p-side DAC units bu_p4 and bu_p5 coupled 1.74 and 1.78 fF to sump against 1.42 fF for the other units, and bu_p5 1.05 fF to sumn, so those two units were about 1 to 2% off the others at the summing node. A trial that added power-down switches to the amplifier's bias rows moved the risers again: bu_p5 rose to 3.05 fF on sump and the calibration step to 0.9936 (gain_calibration 0.90% at tt), so that trial was not taken in. The risers of sump, sumn, gp and gn now run between two vss bars. In the present drawing bu_p4 and bu_p5 couple 1.66 and 1.75 fF to sump and bu_p5 0.09 fF to sumn (doc/failures/residue-dac-step-settling.md).
+The risers were then still placed by their pins alone. In that drawing the p-side DAC units bu_p4 and bu_p5 coupled 1.74 and 1.78 fF to sump against 1.42 fF for the other units, and bu_p5 1.05 fF to sumn, so those two units were about 1 to 2% off the others at the summing node. A trial that added power-down switches to the amplifier's bias rows moved the risers again: bu_p5 rose to 3.05 fF on sump and the calibration step to 0.9936 (gain_calibration 0.90% at tt), so that trial was not taken in. The risers of sump, sumn, gp and gn now run between two vss bars. In the drawing of 54bc72e bu_p4 and bu_p5 couple 1.66 and 1.75 fF to sump and bu_p5 0.09 fF to sumn (doc/failures/residue-dac-step-settling.md).
 
 Figures from signoff sim model at tt (extracted residue amplifier) and the coupling capacitances of Magic's extracted netlist with fingers merged.
